@@ -1,0 +1,48 @@
+loop first edge: ring and dividers on transistors from the loop's presets, to time fb after reset
+.param tstop=6n trel=3n band=3 mcode=3 vc0=0.3
+.csparam tstop={tstop}
+.option method=trap
+
+vdd vdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* reset of the dividers, power-down of the ring, as in the loop deck
+vrsts rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+xdrst rsts rst vdrv 0 qc_bench_drv
+vpds pds 0 pwl(0 {vdd} 100p {vdd} 120p 0)
+xdpd pds pd vdrv 0 qc_bench_drv
+
+* band and divider ratio
+vb0 b0s 0 dc {vdd*(band - 2*floor(band/2))}
+rb0 b0s b0 1k
+vb1 b1s 0 dc {vdd*(floor(band/2) - 2*floor(band/4))}
+rb1 b1s b1 1k
+vb2 b2s 0 dc {vdd*floor(band/4)}
+rb2 b2s b2 1k
+vm0 m0s 0 dc {vdd*(mcode - 2*floor(mcode/2))}
+rm0 m0s m0 1k
+vm1 m1s 0 dc {vdd*floor(mcode/2)}
+rm1 m1s m1 1k
+
+* ring and dividers with the filter holding vctrl; the mixers' input load is left out
+xlpf vctrl 0 qc_lpf
+xvco vdd 0 vctrl b0 b1 b2 pd ck qc_vco
+xdiv2 vdd 0 ck rst i q qc_div2
+xdivm vdd 0 i m0 m1 rst fb qc_divm
+.ic v(vctrl)={vc0} v(xlpf.vz)={vc0}
+
+.subckt qc_bench_drv in out vdd vss
+nn1 mid in vss vss nmos_lvt l=20n nfin=2 $ kit-like driver, about 20 ps edges
+np1 mid in vdd vdd pmos_lvt l=20n nfin=2 $ kit-like driver
+nn2 out mid vss vss nmos_lvt l=20n nfin=4 $ second stage, twice the first
+np2 out mid vdd vdd pmos_lvt l=20n nfin=4 $ second stage, twice the first
+.ends qc_bench_drv
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p $&tstop 0 2p
+wrdata first.dat v(fb) v(i)
+echo bench done
+.endc
+.end

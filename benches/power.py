@@ -1,0 +1,55 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from qclk import bench, measure, spice  # noqa: E402
+from qclk.pll import F_REF, preset, transistor_deck  # noqa: E402
+
+START = 4e-9
+FLOP_LOADS = """* serializer flops, four on each clock, toggling
+xfi1 0 vdd ck_i qi1 qi1 DFFHQNx1_ASAP7_75t_R
+xfi2 0 vdd ck_i qi2 qi2 DFFHQNx1_ASAP7_75t_R
+xfi3 0 vdd ck_i qi3 qi3 DFFHQNx1_ASAP7_75t_R
+xfi4 0 vdd ck_i qi4 qi4 DFFHQNx1_ASAP7_75t_R
+xfq1 0 vdd ck_q qq1 qq1 DFFHQNx1_ASAP7_75t_R
+xfq2 0 vdd ck_q qq2 qq2 DFFHQNx1_ASAP7_75t_R
+xfq3 0 vdd ck_q qq3 qq3 DFFHQNx1_ASAP7_75t_R
+xfq4 0 vdd ck_q qq4 qq4 DFFHQNx1_ASAP7_75t_R
+cfi ck_i 0 {10f*cwire/0.15f}
+cfq ck_q 0 {10f*cwire/0.15f}
+"""
+
+
+def with_flops(text):
+    start = text.index("* serializer flops as their clock-pin capacitance")
+    end = text.index("cfq ck_q 0", start)
+    end = text.index("\n", end) + 1
+    return text[:start] + FLOP_LOADS + text[end:]
+
+
+def main():
+    corner = bench.corner_arg()
+    vdd = spice.corners()[corner]["vdd"]
+    folder = bench.folder("power", corner)
+    p = preset(corner, folder)
+    stop = START + 1 / F_REF
+    text = with_flops(transistor_deck(p, p["vlock"], stop, 2e-9))
+    figures = spice.run(bench.compose_text(text, corner), folder / "top", "loop")
+    data = spice.read_wrdata(folder / "top" / "loop.dat", ["time", "v(xtop.i)", "i(vdd)"])
+
+    t = data["time"]
+    inside = t >= START
+    current = -np.trapezoid(data["i(vdd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    f_ring = 2 * measure.frequency(t[inside], data["v(xtop.i)"][inside], 0.5 * vdd)
+
+    print(f"whole ip on transistors at {corner} (schematic), band {p['band']}, vctrl {p['vlock']:.4f} V, "
+          f"one reference cycle from {START * 1e9:.0f} ns; serializer flops driven, bench drivers on their own supply")
+    print(f"f_ring_ghz = {f_ring / 1e9:.4f}")
+    print(f"total_mw = {1e3 * vdd * current:.3f}")
+    print(f"cpu_min = {(p['cpu'] + figures['_cpu_s']) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,199 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+KIT_CELLS = PDK / "netlist" / "asap7sc7p5t_28_R.sp"
+OSDI = PDK / "models" / "osdi" / "bsimcmg.osdi"
+LIMITS = ROOT / "signoff" / "qclk.limits.toml"
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as f:
+        table = tomllib.load(f)
+    return {c["name"]: c for c in table["corner"]}
+
+
+def corner_header(name, temp=None, **params):
+    c = corners()[name]
+    values = dict(c["params"])
+    values.update(params)
+    lines = [f"* {name}",
+             f".include {PDK}/models/ngspice/7nm_{c['process'].upper()}.pm",
+             f".temp {c['temp'] if temp is None else temp}",
+             f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def header(corner="tt", temp=None, **params):
+    """the corner's models and parameters; signoff's own header when it runs the bench"""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if not given:
+        return corner_header(corner, temp, **params)
+    text = Path(given).read_text()
+    if temp is not None:
+        text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)
+    for key, value in params.items():
+        text, count = re.subn(rf"(?m)^\.param {key}=.*$", f".param {key}={value}", text)
+        if not count:
+            text += f".param {key}={value}\n"
+    return text
+
+
+def env_corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def kit_subckts():
+    cells, name, body = {}, None, []
+    for line in KIT_CELLS.read_text().splitlines():
+        low = line.lower()
+        if low.startswith(".subckt"):
+            name, body = line.split()[1], [line]
+        elif low.startswith(".ends"):
+            body.append(f".ends {name}")
+            cells[name] = body
+            name = None
+        elif name is not None:
+            body.append(line)
+    return cells
+
+
+def kit_cell(name, cells=None):
+    """a kit cell with its parasitic children, devices renamed for the osdi models"""
+    cells = cells or kit_subckts()
+    out, seen = [], set()
+
+    def add(cell):
+        if cell in seen:
+            return
+        seen.add(cell)
+        body = cells[cell]
+        joined = []
+        for line in body:
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        for line in joined:
+            if line[:1].lower() == "x":
+                add(line.split()[-1])
+        text = []
+        for line in joined:
+            if line[:1] and line[0] in "Mm":
+                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+            text.append(line)
+        out.extend(text + [""])
+
+    add(name)
+    return "\n".join(out)
+
+
+def own_cells():
+    return sorted(p.stem for p in (ROOT / "spice").glob("qc_*.sp") if p.stem != "qc_top")
+
+
+def netlist(cells=None, kit=("DFFHQNx1_ASAP7_75t_R",)):
+    """leaf cells; signoff's netlist when it runs the bench"""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given).read_text()
+    parts = [(ROOT / "spice" / f"{c}.sp").read_text() for c in (cells or own_cells())]
+    if kit:
+        library = kit_subckts()
+        parts += [kit_cell(k, library) for k in kit]
+    return "\n".join(parts)
+
+
+def top_cells():
+    return (ROOT / "spice" / "qc_top.sp").read_text()
+
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {osdi}\n"
+
+
+def run(deck, folder, name="run", timeout_s=3600):
+    """runs one ngspice deck in its own folder; returns the printed figures"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    t0 = os.times()
+    with open(log, "w") as out:
+        proc = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, timeout=timeout_s)
+    t1 = os.times()
+    cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
+    text = log.read_text(errors="replace")
+    check_log(text, proc.returncode, log)
+    figures = parse_figures(text)
+    figures["_cpu_s"] = cpu
+    figures["_points"] = count_points(text)
+    return figures
+
+
+# a singular-matrix warning that gmin stepping recovers from is not an error: the osdi devices
+# raise it on nodes that carry no current, and the run goes on to a good operating point
+ERRORS = re.compile(r"(?im)^(error|.*\berror:|.*fatal|.*timestep too small"
+                    r"|.*no such|.*unknown subckt|.*could not find|.*simulation interrupted"
+                    r"|.*solution failed|.*aborted|.*iteration limit|.*no such vector"
+                    r"|.*measurement .* failed|.*meas.*failed)")
+
+
+def check_log(text, code, log):
+    if code != 0:
+        raise SimError(f"ngspice exited {code}, see {log}")
+    bad = [line.strip() for line in text.splitlines() if ERRORS.match(line) and not FIGURE.match(line)]
+    if bad:
+        raise SimError(f"{bad[0]} (see {log})")
+    if "bench done" not in text:
+        raise SimError(f"the run did not reach its end, see {log}")
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+[A-Za-z%]+|\s+\w+\s*=.*)?$")
+
+
+def parse_figures(text):
+    """figures printed before the deck's closing line; ngspice's own report follows it"""
+    figures = {}
+    for line in text.split("bench done", 1)[0].splitlines():
+        m = FIGURE.match(line)
+        if m:
+            figures[m.group(1).lower()] = float(m.group(2))
+    return figures
+
+
+def count_points(text):
+    m = re.search(r"No\. of Data Rows\s*:\s*(\d+)", text)
+    return int(m.group(1)) if m else 0
+
+
+def read_wrdata(path, names):
+    """columns written by wrdata with wr_singlescale and wr_vecnames"""
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"no waveform file {path}")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise SimError(f"waveform file {path} is garbled: {error}") from None
+    head = path.read_text().split("\n", 1)[0].split()
+    if data.shape[0] < 2 or data.shape[1] != len(head):
+        raise SimError(f"waveform file {path} is empty or garbled")
+    columns = {h.lower(): data[:, i] for i, h in enumerate(head)}
+    missing = [n for n in names if n.lower() not in columns]
+    if missing:
+        raise SimError(f"{path} lacks {missing}")
+    return columns

@@ -1,0 +1,188 @@
+import numpy as np
+import pytest
+
+from qclk import measure, spice
+from qclk.spice import SimError, check_log, parse_figures, read_wrdata
+
+# lines as ngspice 45 prints them in batch mode
+MEAS_LINE = "tgood               =   1.69811e-09"
+MEAS_FAILED = ["Error: measure  tf  when(WHEN) : out of interval",
+               " meas tran tf when v(b)=3 rise=1 failed!"]
+TAIL = ["Total analysis time (seconds) = 0.00249719", "Total elapsed time (seconds) = 0.007 ",
+        "Total DRAM available = 24103.852 MB.", "Maximum ngspice program size =   16.801 MB.",
+        "Stack = 0 bytes.", "Library pages =    1.875 MB."]
+
+
+# figures
+
+def test_figure_parsed():
+    assert parse_figures("x = 1.5e-3\n") == {"x": 1.5e-3}
+
+
+@pytest.mark.parametrize("line, name, value", [
+    ("x = 1.5e-3", "x", 1.5e-3),
+    ("  duty_I=49.25", "duty_i", 49.25),
+    ("spread_ps = -.5 ps", "spread_ps", -0.5),
+    ("f.i = +3.5E9", "f.i", 3.5e9),
+    (MEAS_LINE, "tgood", 1.69811e-09),
+])
+def test_figure_forms(line, name, value):
+    assert parse_figures(line) == {name: value}
+
+
+@pytest.mark.parametrize("line", [
+    "x = 1.5e-3abc",
+    "x = 1.2.3",
+    "x = ",
+    "x = nan",
+    "x == 3",
+    "1x = 4",
+    "x = 1.5e-3,",
+    "v(out) = 0.35",
+    "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+    "tf = ",
+    "",
+])
+def test_garbled_line_not_a_figure(line):
+    assert parse_figures(line) == {}
+
+
+def test_figures_among_other_lines():
+    text = "\n".join(["Circuit: probe", "", MEAS_LINE, "lock_ok = 1", "mean_ps = -2.5", "bench done"])
+    assert parse_figures(text) == {"tgood": 1.69811e-09, "lock_ok": 1.0, "mean_ps": -2.5}
+
+
+def test_resource_report_not_figures():
+    assert parse_figures("\n".join(TAIL)) == {}
+
+
+# waveform files
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_wrdata_columns(tmp_path):
+    path = write(tmp_path / "w.txt", " time v(a) v(b) \n 0 0 0.7 \n 1e-12 0.35 0.7 \n 2e-12 0.7 0 \n")
+    columns = read_wrdata(path, ["v(a)", "V(B)"])
+    assert columns["time"] == pytest.approx([0, 1e-12, 2e-12])
+    assert columns["v(a)"] == pytest.approx([0, 0.35, 0.7])
+    assert columns["v(b)"] == pytest.approx([0.7, 0.7, 0])
+
+
+def test_wrdata_missing_file(tmp_path):
+    with pytest.raises(SimError):
+        read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+
+
+@pytest.mark.filterwarnings("ignore:loadtxt")
+@pytest.mark.parametrize("text", ["", " time v(a) \n", " time v(a) \n 0 0 \n"])
+def test_wrdata_empty(tmp_path, text):
+    with pytest.raises(SimError):
+        read_wrdata(write(tmp_path / "w.txt", text), ["v(a)"])
+
+
+def test_wrdata_wrong_columns(tmp_path):
+    path = write(tmp_path / "w.txt", " time v(a) \n 0 0 \n 1e-12 0.7 \n")
+    with pytest.raises(SimError):
+        read_wrdata(path, ["v(b)"])
+
+
+def test_wrdata_header_and_rows_disagree(tmp_path):
+    path = write(tmp_path / "w.txt", " time v(a) \n 0 0 0.7 \n 1e-12 0.7 0 \n")
+    with pytest.raises(SimError):
+        read_wrdata(path, ["v(a)"])
+
+
+def test_wrdata_without_names(tmp_path):
+    path = write(tmp_path / "w.txt", " 0 0 \n 1e-12 0.7 \n 2e-12 0.7 \n")
+    with pytest.raises(SimError):
+        read_wrdata(path, ["v(a)"])
+
+
+@pytest.mark.parametrize("text", [" time v(a) \n 0 0 \n 1e-12 x \n", " time v(a) \n 0 0 \n 1e-12 \n 2e-12 0 \n"])
+def test_wrdata_garbled_row(tmp_path, text):
+    with pytest.raises(SimError):
+        read_wrdata(write(tmp_path / "w.txt", text), ["v(a)"])
+
+
+def test_wrdata_garbled_row_fails(tmp_path):
+    path = write(tmp_path / "w.txt", " time v(a) \n 0 0 \n 1e-12 x \n")
+    with pytest.raises((SimError, ValueError)):
+        read_wrdata(path, ["v(a)"])
+
+
+# logs
+
+GOOD = "\n".join(["Circuit: probe", "No. of Data Rows : 532", MEAS_LINE, "bench done"] + TAIL)
+
+
+def test_log_good():
+    check_log(GOOD, 0, "run.log")
+    assert spice.count_points(GOOD) == 532
+
+
+def test_log_without_end():
+    with pytest.raises(SimError):
+        check_log(GOOD.replace("bench done", ""), 0, "run.log")
+
+
+@pytest.mark.parametrize("line", MEAS_FAILED + [
+    "Error on line 12 : v1 a 0 pulse(0 1",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22: trouble with node \"x1.a\"",
+    "Error: &tf: no such variable.",
+    "Warning: singular matrix:  check node x1.n3\ntran simulation(s) aborted",
+    "Error: unknown subckt: x1 a b qc_nothere",
+])
+def test_log_error_line(line):
+    with pytest.raises(SimError):
+        check_log(GOOD.replace(MEAS_LINE, line), 0, "run.log")
+
+
+@pytest.mark.parametrize("code", [1, -11, 2])
+def test_log_nonzero_exit(code):
+    with pytest.raises(SimError):
+        check_log(GOOD, code, "run.log")
+
+
+def test_log_recovered_singular_matrix():
+    check_log(GOOD.replace(MEAS_LINE, "Warning: singular matrix:  check nodes x1.n3#t and vdd#branch\n"
+                           "Note: Dynamic gmin stepping completed\n" + MEAS_LINE), 0, "run.log")
+
+
+def test_log_figure_named_error():
+    check_log(GOOD.replace(MEAS_LINE, "error_ps = 3.2"), 0, "run.log")
+
+
+# a real run
+
+DECK = """probe
+va a 0 pulse(0 0.7 40p 20p 20p 380p 1n)
+ra a b 100
+rb b 0 100
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p 4.2n
+meas tran tcross when v(a)=0.35 rise=2
+wrdata wave.txt v(a) v(b)
+echo bench done
+.endc
+.end
+"""
+
+
+def test_run_and_measure(tmp_path):
+    figures = spice.run(DECK, tmp_path, "probe", timeout_s=60)
+    assert figures["tcross"] == pytest.approx(1.05e-9, abs=0.01e-12)
+    assert figures["_points"] > 4000
+    columns = read_wrdata(tmp_path / "wave.txt", ["v(a)", "v(b)"])
+    assert measure.frequency(columns["time"], columns["v(a)"], 0.35) == pytest.approx(1e9, rel=1e-6)
+    assert measure.duty(columns["time"], columns["v(a)"], 0.35) == pytest.approx(40.0, abs=0.01)
+    assert measure.duty(columns["time"], columns["v(b)"], 0.175) == pytest.approx(40.0, abs=0.01)
+
+
+def test_run_failing_deck(tmp_path):
+    with pytest.raises(SimError):
+        spice.run(DECK.replace("rise=2", "rise=9"), tmp_path, "probe", timeout_s=60)
