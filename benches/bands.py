@@ -21,8 +21,13 @@ def main():
     up = spice.read_wrdata(where / "up.txt", ["v-sweep", "iup"])
     dn = spice.read_wrdata(where / "dn.txt", ["v-sweep", "idn"])
     low, high, mismatch = cp.match_window(up["v-sweep"], up["iup"], dn["idn"])
-    if not np.isfinite(low):
-        raise spice.SimError("the pump does not match within 10 % even at mid control voltage")
+
+    # the monitor flags lock lost outside vpre_lo to vpre_hi, so the window ends there at the latest
+    presets = cp.log_lines(where, "presets")
+    if len(presets) != 1:
+        raise spice.SimError(f"the pump deck printed {len(presets)} preset lines, 1 expected")
+    vpre_lo, vpre_hi = float(presets[0][1]), float(presets[0][3])
+    low, high = max(low, vpre_lo), min(high, vpre_hi)
     low_mv, high_mv = int(np.ceil(low * 1e3)), int(np.floor(high * 1e3))
 
     # every band at both ends of the window
@@ -31,7 +36,8 @@ def main():
     overlaps = [100 * (ends[b, 1] - ends[b + 1, 0]) / ends[b + 1, 0] for b in range(7)]
     spans = 100 * (ends[:, 1] / ends[:, 0] - 1)
 
-    print(f"pump match at code {TOP_CODE} within 10 % from {low:.3f} to {high:.3f} V; ring with its dividers, "
+    print(f"window {low:.3f} to {high:.3f} V: pump match at code {TOP_CODE} within 10 % inside the monitor's "
+          f"presets {vpre_lo:.3f} and {vpre_hi:.3f} V; ring with its dividers, "
           f"schematic, {corner} at {spice.header(corner).split('.temp ')[1].split()[0]} C")
     for b in range(8):
         print(f"band {b}: {ends[b, 0] / 1e9:.3f} to {ends[b, 1] / 1e9:.3f} GHz ring, span {spans[b]:.1f} %")

@@ -56,6 +56,7 @@ alter vc1 dc = 0
 alter vc2 dc = 0
 op
 echo idle ibias $&i(vddb) ipump $&i(vddc) ibn $&@n.xcp.nd[ids] vdum $&v(xcp.vdum)
+echo presets $&v(vlo) $&v(vmid) $&v(vhi)
 
 * currents against vctrl at code 15
 alter vua dc = $&vddc

@@ -13,6 +13,7 @@ ERROR_CHECK = 20e-12
 STEP_AT = 5
 STEP = -30e-12
 RELEASE = 3e-9
+FIRST_SPAN = 4.5e-9
 COST_STOP = 2e-9
 TOLERANCE = 5e-12
 # above this many cpu minutes for the whole transistor loop, the two-run form
@@ -34,7 +35,7 @@ def settling_run(corner, folder, p, vdd):
     model, f_start = oscillator(p, p["vlock"])
     # the sine rises through mid-swing at whole periods from zero; the driver adds about 10 ps
     tref = 2 / f_start + 10e-12 - ERROR_START
-    text = bench.set_params((BENCHES / "loop_settle.sp").read_text(), tstop="400n", tref=f"{tref:.6e}",
+    text = bench.set_params((BENCHES / "loop_settle.sp").read_text(), tstop="320n", tref=f"{tref:.6e}",
                             trel=f"{tref - 1e-9:.6e}", code=p["code"], vc0=p["vlock"])
     text = re.sub(r"(?m)^\.model fbsine .*$", model, text)
     figures = spice.run(bench.compose_text(text, corner), folder / "settle", "settle")
@@ -47,17 +48,35 @@ def settling_run(corner, folder, p, vdd):
                 cpu=figures["_cpu_s"], points=figures["_points"], vctrl=float(data["v(vctrl)"][-1]))
 
 
-def first_fb(corner, folder, p, vc0, vdd):
-    """time of the first fb edge after the dividers' reset, from ring and dividers alone"""
-    text = bench.set_params((BENCHES / "loop_first.sp").read_text(), tstop=f"{RELEASE + 3e-9:.6g}",
+def first_fb(corner, folder, p, vc0, vdd, tag="first"):
+    """first fb edge after the dividers' reset and the I frequency, from ring and dividers alone"""
+    text = bench.set_params((BENCHES / "loop_first.sp").read_text(), tstop=f"{RELEASE + FIRST_SPAN:.6g}",
                             trel=f"{RELEASE:.6g}", band=p["band"], mcode=M_CODE, vc0=vc0)
-    figures = spice.run(bench.compose_text(text, corner), folder / "first", "first")
-    data = spice.read_wrdata(folder / "first" / "first.dat", ["time", "v(fb)"])
+    figures = spice.run(bench.compose_text(text, corner), folder / tag, "first")
+    data = spice.read_wrdata(folder / tag / "first.dat", ["time", "v(fb)", "v(i)"])
     fb = edges_of(data, "v(fb)", vdd)
     fb = fb[fb > RELEASE]
     if fb.size == 0:
         raise measure.MeasureError("no fb edge after the dividers' reset")
-    return float(fb[0]), figures
+    i = edges_of(data, "v(i)", vdd)
+    i = i[i > RELEASE + 1.5e-9]
+    if i.size < 8:
+        raise measure.MeasureError(f"{i.size} I edges in the frequency window, 8 needed")
+    return float(fb[0]), (i.size - 1) / (i[-1] - i[0]), figures
+
+
+def lock_voltage(corner, folder, p, vc0, vdd):
+    """vctrl at which the ring on transistors runs at n f_ref, one correction from the fitted gain"""
+    target = N * F_REF / 2
+    tfirst, f_i, figures = first_fb(corner, folder, p, vc0, vdd, "first")
+    cpu = figures["_cpu_s"]
+    error = f_i / target - 1
+    vc1 = vc0 - error / p["gain"]
+    tfirst, f_i, figures = first_fb(corner, folder, p, vc1, vdd, "first_corrected")
+    cpu += figures["_cpu_s"]
+    print(f"ring and dividers on transistors: I {error * 100:+.3f} % off at {vc0:.4f} V, "
+          f"{(f_i / target - 1) * 100:+.3f} % at {vc1:.4f} V")
+    return vc1, tfirst, f_i / target - 1, cpu
 
 
 def transistor_run(corner, folder, p, vc0, rises, tag, vdd):
@@ -103,14 +122,13 @@ def main():
     print(f"cost run (whole ip deck, {COST_STOP * 1e9:.0f} ns, {cost['_points']} points): {point_ms:.1f} ms a point, "
           f"whole loop estimated at {full_min:.0f} cpu minutes")
     form = 1 if full_min <= FULL_LIMIT_MIN else 2
-    vc0 = p["vlock"] if form == 1 else settle["vctrl"]
-    tfirst, first = first_fb(corner, folder, p, vc0, vdd)
-    cpu += first["_cpu_s"]
+    vc0, tfirst, f_error, first_cpu = lock_voltage(corner, folder, p, p["vlock"] if form == 1 else settle["vctrl"], vdd)
+    cpu += first_cpu
 
     if form == 1:
         count = int(np.ceil(whole_s * F_REF)) + 1
         rises = tfirst - ERROR_START + np.arange(count) / F_REF
-        edges, figures = transistor_run(corner, folder, p, p["vlock"], rises, "whole", vdd)
+        edges, figures = transistor_run(corner, folder, p, vc0, rises, "whole", vdd)
         cpu += figures["_cpu_s"]
         result = measure.lock(edges["v(ref)"], edges["v(xtop.fb)"], edges["v(xtop.i)"], edges["v(xtop.q)"],
                               N, F_REF, CYCLES)
@@ -155,6 +173,8 @@ def main():
     print(f"gain_per_v = {p['gain']:.4f}")
     print(f"vctrl_preset_v = {p['vlock']:.4f}")
     print(f"vctrl_settled_v = {settle['vctrl']:.4f}")
+    print(f"vctrl_transistor_v = {vc0:.4f}")
+    print(f"ring_error_pct = {f_error * 100:.4f}")
     print(f"settle_lock_ok = {window.ok}")
     print(f"settle_mean_ps = {window.mean * 1e12:.3f}")
     print(f"settle_spread_ps = {window.spread * 1e12:.3f}")

@@ -27,7 +27,7 @@ rm1 m1s m1 1k
 * ring and dividers with the filter holding vctrl; the mixers' input load is left out
 xlpf vctrl 0 qc_lpf
 xvco vdd 0 vctrl b0 b1 b2 pd ck qc_vco
-xdiv2 vdd 0 ck rst i q qc_div2
+xdiv2 vdd 0 ck pd i q qc_div2
 xdivm vdd 0 i m0 m1 rst fb qc_divm
 .ic v(vctrl)={vc0} v(xlpf.vz)={vc0}
 

@@ -48,7 +48,7 @@ np2 out mid vdd vdd pmos_lvt l=20n nfin=4 $ second stage, twice the first
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&tstop 0 5p
+tran 1p $&tstop 0 2p
 wrdata settle.dat v(ref) v(fb) v(vctrl)
 echo bench done
 .endc

@@ -1,5 +1,6 @@
 ring: qc_vco into its dividers, every band at each control voltage
-.param band=0 vc=300 tstop=3.5n
+.param band=0 vc=300 tstop=5.5n
+* frequency from the ring node after start-up, so the output buffer's duty loop settling does not bias it
 .csparam tstop={tstop}
 .option method=trap
 
@@ -23,7 +24,7 @@ rpd pds pd 1k
 
 * ring loaded by the dividers
 xvco vdd 0 vctrl b0 b1 b2 pd ck qc_vco
-xdiv2 vdd 0 ck lo i q qc_div2
+xdiv2 vdd 0 ck pd i q qc_div2
 xdivm vdd 0 i lo lo lo fb qc_divm
 
 .control
@@ -33,9 +34,9 @@ foreach vv 150 325 500
     alterparam vc = $vv
     reset
     tran 1p $&tstop 0 1p
-    meas tran tfirst when v(ck)=0.35 rise=4
-    meas tran tlast when v(ck)=0.35 rise=12
-    let fr = 8/(tlast - tfirst)
+    meas tran tfirst when v(xvco.n1)=0.35 rise=1 td=1.5n
+    meas tran tlast when v(xvco.n1)=0.35 rise=7 td=1.5n
+    let fr = 6/(tlast - tfirst)
     echo f_b{$bb}_v{$vv} = $&fr
   end
 end

@@ -106,3 +106,161 @@ First review
        budget.
      - loop bench prints point_ms, full_loop_est_min and cpu_min; CI prints every bench's CPU
      - built (loop bench)
+
+Second review
+-------------
+
+These cases were worked from the specification and the plan alone, with no simulation. Each held
+for the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR-13
+     - With two counts of detector offset, calibration applies 8 and stores a half-difference of 2,
+       but TRACK in one polarity integrates until the applied code is 10: 2.1 deg off on top of the
+       budget, and the quad row judges the searched code, not TRACK.
+     - high
+     - Correct the offset ahead of the decision: the comparator's offset code is set so that both
+       polarities cross at the same mixer code (rule of DR-22), TRACK keeps it, and the quad row is
+       judged after TRACK settles.
+     - quad bench under the seeds, judged after TRACK; logic bench case with a detector offset
+     - not built yet (logic, quad)
+   * - DR-14
+     - Bands 18 % wide with 5 % overlap can leave the lock point 6 % off centre, so 5 % of drift
+       after a cold lock takes vctrl out of the window while the half-band rule sees no need for
+       centring.
+     - high
+     - Centring whenever the drift exceeds the margin measured from each band's switch point to
+       the window end less one count (DR-24); the drift case starts from the worst-placed lock
+       point in both directions.
+     - bands bench margins; model drift case with the logic
+     - not built yet (model, logic)
+   * - DR-15
+     - Mismatch alone gives 0.55 % sigma of I-Q duty difference, 2 deg either side for the rising
+       and falling spacing at two sigma, which neither the XOR average nor the mixers can remove.
+     - high
+     - A duty trim in one output path, calibrated through the averagers and comparator before
+       quadrature, with the corrections of DR-19 to DR-21.
+     - duty and quad benches under the seeds
+     - not built yet (duty, quad)
+   * - DR-16
+     - A binary step 7 to 8 sampled inside 20 ps of bit skew moves 7 or 8 cells for a cycle, and
+       locked clocks repeat the unlucky phase at every such step.
+     - high
+     - Fifteen thermometer bits from the logic's flops, each retimed in the mixer, so one count
+       changes one bit.
+     - mixer bench: 7 to 8, 8 to 7 and 3 to 8 at six offsets across a period, bits skewed 20 ps
+     - built; worst excursion 0.42 deg against a 1.0 deg step at tt (mixer bench, schematic);
+       ss_hot and ff_cold not run
+   * - DR-17
+     - I-Q spacing equals the ring clock's high time, so 4 % of ring duty error is 7.2 deg and the
+       trim stops short, while no bench measured ring duty.
+     - high
+     - Measure the ring duty at ck over bands, window and temperature, under the mismatch seeds,
+       and drive the quad bench with the worst high and low duty of the corner.
+     - vco bench (duty at ck); quad bench
+     - ring duty built without mismatch: worst 0.47 % (vco bench, schematic, ss_hot); seeds and
+       quad pending
+
+Review of the changed plan
+--------------------------
+
+The plan changed after the second review (thermometer mixer codes, offset correction ahead of the
+decision, a duty trim, a measured centring rule, ring duty under mismatch, an offset-linear pump
+code, the loop bench's two-run form) and was reviewed again from the specification and the changed
+plan alone, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR-18
+     - A replica of one inverting ring stage gives the delayed copy the opposite polarity, so the
+       two groups of cells fight and nothing is interpolated.
+     - high
+     - Both copies pass through the same number of inverting stages.
+     - mixer bench step and range
+     - built: two replica stages on each copy; step 1.00-1.14 deg at tt (mixer bench, schematic)
+   * - DR-19
+     - The duty trim calibrated at codes 8 and 7 is left behind when quadrature moves the code to
+       2 or 13, where 0.5 % of mixer duty change per side gives 0.73 % of I-Q difference and
+       3.07 deg in all.
+     - medium
+     - Hold each mixer's duty change over codes 0 to 15 to 0.1 %, or repeat the duty trim after
+       the search.
+     - mixer bench duty against code; duty bench at codes 0, 8, 15
+     - mixer duty change 0.08 % (tt), 0.16 % (ff_cold), 0.49 % (ss_hot, open)
+   * - DR-20
+     - The duty comparison sends ck_i and ck_q through different gates and averagers, so their
+       offsets stay, and an 8-code trim leaves 0.23 % of quantisation.
+     - medium
+     - A duty mode in qc_qdet that puts ck_i and ck_q on one averager each and exchanges them for a
+       second decision; 4 bits where the step would exceed 0.25 %.
+     - duty bench under the seeds with an averager offset over 3 mV
+     - not built yet (duty)
+   * - DR-21
+     - A trim that moves one edge of ck_q moves its mean delay by up to 2.9 deg, which the
+       quadrature range must then absorb.
+     - low
+     - Move both edges by equal and opposite amounts; an identical trim cell at its reset code in
+       the I buffer.
+     - quad bench at the lowest and highest duty codes
+     - not built yet (duty, quad)
+   * - DR-22
+     - With a 4 mV offset step no offset code may give equal crossings in both polarities, so a
+       search for equality never ends or flags a good part.
+     - medium
+     - Keep the offset code where the sign of (normal minus swapped crossing) changes, or the
+       midpoint of the two flip codes at the normal crossing; trim_error at 0 or 15 with no change.
+     - logic bench case with a code within half a step of quadrature
+     - not built yet (logic)
+   * - DR-23
+     - The changed sequence needs about 39 decisions, 3.9 us, 1.25 million time points for the
+       quad bench.
+     - medium
+     - Midpoint search and chopped duty trim (22 decisions); one quad run for each N and duty.
+     - CI prints each run's CPU
+     - not built yet (quad); cost now measured at 66 ms a point for the whole deck (loop bench)
+   * - DR-24
+     - The centring margin assumes vpre_mid sits at every band's centre; with 1.67:1 of gain
+       across a band the lock point can sit outside the window with no drift at all.
+     - medium
+     - Compute the margin from measured band frequencies at the window ends and the switch points,
+       less one count, at each temperature.
+     - bands bench prints each pair's margin; model drift case from the worst
+     - not built yet (bands margins, model)
+   * - DR-25
+     - Ten cycles started exactly in lock have nothing to correct, and the integral path moves
+       vctrl less than the solver's tolerance.
+     - low
+     - Start the ten cycles with fb 20 ps late and step the reference mid-run so that fb turns
+       early; judge the fb edge against the reference both ways.
+     - loop bench, transistor part
+     - built (loop bench)
+   * - DR-26
+     - A 27-minute whole loop keeps the single-run form against a 25-minute longest-run budget.
+     - low
+     - Switch to the two-run form above 25 CPU minutes.
+     - loop bench prints full_loop_est_min and form
+     - built (loop bench)
+   * - DR-27
+     - 10 mV of threshold mismatch in a replica's starving devices gives about 9 % sigma of step,
+       so a seed 2.8 sigma low leaves a range of 6 deg.
+     - low
+     - Several parallel starving devices in each replica, biased well above threshold.
+     - quad bench prints the step for every seed
+     - open: the replica is a 1/32 copy of the ring stage; seeds not run (quad)

@@ -52,8 +52,10 @@ def preset(corner, folder, n=N):
     target = n * F_REF
     table, cpu = ring.points(corner, folder / "bands", range(8), [325], tag="bands")
     band = min(range(8), key=lambda b: abs(np.log(table[(b, 325)] / target)))
-    millivolts = [150, 240, 325, 410, 500]
-    curve, cpu2 = ring.points(corner, folder / "curve", [band], millivolts, tag="curve")
+    sides = [230, 420]
+    curve, cpu2 = ring.points(corner, folder / "curve", [band], sides, tag="curve")
+    curve[(band, 325)] = table[(band, 325)]
+    millivolts = sorted(sides + [325])
     coefficients = ring.fit([mv / 1e3 for mv in millivolts], [curve[(band, mv)] for mv in millivolts])
     vlock, gain = ring.solve(coefficients, target)
     return dict(band=band, vlock=vlock, gain=gain, code=pump_code(gain), fit=coefficients, cpu=cpu + cpu2)

@@ -12,7 +12,9 @@ xpfd vdd vss ref fb rst up upb dn dnb qc_pfd
 xcp vdd vss up upb dn dnb icp0 icp1 icp2 icp3 ibn_cp presel0 presel1 vpre_lo vpre_mid vpre_hi vctrl qc_cp
 xlpf vctrl vss qc_lpf
 xvco vdd vss vctrl b0 b1 b2 pd ck qc_vco
-xdiv2 vdd vss ck rstm i q qc_div2
+* the /2 is held in reset only while the ring is powered down: /m resets cleanly only while its
+* input clock runs, and the master-slave order already puts i ahead of q
+xdiv2 vdd vss ck pd i q qc_div2
 xdivm vdd vss i m0 m1 rstm fb qc_divm
 xvmon vdd vss ref vctrl vpre_lo vpre_hi lo hi qc_vmon
 

@@ -1,0 +1,170 @@
+Blocks
+======
+
+Each block is one subcircuit in ``spice/``, with ``qc_top`` tying them together. Every figure below
+is a schematic figure from the block's own bench (``make bench BLOCK=name CORNER=corner``), run at
+tt, ss_hot and ff_cold with the listed temperature ends. Resistors and capacitors are ideal and
+scaled by rscale and cscale, and every local net carries cwire (0.15 fF). Benches drive clocks
+from pulse sources through inverter drivers and load each block with its next stage.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - cell
+     - ports, in order
+     - function
+   * - qc_bias
+     - vdd vss pd ibn_cp ibn_mix ibn_cmp vpre_lo vpre_mid vpre_hi
+     - beta-multiplier core with start-up; ibn_cp = 0.464 VDD / R_replica, so Icp.R1 carries no
+       passive spread; presets at 0.214, 0.464 and 0.714 VDD through two-stage buffers; pd=1
+       powers down
+   * - qc_pfd
+     - vdd vss ref fb rst up upb dn dnb
+     - tri-state PFD on rising edges, reset through a 32-57 ps delay; rst=1 holds up and dn low
+       and must be high at the operating point
+   * - qc_cp
+     - vdd vss up upb dn dnb icp0 icp1 icp2 icp3 ibn presel0 presel1 vpre_lo vpre_mid vpre_hi vctrl
+     - replica-biased pump, I = Iu (6 + code); dummy branch held at vctrl by a unity-gain buffer;
+       presel 01, 10, 11 ties vctrl to vpre_lo, vpre_mid, vpre_hi
+   * - qc_lpf
+     - vctrl vss
+     - R1 = 3 kohm in series with C1 = 26.5 pF, C2 = 0.76 pF across
+   * - qc_vco
+     - vdd vss vctrl b0 b1 b2 pd ck
+     - three-stage ring starved on its nmos side, binary band capacitors (band 0 slowest), duty
+       loop on the output buffer; pd=1 parks it with ck low
+   * - qc_div2
+     - vdd vss ck rst i q
+     - two TSPC latches on ck and ckb; q lags i by one ck half period; held in reset by the
+       ring's pd in qc_top
+   * - qc_divm
+     - vdd vss in m0 m1 rst fb
+     - twisted TSPC ring, M = 13 + m0 + 2 m1; the first fb edge follows the first input edge
+       after rst falls; rst must be released with the input clock running
+   * - qc_mixer
+     - vdd vss in t1 ... t15 vctrl b0 b1 b2 out
+     - 15 equal cells between an early and a late copy of in, each copy two replicas of a ring
+       stage (same vctrl and band bits); thermometer code retimed in the cell while in and out are
+       both high; delay grows with the code
+   * - qc_obuf
+     - vdd vss in out
+     - two inverters to four DFFHQNx1 clock pins, 10 fF of wire and the detector
+   * - qc_qdet
+     - vdd vss cki ckq swap avp avn
+     - XOR and XNOR of the buffered clocks, each through a two-pole averager; swap exchanges Q and
+       Q-bar at the gates' inputs
+   * - qc_comp
+     - vdd vss clk inp inn az os0 os1 os2 os3 ibn dec
+     - StrongARM with a NOR latch, decides on the rising edge of clk; az shorts the inputs; 4-bit
+       varactor offset trim; ibn is terminated only
+   * - qc_vmon
+     - vdd vss clk vctrl vpre_lo vpre_hi lo hi
+     - two clocked comparators, lo below vpre_lo and hi above vpre_hi; vctrl sees gates only
+   * - qc_top
+     - vdd vss ref rst rstm pd b0 b1 b2 icp0..3 m0 m1 presel0 presel1 ti1..15 tq1..15 swap az os0..3 ck_i ck_q dec lo hi
+     - the IP; rst holds the PFD, rstm resets /M, the comparator and monitor run on ref
+
+Block figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - tt, 25 C
+     - ss_hot, 125 C
+     - ff_cold, -40 C
+   * - ring, band 0 at 0.15 V / band 7 at 0.50 V (GHz)
+     - 3.43 / 14.66
+     - 2.09 / 9.38
+     - 5.98 / 22.56
+   * - ring relative gain, band mean (1/V)
+     - 0.94-1.12
+     - 0.87-1.02
+     - 0.95-1.17
+   * - ring duty at ck, worst error (%)
+     - 0.41
+     - 0.47
+     - 0.14
+   * - ring and buffer power at 8 GHz (mW)
+     - 1.19
+     - 0.92
+     - 2.13
+   * - pump match window at code 15 (V)
+     - 0.05-0.635
+     - 0.055-0.58
+     - 0.05-0.65
+   * - pump mismatch over 0.15-0.50 V (%)
+     - 0.18
+     - 0.51
+     - 0.08
+   * - Icp at codes 0 / 8 / 15 (uA)
+     - 39.3 / 87.5 / 127.1
+     - 33.4 / 70.9 / 100.7
+     - 51.1 / 115.0 / 168.4
+   * - Icp.R1 spread over rscale 0.8-1.2 (%)
+     - 2.3
+     - 4.1
+     - 1.5
+   * - leakage into vctrl at 125 C (nA)
+     - 5.6
+     - 5.2
+     - 6.0
+   * - PFD reset pulse (ps)
+     - 41.8
+     - 57.1
+     - 32.0
+   * - /2 duty difference I-Q at 8 GHz (%)
+     - 0.03
+     - 0.014
+     - 0.026
+   * - /2 I-Q spacing error at 6.5 and 8 GHz (deg)
+     - 0.22
+     - 0.13
+     - 0.21
+   * - /M, every M at 3.25, 4 and 6 GHz
+     - divides
+     - divides
+     - divides
+   * - mixer step per count (deg of I/Q)
+     - 1.14 (3.25 GHz), 1.00 (4 GHz)
+     - 0.88 (4 GHz)
+     - 1.32 (3.25 GHz)
+   * - mixer duty change over codes (%)
+     - 0.13
+     - 0.49
+     - 0.16
+   * - mixer code step 7 to 8 across the edge, worst excursion (deg)
+     - 0.42
+     - not run
+     - not run
+   * - buffer rise / fall into the flops (ps)
+     - 30.0 / 19.6
+     - 52.1 / 31.5
+     - 17.9 / 12.5
+   * - detector gain (mV/deg)
+     - 8.93
+     - 8.74
+     - 8.99
+   * - detector settling to 0.5 mV after one count (ns)
+     - 4.08
+     - 6.5
+     - 2.57
+   * - comparator offset sigma, 20 seeds / trim range (mV)
+     - 14.0 / +-42.7
+     - 14.0 / +-42.1
+     - not run
+   * - monitor threshold error lo / hi (mV)
+     - 0.15 / 0.15
+     - 0.15 / 0.15
+     - 0.93 / 0.24
+
+The comparator's ff_cold run stopped on a singular-matrix warning that the runner then treated as
+an error; the runner now accepts a warning that gmin stepping recovers from, and that bench has not
+been run again. The mixer duty at ss_hot, the buffer rise at ss_hot and the detector settling at
+ss_hot miss their design targets and are listed in ``doc/failures.rst``.
