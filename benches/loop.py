@@ -66,17 +66,21 @@ def first_fb(corner, folder, p, vc0, vdd, tag="first"):
 
 
 def lock_voltage(corner, folder, p, vc0, vdd):
-    """vctrl at which the ring on transistors runs at n f_ref, one correction from the fitted gain"""
+    """vctrl at which the ring on transistors runs at n f_ref: a step on the fitted gain, then a secant"""
     target = N * F_REF / 2
-    tfirst, f_i, figures = first_fb(corner, folder, p, vc0, vdd, "first")
-    cpu = figures["_cpu_s"]
-    error = f_i / target - 1
-    vc1 = vc0 - error / p["gain"]
-    tfirst, f_i, figures = first_fb(corner, folder, p, vc1, vdd, "first_corrected")
-    cpu += figures["_cpu_s"]
-    print(f"ring and dividers on transistors: I {error * 100:+.3f} % off at {vc0:.4f} V, "
-          f"{(f_i / target - 1) * 100:+.3f} % at {vc1:.4f} V")
-    return vc1, tfirst, f_i / target - 1, cpu
+    volts, errors, cpu = [vc0], [], 0.0
+    for step in range(3):
+        tfirst, f_i, figures = first_fb(corner, folder, p, volts[-1], vdd, f"first{step}")
+        cpu += figures["_cpu_s"]
+        errors.append(f_i / target - 1)
+        if step == 0:
+            volts.append(volts[0] - errors[0] / p["gain"])
+        elif step == 1:
+            slope = (errors[1] - errors[0]) / (volts[1] - volts[0])
+            volts.append(volts[1] - errors[1] / slope)
+    print("ring and dividers on transistors: I " +
+          ", ".join(f"{e * 100:+.3f} % at {v:.4f} V" for v, e in zip(volts, errors)))
+    return volts[-1], tfirst, errors[-1], cpu
 
 
 def transistor_run(corner, folder, p, vc0, rises, tag, vdd):

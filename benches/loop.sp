@@ -10,10 +10,10 @@ vdrv vdrv 0 {vdd}
 vrefs refs 0 pulse(0 {vdd} {tref-10p} 20p 20p {0.5/fref-20p} {1/fref})
 xdref refs ref vdrv 0 qc_bench_drv
 
-* reset of pfd and dividers together, power-down of the ring
+* reset of pfd and dividers together; the ip is powered and biased from the operating point
 vrsts rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 xdrst rsts rst vdrv 0 qc_bench_drv
-vpds pds 0 pwl(0 {vdd} 100p {vdd} 120p 0)
+vpds pds 0 dc 0
 xdpd pds pd vdrv 0 qc_bench_drv
 
 * band, pump code, divider ratio and presets from the logic
@@ -122,6 +122,8 @@ cfq ck_q 0 {4*0.475f + 10f*cwire/0.15f}
 
 * control voltage preset near its locked value
 .ic v(xtop.vctrl)={vc0} v(xtop.xlpf.vz)={vc0}
+* ring kicked from one node, /2 latches set, so both decks start the ring alike
+.ic v(xtop.xvco.n1)=0 v(xtop.xdiv2.qa)=0 v(xtop.xdiv2.qb)={vdd}
 
 .subckt qc_bench_drv in out vdd vss
 nn1 mid in vss vss nmos_lvt l=20n nfin=2 $ kit-like driver, about 20 ps edges

@@ -6,10 +6,10 @@ loop first edge: ring and dividers on transistors from the loop's presets, to ti
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* reset of the dividers, power-down of the ring, as in the loop deck
+* reset of the dividers; power on from the operating point, as in the loop deck
 vrsts rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 xdrst rsts rst vdrv 0 qc_bench_drv
-vpds pds 0 pwl(0 {vdd} 100p {vdd} 120p 0)
+vpds pds 0 dc 0
 xdpd pds pd vdrv 0 qc_bench_drv
 
 * band and divider ratio
@@ -30,6 +30,8 @@ xvco vdd 0 vctrl b0 b1 b2 pd ck qc_vco
 xdiv2 vdd 0 ck pd i q qc_div2
 xdivm vdd 0 i m0 m1 rst fb qc_divm
 .ic v(vctrl)={vc0} v(xlpf.vz)={vc0}
+* ring kicked from one node, /2 latches set, as in the loop deck
+.ic v(xvco.n1)=0 v(xdiv2.qa)=0 v(xdiv2.qb)={vdd}
 
 .subckt qc_bench_drv in out vdd vss
 nn1 mid in vss vss nmos_lvt l=20n nfin=2 $ kit-like driver, about 20 ps edges

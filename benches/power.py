@@ -3,11 +3,13 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
+from loop import lock_voltage  # noqa: E402
 from qclk import bench, measure, spice  # noqa: E402
 from qclk.pll import F_REF, preset, transistor_deck  # noqa: E402
 
-START = 4e-9
 FLOP_LOADS = """* serializer flops, four on each clock, toggling
 xfi1 0 vdd ck_i qi1 qi1 DFFHQNx1_ASAP7_75t_R
 xfi2 0 vdd ck_i qi2 qi2 DFFHQNx1_ASAP7_75t_R
@@ -34,21 +36,26 @@ def main():
     vdd = spice.corners()[corner]["vdd"]
     folder = bench.folder("power", corner)
     p = preset(corner, folder)
-    stop = START + 1 / F_REF
-    text = with_flops(transistor_deck(p, p["vlock"], stop, 2e-9))
+
+    # the reference lined up with fb, so the loop holds 8 GHz through the averaging window
+    vc0, tfirst, _, first_cpu = lock_voltage(corner, folder, p, p["vlock"], vdd)
+    start = tfirst + 0.5e-9
+    stop = start + 1 / F_REF
+    rises = tfirst + np.arange(3) / F_REF
+    text = with_flops(transistor_deck(p, vc0, stop, rises[0], rises))
     figures = spice.run(bench.compose_text(text, corner), folder / "top", "loop")
     data = spice.read_wrdata(folder / "top" / "loop.dat", ["time", "v(xtop.i)", "i(vdd)"])
 
     t = data["time"]
-    inside = t >= START
+    inside = t >= start
     current = -np.trapezoid(data["i(vdd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
     f_ring = 2 * measure.frequency(t[inside], data["v(xtop.i)"][inside], 0.5 * vdd)
 
-    print(f"whole ip on transistors at {corner} (schematic), band {p['band']}, vctrl {p['vlock']:.4f} V, "
-          f"one reference cycle from {START * 1e9:.0f} ns; serializer flops driven, bench drivers on their own supply")
+    print(f"whole ip on transistors at {corner} (schematic), band {p['band']}, vctrl {vc0:.4f} V, locked, "
+          f"one reference cycle from {start * 1e9:.1f} ns; serializer flops driven, bench drivers on their own supply")
     print(f"f_ring_ghz = {f_ring / 1e9:.4f}")
     print(f"total_mw = {1e3 * vdd * current:.3f}")
-    print(f"cpu_min = {(p['cpu'] + figures['_cpu_s']) / 60:.2f}")
+    print(f"cpu_min = {(p['cpu'] + first_cpu + figures['_cpu_s']) / 60:.2f}")
 
 
 if __name__ == "__main__":
