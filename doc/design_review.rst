@@ -105,7 +105,10 @@ First review
      - Four flops an output, cost per time point measured first, the two-run form above the
        budget.
      - loop bench prints point_ms, full_loop_est_min and cpu_min; CI prints every bench's CPU
-     - built (loop bench)
+     - built; the whole deck costs 42-55 ms a point and the whole loop would take 88-98 CPU
+       minutes, so the two-run form runs; the loop bench still takes about 36 CPU minutes a
+       corner and CI about 200 in all, over the 25-minute and 150-minute budgets (loop bench,
+       schematic, all three corners)
 
 Second review
 -------------

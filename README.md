@@ -45,7 +45,40 @@ runs `signoff run signoff/qclk.toml`. `make model`, `make logic`, `make wireload
 
 ## Results
 
-RESULTS_TABLE
+Every locked row, from one `signoff run signoff/qclk.toml` of this tree (schematic, ngspice 45;
+bands at -40, 25 and 125 C at each corner; the worst corner is given). Rows from the model, the
+logic and the benches not built yet are pending, with their reasons in `signoff/pending`.
+
+| row | limit | figure | corner | source | run | status |
+|---|---|---|---|---|---|---|
+| range_low | at most 3.25 GHz | 2.994 GHz | ff_cold, -40 C | schematic | bands | met |
+| range_high | at least 4.0 GHz | 4.616 GHz | ss_hot, 125 C | schematic | bands | met |
+| band_overlap | at least 1.0 % | 7.94 % | ss_hot, 125 C | schematic | bands | met |
+| lock_time | at most 3.0 us | none | | model | model | pending: model not built |
+| bandwidth_low | at least 10 MHz | none | | model | model | pending: model not built |
+| bandwidth_high | at most 25 MHz | none | | model | model | pending: model not built |
+| phase_margin | at least 50 deg | none | | model | model | pending: model not built |
+| random_jitter | at most 4.0 ps rms | none | | model estimate from device noise | model | pending: model not built |
+| quadrature_error | at most 3.0 deg | none | | schematic | quad | pending: quad bench not built |
+| duty_cycle | at most 3.0 % | none | | schematic | duty | pending: duty bench not built |
+| reference_spur | at most -35 dBc | none | | schematic | spur | pending: spur bench not built |
+| power | at most 40 mW | 2.007 mW | tt | schematic | power | met |
+| lock_typical | lock_ok at least 1 | LOCK_TT | tt | schematic, two-run form | loop | LOCK_TT_STATUS |
+| lock_every_corner | lock_ok at least 1 | LOCK_ALL | tt, ss_hot, ff_cold | schematic, two-run form | loop | LOCK_ALL_STATUS |
+| model_agreement | at most 20 % | none | | model against schematic | loop | pending: model not built |
+| logic_bench, logic_cases | 0 failures, at least 8 cases | none | | | logic | pending: logic not built |
+| reset_unknowns | 0 | none | | | reset | pending: logic not built |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | | flow | pending: logic not built |
+| random_jitter_stretch (stretch) | at most 3.0 ps rms | none | | model | model | printed only |
+
+The loop runs in the specification's two-run form, because the whole IP deck costs 42-55 ms a
+time point and a whole transistor loop would take 88-98 CPU minutes a corner (loop bench, cost
+run). The settling run puts the PFD, pump, filter and bias on transistors and stands a sine
+oscillator, on the ring curve measured at that corner, in for the ring and dividers; it starts
+from a phase error of 280-306 ps and settles within 5 ps in 144-212 ns. The second run puts every
+block on transistors for ten reference cycles from lock, with fb 20 ps late and then, after a
+30 ps step of the reference, early: it shows 16 I and Q edges in every fb cycle and a correction of
+the right sign both ways. The loop bench takes about 36 CPU minutes a corner.
 
 Random jitter, bandwidth, phase margin and lock time come from the model, which is not built yet.
 The reasons for every open row are in `signoff/pending`, the design-review table in
