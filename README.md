@@ -63,8 +63,8 @@ logic and the benches not built yet are pending, with their reasons in `signoff/
 | duty_cycle | at most 3.0 % | none | | schematic | duty | pending: duty bench not built |
 | reference_spur | at most -35 dBc | none | | schematic | spur | pending: spur bench not built |
 | power | at most 40 mW | 2.007 mW | tt | schematic | power | met |
-| lock_typical | lock_ok at least 1 | LOCK_TT | tt | schematic, two-run form | loop | LOCK_TT_STATUS |
-| lock_every_corner | lock_ok at least 1 | LOCK_ALL | tt, ss_hot, ff_cold | schematic, two-run form | loop | LOCK_ALL_STATUS |
+| lock_typical | lock_ok at least 1 | 1 | tt | schematic, two-run form | loop | met |
+| lock_every_corner | lock_ok at least 1 | 1 at each corner | tt, ss_hot, ff_cold | schematic, two-run form | loop | met |
 | model_agreement | at most 20 % | none | | model against schematic | loop | pending: model not built |
 | logic_bench, logic_cases | 0 failures, at least 8 cases | none | | | logic | pending: logic not built |
 | reset_unknowns | 0 | none | | | reset | pending: logic not built |
@@ -78,7 +78,7 @@ oscillator, on the ring curve measured at that corner, in for the ring and divid
 from a phase error of 280-306 ps and settles within 5 ps in 144-212 ns. The second run puts every
 block on transistors for ten reference cycles from lock, with fb 20 ps late and then, after a
 30 ps step of the reference, early: it shows 16 I and Q edges in every fb cycle and a correction of
-the right sign both ways. The loop bench takes about 36 CPU minutes a corner.
+the right sign both ways. The loop bench takes about 34-36 CPU minutes a corner; the whole CI run took 45 minutes of wall time and 199 CPU minutes on 8 cores.
 
 Random jitter, bandwidth, phase margin and lock time come from the model, which is not built yet.
 The reasons for every open row are in `signoff/pending`, the design-review table in
