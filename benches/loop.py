@@ -6,13 +6,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from qclk import bench, measure, spice  # noqa: E402
-from qclk.pll import BENCHES, CYCLES, F_REF, M_CODE, N, edges_of, preset, transistor_deck  # noqa: E402
+from qclk.pll import BENCHES, CYCLES, F_REF, M_CODE, N, RELEASE, edges_of, preset, transistor_deck  # noqa: E402
 
 ERROR_START = 300e-12
 ERROR_CHECK = 20e-12
 STEP_AT = 5
 STEP = -30e-12
-RELEASE = 3e-9
 FIRST_SPAN = 4.5e-9
 COST_STOP = 2e-9
 TOLERANCE = 5e-12

@@ -11,6 +11,8 @@ CODES = (8, 7)
 CROSSOVER = 10e6
 LEVEL_FRACTION = 0.5
 CYCLES = 10
+# the dividers leave reset here, after the ring and its duty loop have settled
+RELEASE = 3e-9
 BENCHES = spice.ROOT / "benches"
 
 
@@ -63,7 +65,7 @@ def preset(corner, folder, n=N):
 
 def transistor_deck(p, vc0, tstop, tref, rises=None):
     """the whole ip deck; rises, if given, are the reference's rising edges in place of its pulse train"""
-    text = bench.set_params((BENCHES / "loop.sp").read_text(), tstop=f"{tstop:.6g}", tref=f"{tref:.6g}",
+    text = bench.set_params((BENCHES / "loop.sp").read_text(), tstop=f"{tstop:.6g}", tref=f"{tref:.6g}", trel=f"{RELEASE:.6g}",
                             band=p["band"], code=p["code"], mcode=M_CODE, di=CODES[0], dq=CODES[1], vc0=vc0)
     if rises is not None:
         text = bench.set_source(text, "vrefs", reference_pwl(rises))
