@@ -8,7 +8,7 @@ loop:
 	$(PYTHON) -m qclk.bench loop --corner $(CORNER)
 
 bench:
-	$(PYTHON) -m qclk.bench $(BLOCK) --corner $(CORNER)
+	$(PYTHON) -m qclk.bench $(BLOCK) --corner $(CORNER)$(if $(AT), --at '$(AT)')
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -16,7 +16,14 @@ test:
 signoff:
 	signoff run signoff/qclk.toml
 
-model logic wireload datasheet:
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+logic:
+	$(PYTHON) benches/logic.py
+	$(PYTHON) benches/reset.py
+
+wireload datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

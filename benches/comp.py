@@ -1,118 +1,18 @@
 import argparse
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from qclk import bench, spice
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from qclk import bench, spice  # noqa: E402
 
-STEP = 1e-12
+BENCHES = Path(__file__).resolve().parent
 EDGE = 50e-12
 SIGMA = 0.010
 SEEDS = 20
-RESOLUTION = 0.25e-3
 TRANSFER_MV = [2.0, -2.0, 0.5, -0.5, 0.2, -0.2]
-
-DECK = """comp bench
-vsup vdd 0 {{vdd}}
-vgnd vss 0 0
-vcmp vddc 0 {{vdd}}
-
-* reference clock with real edges
-vck sck 0 pulse(0 {{vdd}} {edge} 20p 20p 1.98n 4n)
-xd1 vdd vss sck d1 drv_inv
-xd2 vdd vss d1 clk drv_inv
-
-* inputs through the detector's output resistance and capacitance
-vp sp 0 {inp}
-vn sn 0 {inn}
-rp sp inp {{50k*rscale}}
-cp inp 0 {{10f*cscale}}
-rn sn inn {{50k*rscale}}
-cn inn 0 {{10f*cscale}}
-
-vaz az 0 dc 0
-vo0 os0 0 dc 0
-vo1 os1 0 dc 0
-vo2 os2 0 dc 0
-vo3 os3 0 dc 0
-ibias vdd ibn dc 10u
-
-xcomp vddc vss clk inp inn az os0 os1 os2 os3 ibn dec {cell}
-{load}
-
-.subckt drv_inv vdd vss a y
-nn y a vss vss nmos_lvt l=20n nfin=3
-np y a vdd vdd pmos_lvt l=20n nfin=3
-.ends drv_inv
-
-{cells}
-.control
-* vectors made before the first analysis live in the constant plot and survive every tran
-let vdd = {vdd}
-let cm = {cm}
-let lo = 0
-let hi = 0
-let n = 0
-let mid = 0
-let d = 0
-let trip = 0
-let trim = 0
-let rest = 0
-{control}
-echo bench done
-.endc
-.end
-"""
-
-FLOP_LOAD = "xff vss vdd clk dec qn DFFHQNx1_ASAP7_75t_R"
-CAP_LOAD = "cdec dec 0 0.5f"
-
-
-def set_code(code):
-    return "\n".join(f"alter vo{bit} dc = {'vdd' if code >> bit & 1 else 0}" for bit in range(4))
-
-
-def decide(tstop):
-    """one decision from the operating point; d is dec at the end, undecided is an error"""
-    return f"""tran {STEP:.3g} {tstop:.4g} 0 {STEP:.3g}
-let d = v(dec)[length(v(dec)) - 1]
-if d > 0.25 * vdd
-if d < 0.75 * vdd
-echo error: comparator undecided
-end
-end"""
-
-
-def bisect(tag, low, high, steps, tstop):
-    """trip point: the inp - inn at which dec changes, by bisection; prints 'trip TAG value'"""
-    return f"""let lo = {low}
-let hi = {high}
-let n = 0
-while n < {steps}
-let mid = (lo + hi) / 2
-alter vp dc = cm + mid / 2
-alter vn dc = cm - mid / 2
-{decide(tstop)}
-if d > cm
-let hi = mid
-else
-let lo = mid
-end
-let n = n + 1
-end
-let trip = (lo + hi) / 2
-echo trip {tag} $&trip"""
-
-
-def successive(tag, tstop):
-    """offset trim with az high, msb first; a decision of 1 means the trip is below zero, so the bit stays"""
-    lines = ["alter vaz dc = vdd", "alter vp dc = cm", "alter vn dc = cm", set_code(0), "let trim = 0"]
-    for bit in (3, 2, 1, 0):
-        lines += [f"alter vo{bit} dc = vdd", decide(tstop), "if d < cm", f"alter vo{bit} dc = 0", "else",
-                  f"let trim = trim + {2 ** bit}", "end"]
-    lines += ["alter vaz dc = 0", f"echo code {tag} $&trim"]
-    return "\n".join(lines)
 
 
 def parse(log, word):
@@ -149,15 +49,19 @@ def mismatch_cell(seed):
     return name, "\n".join(lines)
 
 
-def run(corner, tag, control, vdd, cell="qc_comp", cells="", load=CAP_LOAD, inp=None, inn=None):
+def run(corner, tag, deck="comp.sp", cell=None, sources=None, **params):
+    """one deck with its parameters set; a mismatch copy of the comparator stands in when cell is given"""
     folder = bench.folder("comp", corner, tag)
-    folder.mkdir(parents=True, exist_ok=True)
-    cm = vdd / 2
-    text = DECK.format(edge=f"{EDGE:.3g}", inp=inp or f"dc {cm}", inn=inn or f"dc {cm}", cell=cell,
-                       load=load, cells=cells, vdd=vdd, cm=cm, control=control)
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    figures = spice.run(bench.compose(deck, corner, cells=["qc_comp"]), folder, "comp")
+    text = bench.set_params((BENCHES / deck).read_text(), **params)
+    for name, value in (sources or {}).items():
+        text = bench.set_source(text, name, value)
+    extra = ""
+    if cell is not None:
+        name, extra = cell
+        text, count = re.subn(r"(?m)^(xcomp .* dec) qc_comp$", rf"\1 {name}", text)
+        if count != 1:
+            raise KeyError("the deck has no single comparator instance")
+    figures = spice.run(bench.compose_text(text, corner, cells=["qc_comp"], extra=extra), folder, "comp")
     log = (folder / "comp.log").read_text(errors="replace")
     return figures, log
 
@@ -184,10 +88,11 @@ def crossings(time, wave, level, rising=True):
     return np.array(out)
 
 
-def decision_times(time, clk, dec, level, edges):
-    """clk rise to the first dec change after it, one per clock edge"""
+def decision_times(time, clk, dec, level, edges, dec_level=None):
+    """clk rise to the first dec change through dec_level (level when not given) after it, one per clock edge"""
+    dec_level = level if dec_level is None else dec_level
     rises = crossings(time, clk, level, True)
-    changes = np.sort(np.concatenate([crossings(time, dec, level, True), crossings(time, dec, level, False)]))
+    changes = np.sort(np.concatenate([crossings(time, dec, dec_level, True), crossings(time, dec, dec_level, False)]))
     out = []
     for t in rises[:edges]:
         later = changes[(changes > t) & (changes < t + 1e-9)]
@@ -202,6 +107,9 @@ def selftest():
     found = decision_times(time, clk, dec, 0.5, 2)
     assert np.allclose(found, [100e-12, 100e-12], atol=2e-12), found
     assert np.isnan(decision_times(time, clk, np.zeros_like(time), 0.5, 1)[0])
+    slow = np.clip((time - 2.1e-9) / 0.2e-9, 0, 1) * 0.4 + 0.55
+    assert abs(decision_times(time, clk, slow, 0.5, 1, 0.8)[0] - 225e-12) < 2e-12
+    assert np.isnan(decision_times(time, clk, slow, 0.5, 1)[0])
     assert abs(crossings(time, time, 5e-9, True)[0] - 5e-9) < 1e-12
     assert len(crossings(time, time, 5e-9, False)) == 0
     log = "trip c0 -1.5e-02\ntrip c15 2.0e-02\nnoise = 3\ntrip bad x\n"
@@ -232,36 +140,28 @@ def main():
     cpu = 0.0
 
     # decision window from two large decisions, one of each sign
-    lines = [set_code(8), "set wr_singlescale", "set wr_vecnames"]
-    for name, sign in (("low", -1), ("high", 1)):
-        lines += [f"alter vp dc = cm + {sign * 0.015}", f"alter vn dc = cm - {sign * 0.015}",
-                  f"tran {STEP:.3g} 1n 0 {STEP:.3g}", f"wrdata window_{name}.txt v(clk) v(dec)"]
-    figures, log = run(corner, "window", "\n".join(lines), vdd)
+    figures, log = run(corner, "window", mode=1)
     cpu += figures["_cpu_s"]
     first = []
-    for name in ("low", "high"):
+    for name, toward in (("low", 0.25), ("high", 0.75)):
         data = spice.read_wrdata(bench.folder("comp", corner, "window") / f"window_{name}.txt",
                                  ["time", "v(clk)", "v(dec)"])
-        first.append(decision_times(data["time"], data["v(clk)"], data["v(dec)"], cm, 1)[0])
-    if np.all(np.isnan(first)):
-        raise spice.SimError("no decision in the window runs")
-    tstop = EDGE + 4 * np.nanmax(first) + 50e-12
-    print(f"# decision window {np.nanmax(first) * 1e12:.1f} ps at 15 mV, runs stop at {tstop * 1e12:.0f} ps")
+        first.append(decision_times(data["time"], data["v(clk)"], data["v(dec)"], cm, 1, toward * vdd)[0])
+    if np.any(np.isnan(first)):
+        raise spice.SimError("no decision in a window run")
+    tdec = EDGE + 4 * max(first) + 50e-12
+    print(f"# decision window {max(first) * 1e12:.1f} ps at 30 mV, runs stop at {tdec * 1e12:.0f} ps")
 
     # trim sweep, the ends first, then each code bracketed from a straight line between them
-    control = []
-    for code in (0, 15):
-        control += [set_code(code), bisect(f"c{code}", -0.08, 0.08, 10, tstop)]
-    figures, log = run(corner, "trim_ends", "\n".join(control), vdd)
+    figures, log = run(corner, "trim_ends", mode=2, tdec=tdec, codelo=0, codehi=15, codestep=15, tripa=0.0,
+                       tripb=0.0, span=0.08, steps=10)
     cpu += figures["_cpu_s"]
     ends = parse(log, "trip")
     low, high = (check_trip(ends.get(k, np.nan), -0.08, 0.08, 10) for k in ("c0", "c15"))
     guess = {code: low + (high - low) * code / 15 for code in range(1, 15)}
     span = max(0.004, abs(high - low) / 15)
-    control = []
-    for code in range(1, 15):
-        control += [set_code(code), bisect(f"c{code}", guess[code] - span, guess[code] + span, 6, tstop)]
-    figures, log = run(corner, "trim", "\n".join(control), vdd)
+    figures, log = run(corner, "trim", mode=2, tdec=tdec, codelo=1, codehi=14, codestep=1, tripa=low, tripb=high,
+                       span=span, steps=6)
     cpu += figures["_cpu_s"]
     trips = parse(log, "trip")
     trip = np.array([low] + [check_trip(trips.get(f"c{code}", np.nan), guess[code] - span, guess[code] + span, 6)
@@ -273,39 +173,32 @@ def main():
 
     # transfer at 250 MHz around the trip of code 8, flop load
     values = [trip[8] + v * 1e-3 for v in TRANSFER_MV]
-    control = f"""{set_code(8)}
-tran {STEP:.3g} {EDGE + 4e-9 * len(values) + 0.5e-9:.4g} 0 {STEP:.3g}
-meas tran idd avg i(vcmp) from={EDGE:.4g} to={EDGE + 4e-9 * len(values):.4g}
-set wr_singlescale
-set wr_vecnames
-wrdata transfer.txt v(clk) v(dec)"""
-    figures, log = run(corner, "transfer", control, vdd, load=FLOP_LOAD,
-                       inp=staircase(values, cm, 1), inn=staircase(values, cm, -1))
+    pstop = EDGE + 4e-9 * len(values)
+    figures, log = run(corner, "transfer", deck="comp_transfer.sp", tstop=pstop + 0.5e-9, pstart=EDGE, pstop=pstop,
+                       sources={"vp": staircase(values, cm, 1), "vn": staircase(values, cm, -1)})
     cpu += figures["_cpu_s"]
     if "idd" not in figures:
         raise spice.SimError("supply current not measured")
     power_uw = -figures["idd"] * vdd * 1e6
     data = spice.read_wrdata(bench.folder("comp", corner, "transfer") / "transfer.txt", ["time", "v(clk)", "v(dec)"])
     rises = crossings(data["time"], data["v(clk)"], cm, True)[:len(values)]
+    if len(rises) < len(values):
+        raise spice.SimError("clock edges missing")
     errors = 0
     for k, t in enumerate(rises):
         level = np.interp(t + 1.5e-9, data["time"], data["v(dec)"])
         want = values[k] > trip[8]
         errors += int((level > cm) != want)
         print(f"# transfer {TRANSFER_MV[k]:+.1f} mV from the trip: dec {int(level > cm)}")
-    if len(rises) < len(values):
-        raise spice.SimError("clock edges missing")
-    times = decision_times(data["time"], data["v(clk)"], data["v(dec)"], cm, len(values))
+    # the first decision starts from the operating point, where dec rests above cm
+    times = decision_times(data["time"], data["v(clk)"], data["v(dec)"], cm, len(values))[1:]
+    if np.any(np.isnan(times)):
+        raise spice.SimError("a transfer decision did not come within 1 ns")
 
     # mismatch seeds: untrimmed offset, trim by successive approximation with az, residual
     offsets, residuals, codes = [], [], []
     for seed in range(1, args.seeds + 1):
-        name, text = mismatch_cell(seed)
-        control = "\n".join([set_code(8), bisect("raw", -0.064, 0.064, 8, tstop), successive("sar", tstop)])
-        figures, log = run(corner, f"seed{seed}", control + "\n" + "\n".join([
-            "let rest = trim", *[f"if rest >= {2 ** b}\nalter vo{b} dc = vdd\nlet rest = rest - {2 ** b}\nelse\nalter vo{b} dc = 0\nend"
-                              for b in (3, 2, 1, 0)],
-            bisect("left", -0.008, 0.008, 6, tstop)]), vdd, cell=name, cells=text)
+        figures, log = run(corner, f"seed{seed}", mode=3, tdec=tdec, cell=mismatch_cell(seed))
         cpu += figures["_cpu_s"]
         raw = check_trip(parse(log, "trip").get("raw", np.nan), -0.064, 0.064, 8)
         left = check_trip(parse(log, "trip").get("left", np.nan), -0.008, 0.008, 6)

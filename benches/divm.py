@@ -5,140 +5,82 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from qclk import bench, spice
+from qclk import bench, measure, spice  # noqa: E402
 
-RATIOS = {13: (0, 0), 14: (1, 0), 15: (0, 1), 16: (1, 1)}
-BAND_GHZ = [3.25, 4.0]
-SPEED_GHZ = [6.0, 12.0]
-SPEED_RATIOS = [13, 16]
+RATIOS = (13, 14, 15, 16)
+BAND_GHZ = [3.25, 4.0, 6.0]
+SPEED_GHZ = [12.0]
 RESET_CYCLES = 2.5
-PERIODS = 1
+PERIODS = 2
+# the first fb edge comes a full count after release, then PERIODS more counts and a margin
+COUNTS = (PERIODS + 1) * max(RATIOS) + 3
 OTHER_END = {"tt": [], "ss_hot": [-40], "ff_cold": [125]}
 
-HEAD = """divm bench at {ghz} GHz, every ratio
-.subckt divm_inv a y vdd vss nf=3
-Nn y a vss vss nmos_lvt l=20n nfin={{nf}}
-Np y a vdd vdd pmos_lvt l=20n nfin={{nf}}
-.ends
 
-* the detector's fb gates: one pmos fin and two nmos fins
-.subckt divm_fbload a vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=2
-Np y a vdd vdd pmos_lvt l=20n nfin=1
-.ends
-
-vdd vdd 0 {{vdd}}
-vss vss 0 0
-vin in0 0 pulse(0 {{vdd}} 0 {edge} {edge} {width} {period})
-vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
-"""
-
-# one copy per ratio: the /2 output stage as driver, a mixer input beside it, the detector's fb gates as load
-COPY = """
-vs{m} vdd_{m} 0 {{vdd}}
-xa{m} in0 a{m} vdd vss divm_inv nf=3
-xb{m} a{m} in{m} vdd vss divm_inv nf=4
-xl{m}a in{m} la{m} vdd vss divm_inv nf=4
-xl{m}b in{m} lb{m} vdd vss divm_inv nf=4
-xdiv{m} vdd_{m} vss in{m} {m0} {m1} rst fb{m} qc_divm
-xfb{m} fb{m} vdd vss divm_fbload
-"""
-
-TAIL = """
-.control
-tran 0.25p {stop} 0 1p
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt v(rst) {vectors}
-echo bench done
-.endc
-.end
-"""
-
-
-def deck_text(ghz, ratios):
-    period = 1e-9 / ghz
-    edge = min(20e-12, period / 5)
-    release = RESET_CYCLES * period
-    stop = release + (2 + PERIODS * max(ratios) + 1) * period
-    text = HEAD.format(ghz=ghz, edge=f"{edge:.4e}", width=f"{period / 2 - edge:.5e}",
-                       period=f"{period:.5e}", release=f"{release:.5e}", release_end=f"{release + edge:.5e}")
-    vectors = []
-    for m in ratios:
-        m0, m1 = RATIOS[m]
-        text += COPY.format(m=m, m0="vdd" if m0 else "vss", m1="vdd" if m1 else "vss")
-        vectors += [f"v(in{m})", f"v(fb{m})", f"i(vs{m})"]
-    text += TAIL.format(stop=f"{stop:.5e}", vectors=" ".join(vectors))
-    return text, period, release
-
-
-def rising(t, v, level):
-    """rising crossing times by linear interpolation"""
-    index = np.nonzero((v[:-1] <= level) & (v[1:] > level))[0]
-    return t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-
-
-def analyse(t, clock, fb, vdd, release, ratio):
-    """count from release to the first fb edge, fb period in input cycles, fb low in reset"""
+def analyse(t, rst, clock, fb, vdd, ratio):
+    """first count from the release, counts of the following fb periods, fb steady in reset"""
     half = vdd / 2
-    ins = rising(t, clock, half)
-    fbs = rising(t, fb, half)
-    held = t < release
-    result = {"ok": 0.0, "held_low": 1.0 if fb[held & (t > release / 2)].max() < 0.1 * vdd else 0.0}
-    fbs_after = fbs[fbs > release]
-    if len(fbs_after) < PERIODS + 1:
+    release = measure.edges(t, rst, half, "fall")[-1]
+    ins = measure.edges(t, clock, half, "rise", need=2)
+    fbs = measure.edges(t, fb, half, "rise")
+    held = (t > release / 2) & (t < release)
+    swing = float(fb[held].max() - fb[held].min())
+    result = {"ok": 0.0, "held": 1.0 if swing < 0.1 * vdd else 0.0, "fb_reset_v": float(np.mean(fb[held])),
+              "release": release}
+    after = fbs[fbs > release]
+    if after.size < PERIODS + 1:
         return result
-    counts = [int(np.sum((ins > a) & (ins < b))) for a, b in zip(fbs_after[:-1], fbs_after[1:])]
-    first = int(np.sum((ins > release) & (ins < fbs_after[0])))
-    cause = ins[ins < fbs_after[0]][-1]
+    counts = measure.counts_between(ins, after)
+    first = measure.first_count(release, ins, fbs)
     result.update({
-        "ok": 1.0 if all(c == ratio for c in counts) and result["held_low"] == 1.0 else 0.0,
+        "ok": 1.0 if first == ratio and all(c == ratio for c in counts) and result["held"] == 1.0 else 0.0,
         "first_count": float(first),
-        "delay_ps": float(np.mean([f - ins[ins < f][-1] for f in fbs_after])) * 1e12,
+        "delay_ps": float(np.mean([f - ins[ins < f][-1] for f in after])) * 1e12,
         "counts": counts,
     })
     return result
 
 
 def selftest():
-    period, vdd, release = 250e-12, 0.7, 2.6e-9
-    t = np.arange(0, 20e-9, 1e-12)
+    period, vdd = 250e-12, 0.7
+    t = np.arange(0, 30e-9, 1e-12)
     clock = vdd * ((t % period) < period / 2)
-    edges = 11 * period + period * np.arange(6) * 13 + 126e-12
-    fb = vdd * np.array([np.any((x >= edges) & (x < edges + period * 6)) for x in t])
-    r = analyse(t, clock, fb, vdd, release, 13)
-    assert r["ok"] == 1.0 and r["first_count"] == 1 and abs(r["delay_ps"] - 126) < 2, r
-    assert analyse(t, clock, fb, vdd, release, 14)["ok"] == 0.0
+    release = 2.6e-9
+    rst = vdd * (t < release)
+    fb_edges = 23 * period + period * np.arange(6) * 13 + 126e-12
+    fb = vdd * np.array([np.any((x >= fb_edges) & (x < fb_edges + period * 6)) for x in t])
+    r = analyse(t, rst, clock, fb, vdd, 13)
+    assert r["ok"] == 1.0 and r["first_count"] == 13 and abs(r["delay_ps"] - 126) < 2, r
+    assert analyse(t, rst, clock, fb, vdd, 14)["ok"] == 0.0
+    early = vdd * np.array([np.any((x >= fb_edges - 12 * period) & (x < fb_edges - 6 * period)) for x in t])
+    assert analyse(t, rst, clock, early, vdd, 13)["first_count"] == 1
     print("selftest ok")
 
 
-def run(corner, ghz, ratios, temp=None):
+def run(corner, ghz, temp=None):
     vdd = spice.corners()[corner]["vdd"]
-    text, period, release = deck_text(ghz, ratios)
     tag = f"f{ghz}_t{'nom' if temp is None else temp}"
     folder = bench.folder("divm", corner, tag)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    figures = bench.run_deck("divm", corner, temp=temp, tag=tag, deck=deck)
-    names = ["time"] + [f"{p}({s}{m})" for m in ratios for p, s in (("v", "in"), ("v", "fb"), ("i", "vs"))]
+    text = bench.set_params((spice.ROOT / "benches" / "divm.sp").read_text(), ghz=ghz, cycles=RESET_CYCLES,
+                            counts=COUNTS)
+    figures = spice.run(bench.compose_text(text, corner, temp), folder, "divm")
+    names = ["time", "v(rst)"] + [f"{p}({s}{m})" for m in RATIOS for p, s in (("v", "in"), ("v", "fb"), ("i", "vs"))]
     w = spice.read_wrdata(folder / "wave.txt", names)
     t = w["time"]
     out = {"cpu_s": figures["_cpu_s"]}
-    busy = t > release + 2 * period
-    for m in ratios:
-        r = analyse(t, w[f"v(in{m})"], w[f"v(fb{m})"], vdd, release, m)
-        out[m] = r
+    for m in RATIOS:
+        r = analyse(t, w["v(rst)"], w[f"v(in{m})"], w[f"v(fb{m})"], vdd, m)
+        busy = t > r["release"] + 2e-9 / ghz
         r["power_mw"] = float(-np.trapezoid(w[f"i(vs{m})"][busy], t[busy]) / (t[busy][-1] - t[busy][0]) * vdd * 1e3)
+        out[m] = r
     return out
 
 
 def sweep(corner, temp, bands, speeds):
-    """every ratio at the band frequencies, the fastest and slowest ratio up the speed list"""
-    out, cpu = {}, 0.0
-    base = {}
+    """every ratio at the band frequencies and up the speed list"""
+    out, cpu, base = {}, 0.0, {}
     for ghz in bands:
-        r = run(corner, ghz, list(RATIOS), temp)
+        r = run(corner, ghz, temp)
         cpu += r.pop("cpu_s")
         base[ghz] = r
         label = f"{ghz:g}".replace(".", "g")
@@ -150,18 +92,24 @@ def sweep(corner, temp, bands, speeds):
     for ghz in speeds:
         if top == 0.0:
             break
-        r = run(corner, ghz, SPEED_RATIOS, temp)
+        r = run(corner, ghz, temp)
         cpu += r.pop("cpu_s")
-        if not all(r[m]["ok"] == 1.0 for m in SPEED_RATIOS):
+        if not all(r[m]["ok"] == 1.0 for m in RATIOS):
             break
         top = ghz
     out["f_max_ghz"] = top
     out["f_max_is_sweep_end"] = 1.0 if top == (speeds or bands)[-1] else 0.0
-    last = base[max(bands)]
-    out["first_count"] = max(last[m].get("first_count", float("nan")) for m in RATIOS)
-    out["first_count_min"] = min(last[m].get("first_count", float("nan")) for m in RATIOS)
-    out["delay_ps"] = max(last[m].get("delay_ps", float("nan")) for m in RATIOS)
-    out["power_mw"] = max(last[m]["power_mw"] for m in RATIOS)
+    every = [base[g][m] for g in bands for m in RATIOS]
+    for m in RATIOS:
+        counts = {base[g][m].get("first_count", float("nan")) for g in bands}
+        out[f"first_count_m{m}"] = counts.pop() if len(counts) == 1 else float("nan")
+    out["fb_reset_v_min"] = min(r["fb_reset_v"] for r in every)
+    for ghz in bands:
+        label = f"{ghz:g}".replace(".", "g")
+        delays = [base[ghz][m].get("delay_ps", float("nan")) for m in RATIOS]
+        out[f"delay_ps_{label}"] = max(delays)
+        out[f"delay_min_ps_{label}"] = min(delays)
+    out["power_mw"] = max(base[4.0][m]["power_mw"] for m in RATIOS) if 4.0 in base else float("nan")
     out["cpu_s"] = cpu
     return out
 
@@ -177,11 +125,12 @@ def main():
     results = dict(sweep(args.corner, None, BAND_GHZ, SPEED_GHZ))
     for temp in OTHER_END[args.corner]:
         label = f"_t{'m' if temp < 0 else ''}{abs(temp)}"
-        for key, value in sweep(args.corner, temp, [6.0], []).items():
+        for key, value in sweep(args.corner, temp, [4.0, 6.0], []).items():
             results[key + label] = value
     print("source = schematic")
     for key, value in results.items():
         print(f"{key} = {value:.6g}")
+    print(f"cpu_min = {sum(v for k, v in results.items() if k.startswith('cpu_s')) / 60:.2f}")
 
 
 if __name__ == "__main__":

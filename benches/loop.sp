@@ -1,6 +1,7 @@
-loop: the whole ip on transistors, from preset codes with a phase error at the pfd
-.param tstop=60n tref=6n trel=3n fref=250e6 band=3 code=8 mcode=3 di=8 dq=7 vc0=0.3
+loop: the whole ip on transistors, pfd and dividers released together a clock-to-q after a reference edge
+.param tstop=60n tmax=2p tref=3n trel=3.05n fref=250e6 band=3 code=8 mcode=3 di=8 dq=7 vc0=0.3
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 .option method=trap
 
 vdd vdd 0 {vdd}
@@ -135,8 +136,8 @@ np2 out mid vdd vdd pmos_lvt l=20n nfin=4 $ second stage, twice the first
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&tstop 0 2p
-wrdata loop.dat v(ref) v(xtop.fb) v(xtop.i) v(xtop.q) v(xtop.vctrl) v(ck_i) v(ck_q) i(vdd)
+tran 1p $&tstop 0 $&tmax
+wrdata loop.dat v(ref) v(rst) v(xtop.fb) v(xtop.i) v(xtop.q) v(xtop.vctrl) v(ck_i) v(ck_q) i(vdd)
 echo bench done
 .endc
 .end

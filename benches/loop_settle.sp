@@ -1,18 +1,24 @@
-loop settling: pfd, pump, filter and bias on transistors, ring and dividers as a fitted oscillator
-.param tstop=400n tref=7.7n trel=6.7n fref=250e6 code=8 vc0=0.3
+loop settling: pfd, pump, filter and bias on transistors from the logic's release, ring and dividers as a fitted oscillator
+.param tstop=800n tmax=2p tref=20p tcq=50p fref=250e6 code=8
 .csparam tstop={tstop}
+.csparam tmax={tmax}
+.option method=trap
 
 vdd vdd 0 {vdd}
 
-* reference through a driver, first edge at tref
+* reference through a driver; its edge at tref releases the loop
 vrefs refs 0 pulse(0 {vdd} {tref-10p} 20p 20p {0.5/fref-20p} {1/fref})
 xdref refs ref vdd 0 qc_bench_drv
 
-* pfd held in reset until trel
-vrsts rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
+* the logic's release, a flop's clock-to-q after that edge: pfd reset and mid preset fall together
+vrsts rsts 0 pwl(0 {vdd} {tref+tcq-10p} {vdd} {tref+tcq+10p} 0)
 xdrst rsts rst vdd 0 qc_bench_drv
+xdmid rsts presel1 vdd 0 qc_bench_drv
+vlo lo 0 0
+rps0 lo presel0 1k
+rpd lo pd 1k
 
-* pump code, presets off
+* pump code
 vi0 i0s 0 dc {vdd*(code - 2*floor(code/2))}
 ri0 i0s icp0 1k
 vi1 i1s 0 dc {vdd*(floor(code/2) - 2*floor(code/4))}
@@ -21,22 +27,21 @@ vi2 i2s 0 dc {vdd*(floor(code/4) - 2*floor(code/8))}
 ri2 i2s icp2 1k
 vi3 i3s 0 dc {vdd*floor(code/8)}
 ri3 i3s icp3 1k
-vlo lo 0 0
-rpd lo pd 1k
-rps0 lo presel0 1k
-rps1 lo presel1 1k
 
-* transistor blocks
+* transistor blocks; vctrl starts on vpre_mid from the operating point
 xbias vdd 0 pd ibn_cp ibn_mix ibn_cmp vpre_lo vpre_mid vpre_hi qc_bias
 xpfd vdd 0 ref fb rst up upb dn dnb qc_pfd
 xcp vdd 0 up upb dn dnb icp0 icp1 icp2 icp3 ibn_cp presel0 presel1 vpre_lo vpre_mid vpre_hi vctrl qc_cp
 xlpf vctrl 0 qc_lpf
+cw_vctrl vctrl 0 {cwire}
+cw_fb fb 0 {cwire}
 
-* ring and dividers: a sine at the ring's fitted frequency over n, squared by the driver
+* ring and dividers: a sine at the ring's fitted frequency over n, rising through mid-swing at t = 0,
+* squared by the driver; its edge there falls inside the pfd's reset, so the first fb edge the pfd
+* sees comes one whole period later, as /m gives it after a full count
 afb vctrl fbs fbsine
 .model fbsine sine(cntl_array=[0 0.7] freq_array=[200e6 300e6] out_low=0 out_high=0.7)
 xdfb fbs fb vdd 0 qc_bench_drv
-.ic v(vctrl)={vc0} v(xlpf.vz)={vc0}
 
 .subckt qc_bench_drv in out vdd vss
 nn1 mid in vss vss nmos_lvt l=20n nfin=2 $ kit-like driver, about 20 ps edges
@@ -48,8 +53,8 @@ np2 out mid vdd vdd pmos_lvt l=20n nfin=4 $ second stage, twice the first
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&tstop 0 2p
-wrdata settle.dat v(ref) v(fb) v(vctrl)
+tran 1p $&tstop 0 $&tmax
+wrdata settle.dat v(ref) v(fb) v(fbs) v(vctrl) v(rst)
 echo bench done
 .endc
 .end

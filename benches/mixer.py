@@ -7,7 +7,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from qclk import bench, spice  # noqa: E402
 
-TITLE = "mixer bench: two mixers at codes D and 15-D, each to its buffer and flops"
+BENCHES = Path(__file__).resolve().parent
 FREQS = (3.25e9, 4.0e9)
 VCTRL = 0.325
 BAND = 3
@@ -17,34 +17,11 @@ EDGE = 10e-12
 RESET = 0.21e-9
 
 
-def inverter(name, a, y, nfin=2):
-    return (f"N{name}n {y} {a} 0 0 nmos_lvt l=20n nfin={nfin}\n"
-            f"N{name}p {y} {a} vdd vdd pmos_lvt l=20n nfin={nfin}\n")
-
-
-def clocks(freq):
-    """the mixer inputs: the real /2 from a ring-like clock, else two 90 degree clocks"""
-    period = 1 / freq
-    if (spice.ROOT / "spice" / "qc_div2.sp").exists():
-        half = period / 2
-        text = f"Vck cks 0 pulse(0 {{vdd}} 100p {EDGE} {EDGE} {half / 2 - EDGE} {half})\n"
-        text += inverter("ck1", "cks", "ckb", 2) + inverter("ck2", "ckb", "ck", 4)
-        text += f"Vrst rsts 0 pwl(0 0 {RESET} 0 {RESET + EDGE} {{vdd}})\n" + inverter("rst", "rsts", "rst", 1)
-        text += "xdiv vdd 0 ck rst in_i in_q qc_div2\n"
-        return text + "Cw_ck ck 0 {cwire}\nCw_i in_i 0 {cwire}\nCw_q in_q 0 {cwire}\n", "div2"
-    text = ""
-    for name, delay in (("i", 0.0), ("q", period / 4)):
-        start = 100e-12 + delay
-        text += f"V{name} s{name} 0 pulse({{vdd}} 0 {start} {EDGE} {EDGE} {period / 2 - EDGE} {period})\n"
-        text += inverter(f"d{name}", f"s{name}", f"in_{name}", 3)
-    return text, "inverters"
-
-
 def bit_sources(events, skew_i=None, skew_q=None):
-    """thermometer bits for both mixers from inverters; events are (time, code of I)"""
+    """pwl of each thermometer bit's source, inverted because an inverter follows; events are (time, code of I)"""
     skew_i = skew_i or {}
     skew_q = skew_q or {}
-    text = ""
+    sources = {}
     for side in "iq":
         for k in range(1, 16):
             points = []
@@ -60,50 +37,16 @@ def bit_sources(events, skew_i=None, skew_q=None):
                     points.append((t, level))
                     points.append((t + EDGE, new))
                 level = new
-            pwl = " ".join(f"{t:.4e} {'0' if v else '{vdd}'}" for t, v in points)
-            text += f"Vt{side}{k} st{side}{k} 0 pwl({pwl})\n"
-            text += inverter(f"t{side}{k}", f"st{side}{k}", f"t{side}{k}", 1)
+            sources[f"Vt{side}{k}"] = "pwl(" + " ".join(f"{t:.4e} {'0' if v else '{vdd}'}" for t, v in points) + ")"
+    return sources
+
+
+def deck(freq, events, t_end, band, vctrl, skew_i=None, skew_q=None):
+    text = bench.set_params((BENCHES / "mixer.sp").read_text(), ring=f"{0.5 / freq:.6e}", edge=f"{EDGE:.4e}",
+                            trst=f"{RESET:.4e}", band=band, vc=f"{vctrl:.4f}", tstop=f"{t_end:.6e}")
+    for name, value in bit_sources(events, skew_i, skew_q).items():
+        text = bench.set_source(text, name, value)
     return text
-
-
-def loads(side):
-    ck = f"ck_{side}"
-    text = f"xbuf{side} vdd 0 mix_{side} {ck} qc_obuf\nCw_mix{side} mix_{side} 0 {{cwire}}\n"
-    text += f"Cwire{side} {ck} 0 {{10e-15*cscale}}\n"
-    for n in range(4):
-        text += f"xff{side}{n} 0 vdd {ck} dff_{side} qn_{side}{n} DFFHQNx1_ASAP7_75t_R\n"
-    text += f"Vd{side} dff_{side} 0 0\n"
-    return text
-
-
-def detector():
-    if (spice.ROOT / "spice" / "qc_qdet.sp").exists():
-        return "Vswap swap 0 0\nxdet vdd 0 ck_i ck_q swap avp avn qc_qdet\n"
-    return inverter("deti", "ck_i", "det_i", 2) + inverter("detq", "ck_q", "det_q", 2)
-
-
-def deck(freq, events, t_end, band, vctrl, skew_i=None, skew_q=None, step=1e-12):
-    bits = [(band >> n) & 1 for n in range(3)]
-    mixers = ""
-    for side in "iq":
-        taps = " ".join(f"t{side}{k}" for k in range(1, 16))
-        mixers += f"xmix{side} vddm 0 in_{side} {taps} vctrl b0 b1 b2 mix_{side} qc_mixer\n"
-    source, kind = clocks(freq)
-    body = [
-        "Vdd vdd 0 {vdd}\nVmix vddm 0 {vdd}",
-        f"Vvc vcs 0 {vctrl:.4f}\nRvc vcs vctrl 2k\nCvc vctrl 0 {{100e-15*cscale}}",
-        "".join(f"Vb{n} bs{n} 0 {'{vdd}' if b else 0}\nRb{n} bs{n} b{n} 1k\n" for n, b in enumerate(bits)),
-        source, bit_sources(events, skew_i, skew_q), mixers, loads("i"), loads("q"), detector(),
-        ".save v(in_i) v(in_q) v(ck_i) v(ck_q) i(vmix)",
-        ".control",
-        "set wr_singlescale\nset wr_vecnames",
-        f"tran {step} {t_end} 0 {step}",
-        "wrdata wave.txt v(in_i) v(in_q) v(ck_i) v(ck_q) i(vmix)",
-        "echo bench done",
-        ".endc",
-        ".end",
-    ]
-    return TITLE + "\n" + "\n".join(body) + "\n", kind
 
 
 def crossings(t, v, level, rising):
@@ -222,22 +165,13 @@ def simulate(corner, tag, text, temp, names):
     folder.mkdir(parents=True, exist_ok=True)
     if REUSE:
         return spice.read_wrdata(folder / "wave.txt", names), 0.0
-    path = folder / "source.sp"
-    path.write_text(text)
-    result = bench.run_deck("mixer", corner, temp=temp, tag=tag, deck=path)
+    result = spice.run(bench.compose_text(text, corner, temp), folder, "mixer")
     return spice.read_wrdata(folder / "wave.txt", names), result["_cpu_s"]
 
 
 def ring_curve(corner, band, temp=None):
     """ring frequency against vctrl for one band, from a slow vctrl ramp on qc_vco"""
-    t_end = 8e-9
-    body = ["Vdd vdd 0 {vdd}", f"Vvc vcs 0 pwl(0 0.15 1n 0.15 {t_end} 0.5)\nRvc vcs vctrl 2k",
-            "".join(f"Vb{n} bs{n} 0 {'{vdd}' if (band >> n) & 1 else 0}\nRb{n} bs{n} b{n} 1k\n" for n in range(3)),
-            "Vpd pds 0 0\nRpd pds pd 1k", "xvco vdd 0 vctrl b0 b1 b2 pd ck qc_vco", "Cw_ck ck 0 {cwire}",
-            "Vrst rsts 0 0\nRrst rsts rst 1k", "xdiv vdd 0 ck rst i q qc_div2",
-            ".save v(ck) v(vctrl)", ".control", "set wr_singlescale\nset wr_vecnames", f"tran 1p {t_end} 0 1p",
-            "wrdata wave.txt v(ck) v(vctrl)", "echo bench done", ".endc", ".end"]
-    text = "ring tuning for the mixer bias\n" + "\n".join(body) + "\n"
+    text = bench.set_params((BENCHES / "mixer_ring.sp").read_text(), band=band, tend="8e-09")
     wave, used = simulate(corner, f"ring{band}", text, temp, ["v(ck)", "v(vctrl)"])
     vdd = spice.corners()[corner]["vdd"]
     rise = crossings(wave["time"], wave["v(ck)"], vdd / 2, True)
@@ -322,12 +256,9 @@ def glitch_figures(wave, vdd, freq, events):
 
 def input_phase(corner, freq, temp=None):
     """time of the first rising edge of the mixer's input after reset, modulo the period"""
-    source, kind = clocks(freq)
-    body = ["Vdd vdd 0 {vdd}", source, inverter("li", "in_i", "load_i", 4), inverter("lq", "in_q", "load_q", 4),
-            ".save v(in_i)", ".control", "set wr_singlescale\nset wr_vecnames", "tran 1p 1.5n 0 1p",
-            "wrdata wave.txt v(in_i)", "echo bench done", ".endc", ".end"]
+    text = bench.set_params((BENCHES / "mixer_phase.sp").read_text(), ring=f"{0.5 / freq:.6e}", edge=f"{EDGE:.4e}",
+                            trst=f"{RESET:.4e}")
     tag = f"phase{freq / 1e9:.2f}".replace(".", "g")
-    text = "mixer input phase\n" + "\n".join(body) + "\n"
     wave, used = simulate(corner, tag, text, temp, ["v(in_i)"])
     vdd = spice.corners()[corner]["vdd"]
     rise = crossings(wave["time"], wave["v(in_i)"], vdd / 2, True)
@@ -418,7 +349,7 @@ def main(argv=None):
         t0 = phase + np.ceil((0.6e-9 - phase) / period) * period
         events = [(t0 + (code * HOLD + 0.1) * period, code) for code in range(16)]
         t_end = t0 + (16 * HOLD + 0.3) * period
-        text, kind = deck(freq, events, t_end, band, vctrl)
+        text = deck(freq, events, t_end, band, vctrl)
         wave, used = run_case(corner, f"sweep{name}", text, args.temp)
         cpu += used
         check_phase(wave, vdd, freq, phase)
@@ -448,13 +379,13 @@ def main(argv=None):
         start = phase + np.ceil((0.6e-9 - phase) * freq) / freq
         events, skew_i, skew_q = transitions(freq, start, GLITCH_SKEW)
         t_end = events[-1][0] + 3.5 / freq
-        text, kind = deck(freq, events, t_end, band, vctrl, skew_i, skew_q)
+        text = deck(freq, events, t_end, band, vctrl, skew_i, skew_q)
         wave, used = run_case(corner, "glitch", text, args.temp)
         cpu += used
         check_phase(wave, vdd, freq, phase)
         figures["step_glitch_deg"] = glitch_figures(wave, vdd, freq, events)
     figures["cpu_min"] = cpu / 60
-    print(f"clock source: {kind}; schematic, corner {corner}, temperature {args.temp if args.temp is not None else 'of the corner'}")
+    print(f"clock source: ring-rate pulse through the /2; schematic, corner {corner}, temperature {args.temp if args.temp is not None else 'of the corner'}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     return 0

@@ -7,9 +7,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from qclk import bench, spice  # noqa: E402
-from mixer import EDGE, crossings, duty, inverter, spacing, window  # noqa: E402
+from mixer import EDGE, crossings, duty, spacing, window  # noqa: E402
 
-TITLE = "output buffer bench: I and Q buffers, each to four flops, 10 fF of wire and the detector"
+BENCHES = Path(__file__).resolve().parent
 FREQS = (3.25e9, 4.0e9)
 CYCLES = 6
 
@@ -26,27 +26,8 @@ def transition(t, v, low, high, rising):
 
 
 def deck(freq, t_end):
-    period = 1 / freq
-    text = ["Vdd vdd 0 {vdd}", "Vbuf vddb 0 {vdd}"]
-    for side, delay in (("i", 0.0), ("q", period / 4)):
-        start = 100e-12 + delay
-        text.append(f"V{side} s{side} 0 pulse({{vdd}} 0 {start} {EDGE} {EDGE} {period / 2 - EDGE} {period})")
-        text.append(inverter(f"d{side}", f"s{side}", f"x{side}", 2) + inverter(f"e{side}", f"x{side}", f"in_{side}", 3))
-        text.append(f"Cw_in{side} in_{side} 0 {{cwire}}")
-        text.append(f"xbuf{side} vddb 0 in_{side} ck_{side} qc_obuf")
-        text.append(f"Cwire{side} ck_{side} 0 {{10e-15*cscale}}")
-        for n in range(4):
-            text.append(f"xff{side}{n} 0 vddb ck_{side} qn_{side}{n} qn_{side}{n} DFFHQNx1_ASAP7_75t_R")
-    if (spice.ROOT / "spice" / "qc_qdet.sp").exists():
-        text.append("Vswap swap 0 0\nxdet vdd 0 ck_i ck_q swap avp avn qc_qdet")
-        load = "qc_qdet"
-    else:
-        text.append(inverter("deti", "ck_i", "det_i", 2) + inverter("detq", "ck_q", "det_q", 2))
-        load = "inverter"
-    text += [".save v(in_i) v(in_q) v(ck_i) v(ck_q) i(vbuf)", ".control", "set wr_singlescale\nset wr_vecnames",
-             f"tran 1p {t_end} 0 1p", "wrdata wave.txt v(in_i) v(in_q) v(ck_i) v(ck_q) i(vbuf)", "echo bench done",
-             ".endc", ".end"]
-    return TITLE + "\n" + "\n".join(text) + "\n", load
+    return bench.set_params((BENCHES / "obuf.sp").read_text(), period=f"{1 / freq:.6e}", edge=f"{EDGE:.4e}",
+                            tstop=f"{t_end:.6e}")
 
 
 def figures_of(wave, vdd, freq, start):
@@ -109,12 +90,9 @@ def main(argv=None):
         name = f"{freq / 1e9:.2f}".replace(".", "g")
         period = 1 / freq
         t_end = 0.1e-9 + (CYCLES + 0.5) * period
-        text, load = deck(freq, t_end)
         tag = f"run{name}"
         folder = bench.folder("obuf", args.corner, tag)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "source.sp").write_text(text)
-        result = bench.run_deck("obuf", args.corner, temp=args.temp, tag=tag, deck=folder / "source.sp")
+        result = spice.run(bench.compose_text(deck(freq, t_end), args.corner, args.temp), folder, "obuf")
         cpu += result["_cpu_s"]
         wave = spice.read_wrdata(folder / "wave.txt", ["v(in_i)", "v(in_q)", "v(ck_i)", "v(ck_q)", "i(vbuf)"])
         for key, value in figures_of(wave, vdd, freq, 0.1e-9 + 2 * period).items():
@@ -124,7 +102,7 @@ def main(argv=None):
     figures["duty_error_max_pct"] = max(abs(v - 50) for k, v in figures.items() if k.startswith("duty_pct"))
     figures["power_both_mw"] = figures["power_mw_4g00"]
     figures["cpu_min"] = cpu / 60
-    print(f"detector load: {load}; schematic, corner {args.corner}, temperature "
+    print(f"detector load: qc_qdet; schematic, corner {args.corner}, temperature "
           f"{args.temp if args.temp is not None else 'of the corner'}; power is both buffers with their flops")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")

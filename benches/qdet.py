@@ -1,94 +1,22 @@
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from qclk import bench, spice
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from qclk import bench, spice  # noqa: E402
 
+BENCHES = Path(__file__).resolve().parent
 CELLS = ["qc_qdet", "qc_obuf", "qc_comp"]
 COUNT_DEG = 1.07
 SETTLE_MV = 0.5
 RISE = 15e-12
-STEP = 1e-12
 GAIN_GUESS = 9e-3
-
-DECK = """qdet bench
-vsup vdd 0 {{vdd}}
-vgnd vss 0 0
-
-* clocks with real edges through the output buffers
-vi si 0 pwl {pwl_i}
-vq sq 0 pwl {pwl_q}
-xbufi vdd vss si cki qc_obuf
-xbufq vdd vss sq ckq qc_obuf
-vs ss 0 dc {swap}
-rs ss swap 1k
-
-* four flop clock pins, as their measured capacitance, and 10 fF of wire
-cfi cki 0 {flops:.4g}
-cfq ckq 0 {flops:.4g}
-cwi cki 0 10f
-cwq ckq 0 10f
-
-vdet vdd_det 0 {{vdd}}
-xdet vdd_det vss cki ckq swap avp avn qc_qdet
-
-* the comparator as the averager load, clocked at the reference just after segment ends
-vref sr 0 pulse(0 {{vdd}} 2.6n 20p 20p 1.98n 4n)
-xdr1 vdd vss sr dr1 drv_inv
-xdr2 vdd vss dr1 ref drv_inv
-xcomp vdd vss ref avp avn vss vss vss vss vss vss dec qc_comp
-ibias vdd ibn 10u
-
-.subckt drv_inv vdd vss a y
-nn y a vss vss nmos_lvt l=20n nfin=3
-np y a vdd vdd pmos_lvt l=20n nfin=3
-.ends drv_inv
-
-* start the averagers near their end values to shorten the run
-.ic v(xdet.mp)={start_p:.4f} v(avp)={start_p:.4f} v(xdet.mn)={start_n:.4f} v(avn)={start_n:.4f}
-
-.control
-set wr_singlescale
-set wr_vecnames
-tran {step} {stop} 0 {step}
-meas tran idd avg i(vdet) from={pstart} to={stop}
-wrdata {wave} v(avp) v(avn)
-echo bench done
-.endc
-.end
-"""
-
-FLOP_DECK = """flop clock pin capacitance
-vsup vdd 0 {{vdd}}
-vgnd vss 0 0
-vc ck 0 dc {level} ac 1
-xf vss vdd ck vss qn DFFHQNx1_ASAP7_75t_R
-.control
-ac lin 1 1g 1g
-let cflop = -imag(i(vc)) / (2 * 3.14159265 * 1e9)
-print cflop
-echo bench done
-.endc
-.end
-"""
-
-CIN_DECK = """qdet input capacitance
-vsup vdd 0 {{vdd}}
-vgnd vss 0 0
-vi cki 0 dc {level} ac 1
-vq ckq 0 dc {level}
-vs swap 0 dc 0
-xdet vdd vss cki ckq swap avp avn qc_qdet
-.control
-ac lin 1 1g 1g
-let cin = -imag(i(vi)) / (2 * 3.14159265 * 1e9)
-print cin
-echo bench done
-.endc
-.end
-"""
-
+F_REF = 250e6
+RIPPLE_M = 13
+PHASES = 8
+FIRST_REF = 3e-9
 
 def plan(freq, swap):
     """segments of (swap, spacing in degrees, length in seconds); swap 1 runs downwards so that
@@ -168,26 +96,83 @@ def settle_time(time, value, step_at, period, tolerance):
     return float((outside[-1] + width) * period / width)
 
 
+def reference_pwl(instants, vdd="{vdd}", rise=20e-12, high=1.98e-9):
+    """pwl of the reference ahead of its two drivers, rising at each instant"""
+    points = ["0 0"]
+    for t in instants:
+        points += [f"{t:.6e} 0", f"{t + rise:.6e} {vdd}", f"{t + rise + high:.6e} {vdd}", f"{t + 2 * rise + high:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def ripple_instants(count, ring_period, ref_period=1 / F_REF, first=FIRST_REF, phases=PHASES):
+    """reference edges one reference period apart, each moved a further 1/phases of a ring period"""
+    return [first + k * ref_period + (k % phases) * ring_period / phases for k in range(count)]
+
+
+def ripple_offsets(time, diff, instants, ripple_period, gain, periods=2, guard=25e-12):
+    """spacing offset in degrees that the ripple puts on each decision: the difference at the instant
+    less its mean over whole ripple periods just before it, over the signed gain in volts per degree"""
+    time = np.asarray(time, float)
+    diff = np.asarray(diff, float)
+    if time.ndim != 1 or time.shape != diff.shape or len(time) < 2:
+        raise ValueError("waveform is empty or garbled")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(diff))) or np.any(np.diff(time) <= 0):
+        raise ValueError("waveform is not finite or its time does not increase")
+    if not np.isfinite(gain) or gain == 0:
+        raise ValueError("no detector gain")
+    if len(instants) == 0:
+        raise ValueError("no decision instants")
+    out = []
+    for t in instants:
+        stop = t - guard
+        start = stop - periods * ripple_period
+        if start < time[0] or t > time[-1]:
+            raise ValueError(f"decision at {t:.4g} s lies outside the waveform")
+        inside = np.count_nonzero((time >= start) & (time <= stop))
+        if inside < 20 * periods:
+            raise ValueError(f"too few samples before the decision at {t:.4g} s")
+        mean = np.mean(np.interp(np.linspace(start, stop, 400 * periods, endpoint=False), time, diff))
+        out.append(-(float(np.interp(t, time, diff)) - mean) / gain)
+    return np.array(out)
+
+
+def worst_abs(values):
+    """the value of largest magnitude, with its sign"""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("no finite values")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def transient(corner, tag, swap, flops, tstop, pstart, start_p, start_n, sources):
+    folder = bench.folder("qdet", corner, tag)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = bench.set_params((BENCHES / "qdet.sp").read_text(), swap=swap, cflop=f"{flops:.6e}",
+                            startp=f"{start_p:.5f}", startn=f"{start_n:.5f}", tstop=f"{tstop:.6e}",
+                            pstart=f"{pstart:.6e}")
+    for name, value in sources.items():
+        text = bench.set_source(text, name, value)
+    figures = spice.run(bench.compose_text(text, corner, cells=CELLS), folder, "qdet")
+    if "idd" not in figures:
+        raise spice.SimError("supply current not measured")
+    data = spice.read_wrdata(folder / "avg.txt", ["time", "v(avp)", "v(avn)", "v(ref)"])
+    return figures, data
+
+
+def start_levels(vdd, spacing, swap):
+    half = 0.5 * GAIN_GUESS * (spacing - 90.0) * (1 if swap == 0 else -1)
+    return 0.47 * vdd + half, 0.47 * vdd - half
+
+
 def run_case(corner, freq, swap, flops):
     segments = plan(freq, swap)
     stop = sum(s[2] for s in segments)
     period = 1.0 / freq
-    tag = f"{freq / 1e9:.2f}ghz_swap{swap}"
-    folder = bench.folder("qdet", corner, tag)
-    folder.mkdir(parents=True, exist_ok=True)
     vdd = spice.corners()[corner]["vdd"]
-    half = 0.5 * GAIN_GUESS * (segments[0][1] - 90.0) * (1 if swap == 0 else -1)
-    start_p, start_n = 0.47 * vdd + half, 0.47 * vdd - half
-    wave = "avg.txt"
-    text = DECK.format(pwl_i=square(freq, segments, spacing=False), pwl_q=square(freq, segments),
-                       swap="{vdd}" if swap else "0", flops=4 * flops, start_p=start_p, start_n=start_n,
-                       step=f"{STEP:.3g}", stop=f"{stop:.6e}", pstart=f"{segments[0][2]:.6e}", wave=wave)
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    figures = spice.run(bench.compose(deck, corner, cells=CELLS), folder, "qdet")
-    if "idd" not in figures:
-        raise spice.SimError("supply current not measured")
-    data = spice.read_wrdata(folder / wave, ["time", "v(avp)", "v(avn)"])
+    start_p, start_n = start_levels(vdd, segments[0][1], swap)
+    sources = {"vi": "pwl(" + square(freq, segments, spacing=False) + ")", "vq": "pwl(" + square(freq, segments) + ")"}
+    figures, data = transient(corner, f"{freq / 1e9:.2f}ghz_swap{swap}", swap, 4 * flops, stop, segments[0][2],
+                              start_p, start_n, sources)
     time = data["time"]
     diff = data["v(avp)"] - data["v(avn)"]
 
@@ -210,34 +195,47 @@ def run_case(corner, freq, swap, flops):
             "power_uw": -figures["idd"] * vdd * 1e6, "cpu_s": figures["_cpu_s"]}
 
 
-def flop_cap(corner):
-    caps, cpu = [], 0.0
-    for level in ("0", "{vdd}"):
-        folder = bench.folder("qdet", corner, f"flop_{'high' if level != '0' else 'low'}")
-        folder.mkdir(parents=True, exist_ok=True)
-        deck = folder / "deck.sp"
-        deck.write_text(FLOP_DECK.format(level=level))
-        figures = spice.run(bench.compose(deck, corner, cells=["qc_qdet"]), folder, "flop")
-        if "cflop" not in figures:
-            raise spice.SimError("flop capacitance not printed")
-        caps.append(figures.pop("cflop"))
-        cpu += figures["_cpu_s"]
-    return float(np.mean(caps)), cpu
+def run_ripple(corner, swap, flops, gain):
+    """decisions of a comparator locked to the clocks, at eight phases across a ring period and the
+    first again; gain is the signed detector gain at this frequency in volts per degree"""
+    freq = RIPPLE_M * F_REF
+    period = 1.0 / freq
+    instants = ripple_instants(PHASES + 1, period / 2)
+    stop = instants[-1] + 0.4e-9
+    vdd = spice.corners()[corner]["vdd"]
+    start_p, start_n = start_levels(vdd, 90.0, swap)
+    segments = [(swap, 90.0, stop)]
+    sources = {"vi": "pwl(" + square(freq, segments, spacing=False) + ")", "vq": "pwl(" + square(freq, segments) + ")",
+               "vref": reference_pwl(instants)}
+    figures, data = transient(corner, f"ripple_swap{swap}", swap, 4 * flops, stop, FIRST_REF - 1e-9,
+                              start_p, start_n, sources)
+    decided = crossings(data["time"], data["v(ref)"], vdd / 2)
+    if len(decided) != len(instants):
+        raise spice.SimError(f"{len(decided)} comparator clock edges, {len(instants)} expected")
+    offsets = ripple_offsets(data["time"], data["v(avp)"] - data["v(avn)"], decided, period / 2, gain)
+    return offsets, figures["_cpu_s"]
 
 
-def input_cap(corner):
-    caps, cpu = [], 0.0
-    for level in ("0", "{vdd}"):
-        folder = bench.folder("qdet", corner, f"cin_{'high' if level != '0' else 'low'}")
-        folder.mkdir(parents=True, exist_ok=True)
-        deck = folder / "deck.sp"
-        deck.write_text(CIN_DECK.format(level=level))
-        figures = spice.run(bench.compose(deck, corner, cells=["qc_qdet"]), folder, "cin")
-        if "cin" not in figures:
-            raise spice.SimError("input capacitance not printed")
-        caps.append(figures.pop("cin"))
+def crossings(time, wave, level):
+    """rising crossings of level, interpolated"""
+    above = np.asarray(wave) > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def small_signal(corner, deck, name, tag):
+    """a capacitance at both input levels, averaged"""
+    values, cpu = [], 0.0
+    for level in (0, 1):
+        folder = bench.folder("qdet", corner, f"{tag}_{'high' if level else 'low'}")
+        text = bench.set_params((BENCHES / deck).read_text(), level=level)
+        figures = spice.run(bench.compose_text(text, corner, cells=["qc_qdet"]), folder, tag)
+        if name not in figures:
+            raise spice.SimError(f"{name} not printed")
+        values.append(figures[name])
         cpu += figures["_cpu_s"]
-    return float(np.mean(caps)), cpu
+    return float(np.mean(values)), cpu
 
 
 def selftest():
@@ -281,9 +279,10 @@ def main():
     if args.selftest:
         selftest()
         return 0
-    flops, cpu = flop_cap(args.corner)
+    flops, cpu = small_signal(args.corner, "qdet_flop.sp", "cflop", "flop")
     gains, offsets, ripples, settles, powers = [], [], [], [], []
-    for freq in (3.25e9, 4.0e9):
+    signed = {}
+    for freq in (RIPPLE_M * F_REF, 4.0e9):
         cross = {}
         for swap in (0, 1):
             r = run_case(args.corner, freq, swap, flops)
@@ -298,18 +297,37 @@ def main():
             powers.append(r["power_uw"])
             if r["settle_ns"] is not None:
                 settles.append(r["settle_ns"])
+            if freq == RIPPLE_M * F_REF:
+                signed[swap] = r["gain"] * 1e-3
         name = f"{freq / 1e9:.2f}".replace(".", "g")
         print(f"offset_swap0_{name}_deg = {cross[0] - 90:.4f}")
         print(f"offset_swap1_{name}_deg = {cross[1] - 90:.4f}")
         offsets.append((cross[0] + cross[1]) / 2 - 90.0)
     if not settles:
         raise spice.SimError("no settling step was run")
-    cin, used = input_cap(args.corner)
+
+    # ripple at the decisions of a comparator locked to the clocks
+    ripple_all, ripple_pp, repeat = [], [], []
+    for swap in (0, 1):
+        found, used = run_ripple(args.corner, swap, flops, signed[swap])
+        cpu += used
+        for k, value in enumerate(found[:PHASES]):
+            print(f"# ripple at {RIPPLE_M * F_REF / 1e9:.2f} GHz, swap {swap}, reference phase {k}/{PHASES} "
+                  f"of a ring period: {value:+.4f} deg")
+        ripple_all += list(found[:PHASES])
+        ripple_pp.append(float(np.ptp(found[:PHASES])))
+        repeat.append(abs(found[PHASES] - found[0]))
+        print(f"ripple_offset_swap{swap}_deg = {worst_abs(found[:PHASES]):.4f}")
+
+    cin, used = small_signal(args.corner, "qdet_cin.sp", "cin", "cin")
     cpu += used
     print(f"gain_mv_per_deg = {min(gains):.4f}")
     print(f"offset_deg = {max(offsets, key=abs):.4f}")
     print(f"ripple_mv = {max(ripples):.4f}")
     print(f"ripple_deg = {max(ripples) / min(gains):.4f}")
+    print(f"ripple_offset_deg = {abs(worst_abs(ripple_all)):.4f}")
+    print(f"ripple_pp_deg = {max(ripple_pp):.4f}")
+    print(f"ripple_repeat_deg = {max(repeat):.4f}")
     print(f"settle_ns = {max(settles):.4f}")
     print(f"input_cap_ff = {cin * 1e15:.4f}")
     print(f"flop_clock_cap_ff = {flops * 1e15:.4f}")

@@ -1,78 +1,37 @@
 import argparse
-import math
+import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from qclk import bench, measure, spice
+HERE = Path(__file__).resolve().parent
+# the project's root ahead of benches/, whose scripts would shadow its packages (model)
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+import bands  # noqa: E402
+from qclk import bench, measure, ring, spice  # noqa: E402
 
-WINDOW = (0.15, 0.50)
-CURVE = [0.15, 0.2667, 0.3833, 0.50]
+DECK = HERE / "vco.sp"
+DUTY_POINTS = [0.15, 0.50]
 STOP = {"tt": 3.7e-9, "ss_hot": 4.8e-9, "ff_cold": 3.7e-9}
-STOP_MID = 2.6e-9
 FREQ_FROM = 1.0e-9
 DUTY_SPAN = 1.1e-9
 PD_FALL = 20e-12
 OTHER_TEMPS = {"tt": [-40, 125], "ss_hot": [-40, 25], "ff_cold": [25, 125]}
 TARGET_GHZ = 8.0
+CURVE_POINTS = 9
+TARGETS = (bands.RATIOS[0] * bands.F_REF, bands.RATIOS[-1] * bands.F_REF)
 
-DECK = """vco bench, every band at {points}
-.param vc=0.3 k0=0 k1=0 k2=0
 
-vsup vdd 0 {{vdd}}
-vaux vdda 0 {{vdd}}
-vdiv vddd 0 {{vdd}}
-
-* control voltage through the loop filter's impedance
-vvc vcs 0 {{vc}}
-rvc vcs vctrl {{1k*rscale}}
-cvc vctrl 0 {{10p*cscale}}
-
-* band bits, static
-vk0 k0s 0 {{vdd*k0}}
-vk1 k1s 0 {{vdd*k1}}
-vk2 k2s 0 {{vdd*k2}}
-rk0 k0s b0 1k
-rk1 k1s b1 1k
-rk2 k2s b2 1k
-
-* power-down released through two inverters
-vpd pds 0 pulse({{vdd}} 0 {pd_fall} 10p 10p 1u 2u)
-Nd1p pdn pds vdda vdda pmos_lvt l=20n nfin=3
-Nd1n pdn pds 0 0 nmos_lvt l=20n nfin=3
-Nd2p pd pdn vdda vdda pmos_lvt l=20n nfin=3
-Nd2n pd pdn 0 0 nmos_lvt l=20n nfin=3
-
-xvco vdd 0 vctrl b0 b1 b2 pd ck qc_vco
-
-* next stage
-xdiv vddd 0 ck 0 i q qc_div2
-
-.control
-set wr_singlescale
-set wr_vecnames
-foreach k2 0 1
-alterparam k2=$k2
-foreach k1 0 1
-alterparam k1=$k1
-foreach k0 0 1
-alterparam k0=$k0
-foreach v {points}
-alterparam vc=$v
-reset
-tran 1p {stop} 0 1p
-set fn = "w-{{$k2}}{{$k1}}{{$k0}}-{{$v}}.txt"
-wrdata $fn v(ck) v(pd) v(xvco.n1) i(vsup)
-end
-end
-end
-end
-echo bench done
-.endc
-.end
-"""
+def deck_text(bands_list, points, stop):
+    text = bench.set_params(DECK.read_text(), tstop=f"{stop:.4g}", pdfall=f"{PD_FALL:.4g}")
+    text, count_b = re.subn(r"(?m)^(\s*foreach bb)( \d+)+$", lambda m: m.group(1) + "".join(f" {b}" for b in bands_list), text)
+    text, count_v = re.subn(r"(?m)^(\s*foreach v)( [\d.]+)+$", lambda m: m.group(1) + "".join(f" {v:g}" for v in points), text)
+    if count_b != 1 or count_v != 1:
+        raise spice.SimError(f"{DECK.name} must hold one band loop and one voltage loop")
+    return text
 
 
 def analyse(path, vdd, with_duty=True, stop=3.7e-9):
@@ -112,81 +71,129 @@ def analyse(path, vdd, with_duty=True, stop=3.7e-9):
     return result
 
 
-def run_temp(corner, temp, points, tag, stop=None, with_duty=True):
+def run_waves(corner, temp, tag, bands_list=range(8), points=DUTY_POINTS, stop=None, with_duty=True):
+    """waveform runs of ring and divider; duty, power and start-up of each"""
     stop = stop or STOP[corner]
     folder = bench.folder("vco", corner, tag)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text(DECK.format(points=" ".join(f"{v:g}" for v in points), stop=f"{stop:.3g}",
-                                pd_fall=f"{PD_FALL:.3g}"))
-    figures = bench.run_deck("vco", corner, temp=temp, tag=tag, deck=deck)
+    figures = spice.run(bench.compose_text(deck_text(bands_list, points, stop), corner, temp), folder, "vco")
     vdd = spice.corners()[corner]["vdd"]
     table = {}
-    for band in range(8):
+    for band in bands_list:
         for v in points:
-            name = folder / f"w-{band >> 2 & 1}{band >> 1 & 1}{band & 1}-{v:g}.txt"
-            table[band, v] = analyse(name, vdd, with_duty, stop)
-    return table, figures
+            table[band, v] = analyse(folder / f"w-b{band}-{v:g}.txt", vdd, with_duty, stop)
+    return table, figures["_cpu_s"]
 
 
 def cost(corner):
     """cpu per 1000 time points of the ring alone, band 3 at mid window"""
-    folder = bench.folder("vco", corner, "cost")
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    text = DECK.format(points="0.325", stop="3n", pd_fall=f"{PD_FALL:.3g}")
-    text = text.replace("xdiv vddd 0 ck 0 i q qc_div2\n", "")
-    text = text.replace("foreach k2 0 1", "foreach k2 0").replace("foreach k1 0 1", "foreach k1 1")
-    text = text.replace("foreach k0 0 1", "foreach k0 1")
-    deck.write_text(text)
-    figures = bench.run_deck("vco", corner, tag="cost", deck=deck)
+    text = deck_text([3], [0.325], 3e-9).replace("xdiv vddd 0 ck 0 i q qc_div2\n", "")
+    figures = spice.run(bench.compose_text(text, corner), bench.folder("vco", corner, "cost"), "vco")
     if figures["_points"] <= 0:
         raise spice.SimError("the cost run reports no time points")
-    return 1000 * figures["_cpu_s"] / figures["_points"]
+    return 1000 * figures["_cpu_s"] / figures["_points"], figures["_cpu_s"]
 
 
 def label(temp):
-    return f"_t{'m' if temp < 0 else ''}{abs(temp)}"
+    return f"_t{'m' if temp < 0 else ''}{abs(temp):g}"
 
 
-def overlap_pct(table, points):
-    """least overlap of adjacent bands, as a share of the upper band's lowest frequency"""
-    lo, hi = points[0], points[-1]
-    shares = [100 * (table[b, hi]["f"] - table[b + 1, lo]["f"]) / table[b + 1, lo]["f"] for b in range(7)]
-    return min(shares)
+def curves_at(table, grid_mv, nbands=8):
+    """a curve for each band, and the worst error of the curve at an inner point left out of it"""
+    volts = np.array(grid_mv) / 1e3
+    curves, worst = {}, 0.0
+    for band in range(nbands):
+        freqs = np.array([table[band, mv] for mv in grid_mv])
+        curves[band] = ring.LogCurve(volts, freqs)
+        for k in range(1, volts.size - 1):
+            rest = np.arange(volts.size) != k
+            guess = float(ring.frequency(ring.LogCurve(volts[rest], freqs[rest]), volts[k]))
+            worst = max(worst, abs(guess / freqs[k] - 1))
+    return curves, worst
 
 
-def gains(table, points):
-    """dlnf/dV between neighbouring curve points, per band"""
+def lock_plan(curves, windows, span=TARGETS, count=bands.COUNT):
+    """for each calibration temperature t1 and band, the targets the search gives that band, and at each
+    temperature t the margin of those targets to the band's window ends and the lock points inside it"""
+    rows = []
+    temps = sorted(curves)
+    nbands = len(curves[temps[0]])
+    for t1 in temps:
+        mid = [float(ring.frequency(curves[t1][b], windows[t1]["mid"])) for b in range(nbands)]
+        switch = bands.switch_points(mid)
+        lower = np.concatenate([[0.0], switch * (1 - count)])
+        upper = np.concatenate([switch * (1 + count), [np.inf]])
+        for b in range(nbands):
+            f_low, f_high = max(lower[b], span[0]), min(upper[b], span[1])
+            if f_low > f_high:
+                continue
+            for t in temps:
+                w, poly = windows[t], curves[t][b]
+                bottom, top = (float(x) for x in ring.frequency(poly, [w["low"], w["high"]]))
+                margin = 100 * min(top / f_high - 1, 1 - bottom / f_low)
+                v_a = w["low"] if f_low <= bottom else ring.voltage_at(poly, f_low, w["low"], w["high"])
+                v_b = w["high"] if f_high >= top else ring.voltage_at(poly, f_high, w["low"], w["high"])
+                inside = v_a is not None and v_b is not None and v_a <= v_b
+                rows.append(dict(t1=t1, band=b, t=t, f_low=f_low, f_high=f_high, margin=margin,
+                                 v_a=v_a if inside else None, v_b=v_b if inside else None))
+    return rows
+
+
+def gain_spread(curves, rows, same_temperature=False):
+    """per band, the largest over the smallest relative gain at the lock points the plan reaches"""
+    spread = {}
+    for band in sorted({r["band"] for r in rows}):
+        gains = []
+        for r in rows:
+            if r["band"] != band or r["v_a"] is None or (same_temperature and r["t"] != r["t1"]):
+                continue
+            gains.extend(ring.relative_gain(curves[r["t"]][band], np.linspace(r["v_a"], r["v_b"], 25)))
+        if gains:
+            gains = np.array(gains)
+            if np.any(gains <= 0):
+                raise ValueError(f"band {band}: relative gain not positive over its lock points")
+            spread[band] = (float(gains.max() / gains.min()), float(gains.min()), float(gains.max()))
+    return spread
+
+
+def drift(curves, windows, steps=41):
+    """per band, the largest spread of frequency over temperature at a fixed vctrl in every window, in %,
+    and f at the coldest over f at the hottest there"""
+    temps = sorted(curves)
+    low = max(windows[t]["low"] for t in temps)
+    high = min(windows[t]["high"] for t in temps)
+    if not low < high:
+        raise ValueError("the windows at the temperatures share no vctrl")
+    grid = np.linspace(low, high, steps)
     out = {}
-    for band in range(8):
-        f = [table[band, v]["f"] for v in points]
-        out[band] = [math.log(f[k + 1] / f[k]) / (points[k + 1] - points[k]) for k in range(len(points) - 1)]
+    for band in curves[temps[0]]:
+        f = np.array([ring.frequency(curves[t][band], grid) for t in temps])
+        spread = 100 * (f.max(axis=0) / f.min(axis=0) - 1)
+        k = int(np.argmax(spread))
+        out[band] = (float(spread[k]), float(100 * (f[0, k] / f[-1, k] - 1)), float(grid[k]))
     return out
 
 
-def write_curve(table, corner):
-    """tuning curves as text, for plotting where matplotlib is missing"""
+def write_curve(curves, grid_mv, corner):
     path = bench.folder("vco", corner) / "vco_tuning.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
     lines = ["band,vctrl_v,f_ghz"]
-    lines += [f"{band},{v:g},{table[band, v]['f'] / 1e9:.4f}" for band in range(8) for v in CURVE]
+    lines += [f"{b},{mv / 1e3:g},{float(ring.frequency(curves[b], mv / 1e3)) / 1e9:.4f}" for b in sorted(curves) for mv in grid_mv]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def plot(tables, corner):
-    write_curve(tables["curve"], corner)
+def plot(curves, window, corner):
     try:
         import matplotlib
     except ImportError:
         return "none"
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    table = tables["curve"]
+    volts = np.linspace(window["low"], window["high"], 50)
     fig, ax = plt.subplots(figsize=(6, 4))
-    for band in range(8):
-        ax.plot(CURVE, [table[band, v]["f"] / 1e9 for v in CURVE], marker="o", label=f"band {band}")
-    ax.axhspan(6.5, 8.0, color="0.9")
+    for band in sorted(curves):
+        ax.plot(volts, ring.frequency(curves[band], volts) / 1e9, label=f"band {band}")
+    ax.axhspan(TARGETS[0] / 1e9, TARGETS[1] / 1e9, color="0.9")
     ax.set_xlabel("vctrl (V)")
     ax.set_ylabel("ring frequency (GHz)")
     ax.legend(fontsize=7, ncol=2)
@@ -207,7 +214,7 @@ def selftest():
     pd = np.where(t < PD_FALL, vdd, 0.0)
     supply = np.where(on, -1e-3, -1e-7)
     with tempfile.TemporaryDirectory() as folder:
-        path = Path(folder) / "w-000-0.15.txt"
+        path = Path(folder) / "w-b0-0.15.txt"
         rows = np.column_stack([t, ck, pd, ck, supply])
         np.savetxt(path, rows, header="time v(ck) v(pd) v(xvco.n1) i(vsup)", comments="")
         r = analyse(path, vdd)
@@ -223,12 +230,6 @@ def selftest():
     assert abs(r["duty"] - 48) < 0.1, r
     assert abs(r["power"] - 0.7e-3) < 1e-6 and abs(r["off"] - 1e-7) < 1e-12, r
     assert abs(r["start"] - (100e-12 - PD_FALL)) < 2e-12, r
-
-    table = {(b, v): {"f": 1e9 * (1 + 0.2 * b) * (1 + v)} for b in range(8) for v in (0.15, 0.5)}
-    share = 100 * (1.5 * 1.0 - 1.2 * 1.15) / (1.2 * 1.15)
-    assert abs(overlap_pct(table, [0.15, 0.5]) - min(share, 100 * (2.4 * 1.5 - 2.6 * 1.15) / (2.6 * 1.15))) < 1e-9
-    slope = gains(table, [0.15, 0.5])
-    assert abs(slope[0][0] - math.log(1.5 / 1.15) / 0.35) < 1e-9
     print("selftest ok")
 
 
@@ -241,80 +242,134 @@ def main():
         selftest()
         return
     corner = args.corner
+    own = spice.corners()[corner]["temp"]
+    temps = sorted([own] + OTHER_TEMPS[corner])
+    cpu = 0.0
 
-    tables, cpu = {}, 0.0
-    tables[None], figures = run_temp(corner, None, [CURVE[0], CURVE[-1]], "curve")
-    cpu += figures["_cpu_s"]
-    middle, figures = run_temp(corner, None, CURVE[1:-1], "middle", STOP_MID, with_duty=False)
-    cpu += figures["_cpu_s"]
-    for temp in OTHER_TEMPS[corner]:
-        tables[temp], figures = run_temp(corner, temp, [WINDOW[0], WINDOW[1]], f"ends{label(temp)}")
-        cpu += figures["_cpu_s"]
-    lo, hi = WINDOW
+    # window and presets at each temperature, then one vctrl grid over them all
+    windows = {}
+    for temp in temps:
+        windows[temp] = bands.window(corner, bench.folder("vco", corner, f"match{label(temp)}"), temp)
+        cpu += windows[temp]["cpu"]
+    low_mv = int(np.floor(min(w["low"] for w in windows.values()) * 1e3))
+    high_mv = int(np.ceil(max(w["high"] for w in windows.values()) * 1e3))
+    grid_mv = sorted({int(round(v)) for v in np.linspace(low_mv, high_mv, CURVE_POINTS)})
+
+    # tuning curves from the ring deck
+    curves, leave_out = {}, 0.0
+    for temp in temps:
+        table, seconds = ring.points(corner, bench.folder("vco", corner, f"curve{label(temp)}"), range(8), grid_mv,
+                                     temp=temp, tag="ring")
+        cpu += seconds
+        curves[temp], worst = curves_at(table, grid_mv)
+        leave_out = max(leave_out, worst)
+
+    # duty, start-up and power from waveforms at ck
+    waves = {}
+    for temp in temps:
+        waves[temp], seconds = run_waves(corner, temp, f"duty{label(temp)}")
+        cpu += seconds
+    # power at the band the search gives 8 GHz, where that band meets it
+    here, w = curves[own], windows[own]
+    band8 = min(range(8), key=lambda b: abs(float(ring.frequency(here[b], w["mid"])) - TARGET_GHZ * 1e9))
+    v8 = ring.voltage_at(here[band8], TARGET_GHZ * 1e9, w["low"], w["high"])
+    if v8 is None:
+        raise spice.SimError(f"band {band8} does not reach {TARGET_GHZ} GHz inside the window")
+    v8 = round(v8, 4)
+    power8, seconds = run_waves(corner, own, "power", [band8], [v8], with_duty=False)
+    cpu += seconds
+
+    plan = lock_plan(curves, windows)
+    spread = gain_spread(curves, plan)
+    spread_choice = gain_spread(curves, plan, same_temperature=True)
+    drifts = drift(curves, windows)
+    used = sorted({r["band"] for r in plan})
     out = {}
 
     # tuning at the corner's temperature
-    table = {**tables[None], **middle}
     for band in range(8):
-        out[f"f_b{band}_lo_ghz"] = table[band, lo]["f"] / 1e9
-        out[f"f_b{band}_hi_ghz"] = table[band, hi]["f"] / 1e9
+        bottom, middle, top = (float(x) for x in ring.frequency(here[band], [w["low"], w["mid"], w["high"]]))
+        out[f"f_b{band}_lo_ghz"] = bottom / 1e9
+        out[f"f_b{band}_mid_ghz"] = middle / 1e9
+        out[f"f_b{band}_hi_ghz"] = top / 1e9
+        out[f"span_b{band}"] = top / bottom
     for band in range(8):
-        out[f"span_b{band}"] = table[band, hi]["f"] / table[band, lo]["f"]
-    slope = gains(table, CURVE)
-    for band in range(8):
-        out[f"gain_b{band}_per_v"] = math.log(out[f"span_b{band}"]) / (hi - lo)
-        out[f"gain_b{band}_min_per_v"] = min(slope[band])
-        out[f"gain_b{band}_max_per_v"] = max(slope[band])
+        g = ring.relative_gain(here[band], np.linspace(w["low"], w["high"], 41))
+        out[f"gain_b{band}_mid_per_v"] = float(ring.relative_gain(here[band], w["mid"]))
+        out[f"gain_b{band}_per_v"] = float(np.log(out[f"span_b{band}"]) / (w["high"] - w["low"]))
+        out[f"gain_b{band}_min_per_v"] = float(g.min())
+        out[f"gain_b{band}_max_per_v"] = float(g.max())
     mean_gains = [out[f"gain_b{b}_per_v"] for b in range(8)]
-    every = [g for b in range(8) for g in slope[b]]
     out["gain_band_spread"] = max(mean_gains) / min(mean_gains)
-    out["gain_window_spread"] = max(every) / min(every)
+    out["gain_window_spread"] = max(out[f"gain_b{b}_max_per_v"] / out[f"gain_b{b}_min_per_v"] for b in range(8))
     out["span_min"] = min(out[f"span_b{b}"] for b in range(8))
-    out["span_total"] = table[7, hi]["f"] / table[0, lo]["f"]
+    out["curve_leave_out_pct"] = 100 * leave_out
 
-    # every temperature
-    ends = [WINDOW[0], WINDOW[1]]
-    for temp in OTHER_TEMPS[corner]:
-        for band in range(8):
-            out[f"f_b{band}_lo_ghz{label(temp)}"] = tables[temp][band, lo]["f"] / 1e9
-            out[f"f_b{band}_hi_ghz{label(temp)}"] = tables[temp][band, hi]["f"] / 1e9
-        out[f"span_min{label(temp)}"] = min(tables[temp][b, hi]["f"] / tables[temp][b, lo]["f"] for b in range(8))
-        out[f"gain_b3_per_v{label(temp)}"] = math.log(tables[temp][3, hi]["f"] / tables[temp][3, lo]["f"]) / (hi - lo)
-    out["iq_min_ghz"] = max(t[0, lo]["f"] for t in tables.values()) / 2e9
-    out["iq_max_ghz"] = min(t[7, hi]["f"] for t in tables.values()) / 2e9
-    out["overlap_min_pct"] = min(overlap_pct(tables[None], CURVE), *(overlap_pct(tables[t], ends) for t in OTHER_TEMPS[corner]))
+    # lock points that band choice and drift reach, their gain and the drift itself
+    for band in used:
+        out[f"gain_spread_b{band}"] = spread[band][0]
+        out[f"gain_reach_b{band}_min_per_v"] = spread[band][1]
+        out[f"gain_reach_b{band}_max_per_v"] = spread[band][2]
+    worst_band = max(spread, key=lambda b: spread[b][0])
+    out["gain_spread"] = spread[worst_band][0]
+    out["gain_spread_band"] = worst_band
+    out["gain_spread_choice"] = max(s[0] for s in spread_choice.values())
+    for band in range(8):
+        out[f"drift_b{band}_pct"] = drifts[band][0]
+    drift_band = max(drifts, key=lambda b: drifts[b][0])
+    out["drift_pct"] = drifts[drift_band][0]
+    out["drift_band"] = drift_band
+    out["drift_cold_over_hot_pct"] = drifts[drift_band][1]
+    out["drift_used_pct"] = max(drifts[b][0] for b in used)
+    same = [r for r in plan if r["t"] == r["t1"]]
+    moved = [r for r in plan if r["t"] != r["t1"]]
+    lock_worst = min(same, key=lambda r: r["margin"])
+    drift_worst = min(moved, key=lambda r: r["margin"])
+    out["lock_margin_min_pct"] = lock_worst["margin"]
+    out["drift_margin_min_pct"] = drift_worst["margin"]
+    out["centring_needed"] = float(drift_worst["margin"] < 0)
 
     # duty at the divider input
-    duties = [r["duty"] for t in tables.values() for r in t.values()]
+    duties = [r["duty"] for t in waves.values() for r in t.values()]
     out["duty_high_pct"] = max(duties)
     out["duty_low_pct"] = min(duties)
     out["duty_worst_pct"] = max(abs(d - 50) for d in duties)
-    for temp in tables:
-        name = "" if temp is None else label(temp)
-        d = [r["duty"] for r in tables[temp].values()]
-        out[f"duty_worst_pct{name}"] = max(abs(x - 50) for x in d)
+    for temp in temps:
+        name = "" if temp == own else label(temp)
+        out[f"duty_worst_pct{name}"] = max(abs(r["duty"] - 50) for r in waves[temp].values())
 
-    # power at 8 GHz, interpolated along the band nearest to it
-    best = min(((b, v) for b in range(8) for v in CURVE), key=lambda k: abs(table[k]["f"] / 1e9 - TARGET_GHZ))
-    band = best[0]
-    f = np.array([table[band, v]["f"] for v in CURVE]) / 1e9
-    p = np.array([table[band, v]["power"] for v in CURVE]) * 1e3
-    out["power_band"] = band
-    out["power_mw"] = float(np.interp(TARGET_GHZ, f, p))
-    out["power_max_mw"] = max(r["power"] for r in table.values()) * 1e3
-    out["pd_current_ua"] = max(r["off"] for t in tables.values() for r in t.values()) * 1e6
+    # power at 8 GHz, start-up and duty settling from pd release
+    point = power8[band8, v8]
+    out["power_band"] = band8
+    out["power_vctrl_v"] = v8
+    out["power_f_ghz"] = point["f"] / 1e9
+    out["power_mw"] = point["power"] * 1e3
+    out["power_max_mw"] = max(r["power"] for r in waves[own].values()) * 1e3
+    out["pd_current_ua"] = max(r["off"] for t in waves.values() for r in t.values()) * 1e6
+    out["startup_ps"] = max(r["start"] for r in waves[own].values()) * 1e12
+    out["duty_settle_ns"] = max(r["settle"] for r in waves[own].values()) * 1e9
 
-    # start-up and duty loop settling from pd release, worst over the corner's runs
-    out["startup_ps"] = max(r["start"] for r in tables[None].values()) * 1e12
-    out["duty_settle_ns"] = max(r["settle"] for r in tables[None].values()) * 1e9
+    out["cpu_per_1000_points_s"], seconds = cost(corner)
+    cpu += seconds
+    write_curve(here, grid_mv, corner)
+    png = plot(here, w, corner)
 
-    out["cpu_per_1000_points_s"] = cost(corner)
-    out["cpu_min"] = cpu / 60
-    png = plot({"curve": table}, corner)
-    print("source = schematic")
+    print(f"source = schematic, {corner}; curves at {', '.join(str(t) for t in temps)} C on vctrl "
+          f"{', '.join(str(mv) for mv in grid_mv)} mV (ring deck), duty and power from waveforms at ck")
+    for t in temps:
+        print(f"window at {t} C: {windows[t]['low']:.3f} to {windows[t]['high']:.3f} V, vpre_mid {windows[t]['mid']:.3f} V")
+    for r in plan:
+        where = "" if r["v_a"] is None else f", lock points {r['v_a']:.3f} to {r['v_b']:.3f} V"
+        print(f"band {r['band']} chosen at {r['t1']} C for {r['f_low'] / 1e9:.3f} to {r['f_high'] / 1e9:.3f} GHz: "
+              f"at {r['t']} C margin {r['margin']:.2f} %{where}")
+    print(f"least lock margin {lock_worst['margin']:.2f} %: band {lock_worst['band']} at {lock_worst['t']} C")
+    print(f"least margin after drift {drift_worst['margin']:.2f} %: band {drift_worst['band']} chosen at "
+          f"{drift_worst['t1']} C, then at {drift_worst['t']} C")
     print(f"plot: {png}")
     for key, value in out.items():
         print(f"{key} = {value:.6g}")
+    own_cpu = os.times()
+    print(f"cpu_min = {(cpu + own_cpu.user + own_cpu.system) / 60:.3f}")
 
 
 if __name__ == "__main__":

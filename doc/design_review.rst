@@ -267,3 +267,75 @@ plan alone, with no simulation.
      - Several parallel starving devices in each replica, biased well above threshold.
      - quad bench prints the step for every seed
      - open: the replica is a 1/32 copy of the ring stage; seeds not run (quad)
+
+Review of the first loop
+------------------------
+
+After the loop locked on transistors, the landed blocks, benches and documents were read again with
+the loop numbers recomputed by a linear sweep (open loop with the half-period sampling delay, R and
+C apart by 20 %).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR-28
+     - The ring's relative gain varies 2.35:1 across the window inside one band at tt, while the
+       10-25 MHz window allows only 2.14:1 of loop gain with R and C apart. Code 8 gives
+       10.1-28.2 MHz over the lock points that band choice and drift reach.
+     - high
+     - Show the spread with the model's sweep first, then fix the design at its cause: keep the
+       lock point in a narrower part of the window, linearise the starving input, or make the pump
+       current track the ring.
+     - model rows bandwidth_low and bandwidth_high over those lock points with the logic's own
+       code rule; vco bench prints the gain spread
+     - STATUS-28
+   * - DR-29
+     - The logic releases /M a flop delay after a reference edge and /M's first edge follows
+       0.2-0.45 ns later, so the PFD holds DN for most of a period and acquisition starts 3.7 ns
+       off; the loop bench hid it by placing the reference against a measured fb edge.
+     - medium-high
+     - /M's first output a full count after its release; the settling run starts from the logic's
+       release timing.
+     - divm bench prints the first count; settling run from the release; model lock time from
+       reset with the logic's sequence
+     - STATUS-29
+   * - DR-30
+     - The detector's ripple at 2 f_IQ is sampled at the same phase by a comparator clocked from
+       the reference, so it stays as an offset of up to 0.575 deg that the swap does not cancel.
+     - medium-high
+     - A third averaging pole, or a decision every second reference cycle, and TRACK hysteresis
+       against the largest step (1.32 deg at ff_cold, 3.25 GHz).
+     - qdet bench at ff_cold, 3.25 GHz, comparator at 250 MHz locked to the clocks, swap 0 and 1,
+       eight reference phases
+     - STATUS-30
+   * - DR-31
+     - The quadrature deck costs 26-44 ms a point, so a whole calibration is 48-132 CPU minutes a
+       seed, corner and N.
+     - high
+     - Each decision a short transient from a settled state at its code, the transistor comparator
+       choosing each decision, the bench stepping the logic's own sequence; few seeds in CI and
+       64 in ``make mc``.
+     - quad bench prints its cost per point and CPU minutes per seed
+     - STATUS-31
+   * - DR-32
+     - CI already used 144-199 CPU minutes before the model, logic, quadrature, duty, spur and flow
+       benches and the fault reruns, against about 220 on a 2-core machine in 120 minutes.
+     - high
+     - At most 200 CPU minutes with fault reruns and no bench over 40 a corner: band points from
+       ring-only decks, one script for the model and loop benches, faults aimed at short benches.
+     - CI prints each bench's CPU minutes and the sum; the README records the last whole run
+     - STATUS-32
+   * - DR-33
+     - qc_vmon's two clocked comparators kick vctrl at 250 MHz, an estimated -44 dBc, more than the
+       pump's mismatch and leakage, and the planned spur bench leaves the monitor out.
+     - medium
+     - The spur bench clocks the monitor.
+     - spur bench with qc_vmon clocked, at both temperature ends
+     - STATUS-33

@@ -61,7 +61,8 @@ def folder(block, corner, tag=""):
     base = os.environ.get("SIGNOFF_DIR")
     if base:
         return Path(base) / (tag or block)
-    return spice.ROOT / "build" / "bench" / block / corner / tag
+    label = spice.crossing_label()
+    return spice.ROOT / "build" / "bench" / block / (f"{corner}+{label}" if label else corner) / tag
 
 
 def run_deck(block, corner, temp=None, tag="", deck=None, **params):
@@ -74,7 +75,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="qclk.bench")
     parser.add_argument("block")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    parser.add_argument("--at", default="", help="a crossing, e.g. temp=-40,vdd=0.665 (runs outside signoff only)")
     args = parser.parse_args(argv)
+    if args.at:
+        os.environ["QCLK_AT"] = args.at
+    moved = spice.crossing()
+    if moved:
+        c = spice.corners()[args.corner]
+        print(f"# crossing: {args.corner} at temp {c['temp']:g} c, vdd {c['vdd']:g} v, "
+              + ", ".join(f"{key} {value:g}" for key, value in c["params"].items()))
     script = spice.ROOT / "benches" / f"{args.block}.py"
     deck = spice.ROOT / "benches" / f"{args.block}.sp"
     if script.exists():

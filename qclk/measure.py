@@ -265,3 +265,25 @@ def lock(ref_edges, fb_edges, i_edges, q_edges, n, f_ref=250e6, cycles=10, span=
             reasons.append(f"{name} at {value / 1e9:.5f} GHz, {target / 1e9:.5f} GHz wanted")
 
     return LockResult(int(not reasons), window.mean * 1e12, window.spread * 1e12, f_i, f_q, "; ".join(reasons))
+
+
+def counts_between(edge_times, marks):
+    """edges of one clock in each interval [marks[k], marks[k+1])"""
+    edge_times = _edge_times(edge_times, "clock edges")
+    marks = _edge_times(marks, "marks")
+    if marks.size < 2:
+        raise MeasureError(f"{marks.size} marks, at least 2 needed for an interval")
+    return [int(np.count_nonzero((edge_times >= a) & (edge_times < b))) for a, b in zip(marks[:-1], marks[1:])]
+
+
+def first_count(release, input_edges, output_edges):
+    """input edges from release to the first output edge after it, that edge's own cause included"""
+    release = _number(release, "release")
+    inputs = _edge_times(input_edges, "input edges")
+    outputs = _edge_times(output_edges, "output edges")
+    after = outputs[outputs > release]
+    if after.size == 0:
+        raise MeasureError("no output edge after the release")
+    if inputs.size == 0 or inputs[-1] < after[0]:
+        raise MeasureError("the input edges stop before the first output edge")
+    return int(np.count_nonzero((inputs > release) & (inputs < after[0])))

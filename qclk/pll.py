@@ -2,17 +2,20 @@ import re
 
 import numpy as np
 
+from model import search
 from qclk import bench, measure, ring, spice
 
 F_REF = 250e6
 N = 32
 M_CODE = 3
 CODES = (8, 7)
-CROSSOVER = 10e6
 LEVEL_FRACTION = 0.5
 CYCLES = 10
-# the dividers leave reset here, after the ring and its duty loop have settled
+# the reference edge that releases the dividers and the pfd, after the ring and its duty loop have settled
 RELEASE = 3e-9
+# the logic's release flop, kit DFFHQNx1 clock to q at tt into 3 ff (liberty): about 60 ps, 10 of them
+# in the bench's driver
+T_CQ = 50e-12
 BENCHES = spice.ROOT / "benches"
 
 
@@ -30,19 +33,8 @@ def filter_values():
 
 
 R1, C1, C2 = filter_values()
-# pump current per unit of code at rscale 1: icp.r1 = 0.525 v at code 8 with r1 = 6 kohm (cp bench, tt)
-UNIT_CURRENT = 0.525 / 6e3 / 14
-
-
-def pump_current(code):
-    """nominal pump current of a code, amperes, as the logic's table assumes"""
-    return UNIT_CURRENT * (6 + code)
-
-
-def pump_code(gain):
-    """code whose nominal current gives the crossover for this relative gain"""
-    wanted = 2 * np.pi * CROSSOVER / (F_REF * gain * R1)
-    return int(np.argmin([abs(np.log(pump_current(c) / wanted)) for c in range(16)]))
+# the presets as fractions of vdd (qc_bias)
+PRESETS = {"lo": 0.214, "mid": 0.464, "hi": 0.714}
 
 
 def edges_of(data, name, vdd):
@@ -50,23 +42,38 @@ def edges_of(data, name, vdd):
 
 
 def preset(corner, folder, n=N):
-    """band nearest the target at mid control voltage, then vctrl and gain in it, as the logic sets them"""
-    target = n * F_REF
-    table, cpu = ring.points(corner, folder / "bands", range(8), [325], tag="bands")
-    band = min(range(8), key=lambda b: abs(np.log(table[(b, 325)] / target)))
-    sides = [230, 420]
-    curve, cpu2 = ring.points(corner, folder / "curve", [band], sides, tag="curve")
-    curve[(band, 325)] = table[(band, 325)]
-    millivolts = sorted(sides + [325])
-    coefficients = ring.fit([mv / 1e3 for mv in millivolts], [curve[(band, mv)] for mv in millivolts])
-    vlock, gain = ring.solve(coefficients, target)
-    return dict(band=band, vlock=vlock, gain=gain, code=pump_code(gain), fit=coefficients, cpu=cpu + cpu2)
+    """band, pump code and preset as the logic leaves them: its search and code rule on counts from ring and
+    dividers at the presets"""
+    vdd = spice.corners()[corner]["vdd"]
+    millivolts = {name: int(round(1e3 * share * vdd)) for name, share in PRESETS.items()}
+    table, cpu = ring.points(corner, folder / "bands", range(8), [millivolts["mid"]], tag="bands")
+
+    def counts_mid(band):
+        return search.count(table[(band, millivolts["mid"])], n, F_REF)
+
+    def counts_far(band, far):
+        return search.count(table[(band, millivolts[far])], n, F_REF)
+
+    # both presets of the band the search picks: the far one for the pump code, both for the curve
+    chosen, _ = search.band_search(counts_mid)
+    curve, cpu2 = ring.points(corner, folder / "curve", [chosen], [millivolts["lo"], millivolts["hi"]], tag="curve")
+    table.update(curve)
+    logic = search.calibrate(counts_mid, counts_far)
+    if logic["cal_error"]:
+        raise ValueError(f"the band search finds {n * F_REF / 1e9:.2f} GHz out of reach at {corner}")
+    band = logic["band"]
+    volts = [millivolts[name] / 1e3 for name in ("lo", "mid", "hi")]
+    coefficients = ring.fit(volts, [table[(band, int(round(v * 1e3)))] for v in volts])
+    vlock, gain = ring.solve(coefficients, n * F_REF)
+    return dict(logic, vlock=vlock, gain=gain, vpre_mid=volts[1], fit=coefficients, cpu=cpu + cpu2)
 
 
-def transistor_deck(p, vc0, tstop, tref, rises=None):
-    """the whole ip deck; rises, if given, are the reference's rising edges in place of its pulse train"""
-    text = bench.set_params((BENCHES / "loop.sp").read_text(), tstop=f"{tstop:.6g}", tref=f"{tref:.6g}", trel=f"{RELEASE:.6g}",
-                            band=p["band"], code=p["code"], mcode=M_CODE, di=CODES[0], dq=CODES[1], vc0=vc0)
+def transistor_deck(p, vc0, tstop, tref, rises=None, tmax=2e-12):
+    """the whole ip deck, released a clock-to-q after the reference edge at RELEASE; rises, if given, are
+    the reference's rising edges in place of its pulse train"""
+    text = bench.set_params((BENCHES / "loop.sp").read_text(), tstop=f"{tstop:.6g}", tmax=f"{tmax:.6g}",
+                            tref=f"{tref:.6g}", trel=f"{RELEASE + T_CQ:.6g}", band=p["band"], code=p["code"],
+                            mcode=M_CODE, di=CODES[0], dq=CODES[1], vc0=vc0)
     if rises is not None:
         text = bench.set_source(text, "vrefs", reference_pwl(rises))
     return text

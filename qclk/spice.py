@@ -17,17 +17,72 @@ class SimError(RuntimeError):
     pass
 
 
-def corners():
+def limit_corners():
     with open(LIMITS, "rb") as f:
         table = tomllib.load(f)
     return {c["name"]: c for c in table["corner"]}
+
+
+def parse_at(text, table):
+    """values of a crossing such as 'temp=-40,vdd=0.665', each inside the range the corners span"""
+    ranges = {"temp": [c["temp"] for c in table.values()], "vdd": [c["vdd"] for c in table.values()]}
+    for c in table.values():
+        for key, value in c["params"].items():
+            ranges.setdefault(key, []).append(value)
+    values = {}
+    for item in text.split(","):
+        key, sep, word = (part.strip() for part in item.partition("="))
+        if not sep or key not in ranges:
+            raise SimError(f"crossing item {item.strip()!r}: expected one of {sorted(ranges)}=number")
+        if key in values:
+            raise SimError(f"crossing sets {key} twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise SimError(f"crossing item {item.strip()!r} has no number") from None
+        low, high = min(ranges[key]), max(ranges[key])
+        # the wire-load study doubles cwire, so a crossing may too
+        if key == "cwire":
+            high *= 2
+        if not low - 1e-9 * abs(low) <= value <= high + 1e-9 * abs(high):
+            raise SimError(f"crossing {key}={word} lies outside the corners' range {low:g} to {high:g}")
+        values[key] = value
+    return values
+
+
+def crossing():
+    """the crossing given by QCLK_AT for a run outside signoff; empty when unset"""
+    text = os.environ.get("QCLK_AT", "").strip()
+    if not text:
+        return {}
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise SimError("QCLK_AT is for runs outside signoff, where signoff's own header must stand: unset it")
+    return parse_at(text, limit_corners())
+
+
+def crossing_label():
+    return "_".join(f"{key}{value:g}" for key, value in crossing().items())
+
+
+def corners():
+    """the corners of the limits file, each moved to the crossing when QCLK_AT gives one"""
+    table = limit_corners()
+    moved = crossing()
+    for c in table.values():
+        for key, value in moved.items():
+            if key in ("temp", "vdd"):
+                c[key] = value
+            else:
+                c["params"][key] = value
+    return table
 
 
 def corner_header(name, temp=None, **params):
     c = corners()[name]
     values = dict(c["params"])
     values.update(params)
-    lines = [f"* {name}",
+    label = crossing_label()
+    lines = [f"* {name}" + (f" at {label}" if label else ""),
              f".include {PDK}/models/ngspice/7nm_{c['process'].upper()}.pm",
              f".temp {c['temp'] if temp is None else temp}",
              f".param vdd={c['vdd']}"]
@@ -40,6 +95,7 @@ def header(corner="tt", temp=None, **params):
     given = os.environ.get("SIGNOFF_HEADER")
     if not given:
         return corner_header(corner, temp, **params)
+    crossing()
     text = Path(given).read_text()
     if temp is not None:
         text = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", text)

@@ -3,12 +3,14 @@
 * input buffer, flops trigger on rising in
 Nin1n inb in vss vss nmos_lvt l=20n nfin=2 $ light load on i, twin of the dummy in qc_div2
 Nin1p inb in vdd vdd pmos_lvt l=20n nfin=2 $ light load on i, twin of the dummy in qc_div2
-Nin2n clk inb vss vss nmos_lvt l=20n nfin=6 $ 32 flop clock fins
-Nin2p clk inb vdd vdd pmos_lvt l=20n nfin=6 $ 32 flop clock fins
+Nin2n clk inb vss vss nmos_lvt l=20n nfin=6 $ 42 flop clock fins
+Nin2p clk inb vdd vdd pmos_lvt l=20n nfin=6 $ 42 flop clock fins
 Cw_inb inb vss {cwire}
 Cw_clk clk vss {cwire}
 
-* reset sets t = 0 on every stage, so no clock is needed and no illegal ring state survives
+* reset holds the ring at t = 10000000, the state just after fb rises, so the first fb edge after
+* release comes on the m-th input edge, a full count later. every flop's input agrees with its reset
+* value, so the state holds while the input runs and while it rests low
 Nrsn rstb rst vss vss nmos_lvt l=20n nfin=1 $ static input
 Nrsp rstb rst vdd vdd pmos_lvt l=20n nfin=1 $ static input
 Cw_rstb rstb vss {cwire}
@@ -22,15 +24,17 @@ Nf0d y0 clk vdd vdd pmos_lvt l=20n nfin=1 $ precharge in the low half
 Nf0e y0 x0 e0 vss nmos_lvt l=20n nfin=2 $ fast evaluate beats the output glitch
 Nf0f e0 clk vss vss nmos_lvt l=20n nfin=2 $ fast evaluate beats the output glitch
 Nf0g q0 y0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum output stage
-Nf0h q0 clk s0 vss nmos_lvt l=20n nfin=1 $ minimum output stage
-Nf0i s0 y0 vss vss nmos_lvt l=20n nfin=1 $ minimum output stage
-Nf0r q0 rst vss vss nmos_lvt l=20n nfin=1 $ reset, minimum
+Nf0h q0 clk s0 vss nmos_lvt l=20n nfin=2 $ three in series, q falls with a whole cycle to spare
+Nf0i s0 y0 r0 vss nmos_lvt l=20n nfin=2 $ three in series, q falls with a whole cycle to spare
+Nf0s r0 rstb vss vss nmos_lvt l=20n nfin=2 $ reset cuts the pull-down, so q is held without a fight
+Nf0r q0 rstb vdd vdd pmos_lvt l=20n nfin=1 $ reset, minimum
 Cw_p0 p0 vss {cwire}
 Cw_x0 x0 vss {cwire}
 Cw_y0 y0 vss {cwire}
 Cw_e0 e0 vss {cwire}
 Cw_q0 q0 vss {cwire}
 Cw_s0 s0 vss {cwire}
+Cw_r0 r0 vss {cwire}
 
 * flop 1
 Nf1a p1 q0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, data has a whole cycle
@@ -40,8 +44,9 @@ Nf1d y1 clk vdd vdd pmos_lvt l=20n nfin=1 $ precharge in the low half
 Nf1e y1 x1 e1 vss nmos_lvt l=20n nfin=2 $ fast evaluate beats the output glitch
 Nf1f e1 clk vss vss nmos_lvt l=20n nfin=2 $ fast evaluate beats the output glitch
 Nf1g q1 y1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum output stage
-Nf1h q1 clk s1 vss nmos_lvt l=20n nfin=1 $ minimum output stage
-Nf1i s1 y1 vss vss nmos_lvt l=20n nfin=1 $ minimum output stage
+Nf1h q1 clk s1 vss nmos_lvt l=20n nfin=2 $ three in series, q falls with a whole cycle to spare
+Nf1i s1 y1 r1 vss nmos_lvt l=20n nfin=2 $ three in series, q falls with a whole cycle to spare
+Nf1s r1 rstb vss vss nmos_lvt l=20n nfin=2 $ reset cuts the pull-down, so q is held without a fight
 Nf1r q1 rstb vdd vdd pmos_lvt l=20n nfin=1 $ reset, minimum
 Cw_p1 p1 vss {cwire}
 Cw_x1 x1 vss {cwire}
@@ -49,6 +54,7 @@ Cw_y1 y1 vss {cwire}
 Cw_e1 e1 vss {cwire}
 Cw_q1 q1 vss {cwire}
 Cw_s1 s1 vss {cwire}
+Cw_r1 r1 vss {cwire}
 
 * flop 2
 Nf2a p2 q1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, data has a whole cycle
@@ -181,24 +187,21 @@ Nl4p t5 m1 prev vdd pmos_lvt l=20n nfin=1 $ minimum pass gate, static select
 Cw_last last vss {cwire}
 Cw_prev prev vss {cwire}
 
-* feedback d0 = rst + last (prev + m0), even length when m0 is high
+* feedback d0 = last (prev + m0), even length when m0 is high; low in reset, as flop 0 holds
 Ng1 g last g1 vss nmos_lvt l=20n nfin=1 $ minimum, a whole cycle to settle
 Ng2 g1 prev vss vss nmos_lvt l=20n nfin=1 $ minimum, a whole cycle to settle
 Ng3 g1 m0 vss vss nmos_lvt l=20n nfin=1 $ minimum, a whole cycle to settle
-Ng4 g rst vss vss nmos_lvt l=20n nfin=1 $ minimum, a whole cycle to settle
-Ng5 g2 rst vdd vdd pmos_lvt l=20n nfin=2 $ three in series at worst
-Ng6 g last g2 vdd pmos_lvt l=20n nfin=2 $ three in series at worst
-Ng7 g3 prev g2 vdd pmos_lvt l=20n nfin=2 $ three in series at worst
-Ng8 g m0 g3 vdd pmos_lvt l=20n nfin=2 $ three in series at worst
+Ng6 g last vdd vdd pmos_lvt l=20n nfin=2 $ two in series at worst
+Ng7 g3 prev vdd vdd pmos_lvt l=20n nfin=2 $ two in series at worst
+Ng8 g m0 g3 vdd pmos_lvt l=20n nfin=2 $ two in series at worst
 Ng9 d0 g vss vss nmos_lvt l=20n nfin=1 $ minimum, one flop input
 Ng10 d0 g vdd vdd pmos_lvt l=20n nfin=1 $ minimum, one flop input
 Cw_g g vss {cwire}
 Cw_g1 g1 vss {cwire}
-Cw_g2 g2 vss {cwire}
 Cw_g3 g3 vss {cwire}
 Cw_d0 d0 vss {cwire}
 
-* fb from the glitch-free first-stage node of flop 1
+* fb from the glitch-free first-stage node of flop 1, high in reset
 Nfbn fb x1 vss vss nmos_lvt l=20n nfin=2 $ drives the detector fb input
 Nfbp fb x1 vdd vdd pmos_lvt l=20n nfin=2 $ drives the detector fb input
 .ends qc_divm

@@ -16,15 +16,19 @@ xcrossi vdd vss it ic vss vdd a ab qc_qdet_cross
 xgatep vdd vss a ab b bb xp qc_qdet_xor
 xgaten vdd vss a ab bb b xn qc_qdet_xor
 
-* two-pole averagers, the second pole light to limit interaction
-Rp1 xp mp {15k*rscale}
-Cp1 mp vss {25f*cscale}
-Rp2 mp avp {50k*rscale}
-Cp2 avp vss {10f*cscale}
-Rn1 xn mn {15k*rscale}
-Cn1 mn vss {25f*cscale}
-Rn2 mn avn {50k*rscale}
-Cn2 avn vss {10f*cscale}
+* three-pole averagers, because the comparator samples the 2 f_iq ripple at one fixed phase
+Rp1 xp mp {6.4k*rscale}
+Cp1 mp vss {30f*cscale}
+Rp2 mp kp {21k*rscale}
+Cp2 kp vss {14f*cscale}
+Rp3 kp avp {86k*rscale}
+Cp3 avp vss {5f*cscale}
+Rn1 xn mn {6.4k*rscale}
+Cn1 mn vss {30f*cscale}
+Rn2 mn kn {21k*rscale}
+Cn2 kn vss {14f*cscale}
+Rn3 kn avn {86k*rscale}
+Cn3 avn vss {5f*cscale}
 
 * wire load
 Cw_it it vss {cwire}
@@ -40,6 +44,8 @@ Cw_xp xp vss {cwire}
 Cw_xn xn vss {cwire}
 Cw_mp mp vss {cwire}
 Cw_mn mn vss {cwire}
+Cw_kp kp vss {cwire}
+Cw_kn kn vss {cwire}
 .ends qc_qdet
 
 .subckt qc_qdet_split vdd vss x t c
@@ -68,22 +74,22 @@ Np4 t sb yb vdd pmos_lvt l=20n nfin=2 $ low resistance into the gate pins
 .ends qc_qdet_cross
 
 .subckt qc_qdet_xor vdd vss a ab b bb y
-Nn1 y a n1 vss nmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Nn2 n1 b vss vss nmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Nn3 y b n2 vss nmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Nn4 n2 a vss vss nmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Nn5 y ab n3 vss nmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Nn6 n3 bb vss vss nmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Nn7 y bb n4 vss nmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Nn8 n4 ab vss vss nmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Np1 y ab p1 vdd pmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Np2 p1 b vdd vdd pmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Np3 y b p2 vdd pmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Np4 p2 ab vdd vdd pmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Np5 y a p3 vdd pmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Np6 p3 bb vdd vdd pmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Np7 y bb p4 vdd pmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
-Np8 p4 a vdd vdd pmos_lvt l=20n nfin=1 $ each pair in both orders, a and b alike
+Nn1 y a n1 vss nmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Nn2 n1 b vss vss nmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Nn3 y b n2 vss nmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Nn4 n2 a vss vss nmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Nn5 y ab n3 vss nmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Nn6 n3 bb vss vss nmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Nn7 y bb n4 vss nmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Nn8 n4 ab vss vss nmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Np1 y ab p1 vdd pmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Np2 p1 b vdd vdd pmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Np3 y b p2 vdd pmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Np4 p2 ab vdd vdd pmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Np5 y a p3 vdd pmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Np6 p3 bb vdd vdd pmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Np7 y bb p4 vdd pmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
+Np8 p4 a vdd vdd pmos_lvt l=20n nfin=3 $ both orders of each pair, low output resistance
 Cw_n1 n1 vss {cwire}
 Cw_n2 n2 vss {cwire}
 Cw_n3 n3 vss {cwire}

@@ -1,0 +1,153 @@
+import math
+
+import numpy as np
+
+from qclk import measure
+from qclk.measure import MeasureError
+
+
+def cycles(t, node, level, start=None, stop=None):
+    """rising edges, and for each cycle between two of them its frequency and mid time, inside a window"""
+    rises = measure.edges(t, node, level, "rise", need=3)
+    if start is not None:
+        rises = rises[rises >= start]
+    if stop is not None:
+        rises = rises[rises <= stop]
+    if rises.size < 3:
+        raise MeasureError(f"{rises.size} rising edges between {start} and {stop} s, 3 needed")
+    return rises, 1 / np.diff(rises), 0.5 * (rises[1:] + rises[:-1])
+
+
+def cycle_means(t, value, rises):
+    """mean of value over each cycle between successive rising edges (trapezoid)"""
+    t = np.asarray(t, float)
+    value = np.asarray(value, float)
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (value[1:] + value[:-1]) * np.diff(t))])
+    at = np.interp(rises, t, area)
+    return np.diff(at) / np.diff(rises)
+
+
+def samples_per_cycle(t, rises):
+    """fewest time points inside one cycle"""
+    index = np.searchsorted(np.asarray(t, float), rises)
+    return int(np.min(np.diff(index)))
+
+
+def ramp_curve(t, node, vctrl, level, start, turn, stop, grid):
+    """frequency at each grid voltage from a ramp up from start to turn and back down until stop, the two
+    sweeps averaged in ln f; the average cancels the ring's lag behind the ramp to first order"""
+    rises, freq, mid = cycles(t, node, level)
+    volts = cycle_means(t, vctrl, rises)
+    grid = np.asarray(grid, float)
+    logs = []
+    for part in ((mid > start) & (mid < turn), (mid > turn) & (mid < stop)):
+        v, f = volts[part], freq[part]
+        order = np.argsort(v)
+        v, f = v[order], f[order]
+        if v.size < 4:
+            raise MeasureError(f"{v.size} cycles on one side of the ramp, 4 needed")
+        if grid[0] < v[0] or grid[-1] > v[-1]:
+            raise MeasureError(f"a sweep covers {v[0]:.3f} to {v[-1]:.3f} V, not the grid's {grid[0]:.3f} to {grid[-1]:.3f} V")
+
+        # the cycles that bracket the grid; at the turn and the flat ends the ring may lag or stand still
+        low = np.searchsorted(v, grid[0], side="right") - 1
+        high = np.searchsorted(v, grid[-1], side="left")
+        v, f = v[low:high + 1], f[low:high + 1]
+        if np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0):
+            raise MeasureError("the ring frequency does not rise with the control voltage on one sweep")
+        logs.append(np.interp(grid, v, np.log(f)))
+    return np.exp(0.5 * (logs[0] + logs[1])), np.exp(0.5 * np.abs(logs[0] - logs[1]))
+
+
+def pulse_overlap(t, up, dn, level, after):
+    """time both up and dn stay above level in the last pulse pair that starts after the given time"""
+    up_rise, up_fall = (measure.edges(t, up, level, kind, need=0) for kind in ("rise", "fall"))
+    dn_rise, dn_fall = (measure.edges(t, dn, level, kind, need=0) for kind in ("rise", "fall"))
+    up_rise, dn_rise = up_rise[up_rise > after], dn_rise[dn_rise > after]
+    if up_rise.size == 0 or dn_rise.size == 0:
+        raise MeasureError("no up or no dn pulse after the release")
+    start = max(up_rise[-1], dn_rise[-1])
+    ends = [f[f > start] for f in (up_fall, dn_fall)]
+    if ends[0].size == 0 or ends[1].size == 0:
+        raise MeasureError("the last up or dn pulse does not end inside the run")
+    width = min(ends[0][0], ends[1][0]) - start
+    if width <= 0:
+        raise MeasureError("up and dn do not overlap: the pfd saw unequal edges")
+    return float(width)
+
+
+def delay_after(cause, effect):
+    """mean delay of each effect edge after the last cause edge before it"""
+    cause = np.asarray(cause, float)
+    effect = np.asarray(effect, float)
+    effect = effect[effect > cause[0]] if cause.size else effect
+    if cause.size == 0 or effect.size == 0:
+        raise MeasureError("no cause or no effect edges")
+    before = cause[np.searchsorted(cause, effect) - 1]
+    return float(np.mean(effect - before))
+
+
+def grid_fit(rises):
+    """start, period and alternation of the edge times t = start + n period + alternation (-1)^n, and the rms
+    residual; the /2 loads the ring differently on alternate cycles"""
+    rises = np.asarray(rises, float)
+    if rises.size < 6:
+        raise MeasureError(f"{rises.size} edges for a period, 6 needed")
+    n = np.arange(rises.size)
+    a = np.column_stack([np.ones(n.size), n, (-1.0) ** n])
+    (start, period, alternation), *_ = np.linalg.lstsq(a, rises, rcond=None)
+    residual = rises - a @ np.array([start, period, alternation])
+    return float(start), float(period), float(alternation), float(np.sqrt(np.mean(residual**2)))
+
+
+def kick_shifts(rises, kicks, start, period, alternation=0.0, settle=1.5, guard=0.2):
+    """edge shift that each kick adds: the mean deviation from the unkicked grid of the edges settled after a
+    kick and before the next, less the one before it; positive when the kick delays the edges"""
+    rises = np.asarray(rises, float)
+    kicks = np.asarray(kicks, float)
+    if kicks.size < 2 or np.any(np.diff(kicks) <= (settle + guard) * period):
+        raise MeasureError("kicks must be at least two and further apart than the settling span")
+    n = np.round((rises - start) / period)
+    deviation = rises - (start + n * period + alternation * (-1.0) ** n)
+    ends = np.append(kicks[1:] - guard * period, kicks[-1] + (kicks[1] - kicks[0]) - guard * period)
+    levels = []
+    for kick, end in zip(kicks, ends):
+        inside = (rises > kick + settle * period) & (rises < end)
+        if not np.any(inside):
+            raise MeasureError(f"no settled edge after the kick at {kick:g} s")
+        levels.append(float(np.mean(deviation[inside])))
+    return np.diff(np.concatenate([[0.0], levels]))
+
+
+def fit_flicker(freq, density, top=1e8):
+    """white level and flicker coefficient of a one-sided density w + k / f, least squares up to top"""
+    freq = np.asarray(freq, float)
+    density = np.asarray(density, float)
+    use = freq <= top
+    if np.count_nonzero(use) < 3 or np.any(~np.isfinite(density[use])) or np.any(density[use] < 0):
+        raise MeasureError("a noise density needs 3 finite, non-negative points")
+    a = np.column_stack([np.ones(np.count_nonzero(use)), 1 / freq[use]])
+    # relative weights: each point counts by its own size
+    weights = 1 / density[use]
+    (white, flicker), *_ = np.linalg.lstsq(a * weights[:, None], density[use] * weights, rcond=None)
+    return max(float(white), 0.0), max(float(flicker), 0.0)
+
+
+def ring_noise(phases, shifts, charge, node_phases, white, flicker, period, nodes=3):
+    """timing-jitter rate c (s^2/s) and flicker coefficient b (s^2) of the free ring, from the impulse
+    sensitivity h = shift / charge of one node and that node's noise at points of the cycle; the other
+    nodes are the same shifted by a third of a cycle, so their parts are equal
+
+    white: sigma^2 a cycle = nodes * sum h^2 (w / 2) dt, c = sigma^2 / period
+    flicker: s_x(f) = nodes * <h sqrt(k)>^2 / (f (2 pi f)^2) = b / f^3
+    """
+    phases = np.asarray(phases, float) % 1.0
+    order = np.argsort(phases)
+    phases, sensitivity = phases[order], np.asarray(shifts, float)[order] / charge
+    at = np.interp(np.asarray(node_phases, float) % 1.0, phases, sensitivity, period=1.0)
+    white = np.asarray(white, float)
+    flicker = np.asarray(flicker, float)
+    step = period / at.size
+    variance = nodes * float(np.sum(at**2 * white / 2) * step)
+    mean = float(np.mean(at * np.sqrt(flicker)))
+    return variance / period, nodes * mean**2 / (4 * math.pi**2), at

@@ -1,0 +1,93 @@
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+def open_loop(f, icp, r1, c1, c2, gain, f_ref):
+    """loop gain icp z(s) g f_ref / s with the pfd's half-period sampling delay; g = dlnf/dv"""
+    s = 2j * math.pi * np.asarray(f, float)
+    series = r1 * c1 * c2 / (c1 + c2)
+    z = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * series))
+    return icp * z * gain * f_ref / s * np.exp(-s / (2 * f_ref))
+
+
+def phase_deg(f, r1, c1, c2, f_ref):
+    """phase of the loop gain, unwrapped: two integrators, the zero, the pole and the delay"""
+    w = 2 * math.pi * np.asarray(f, float)
+    series = r1 * c1 * c2 / (c1 + c2)
+    return np.degrees(-math.pi + np.arctan(w * r1 * c1) - np.arctan(w * series) - w / (2 * f_ref))
+
+
+def _bisect(function, low, high, iterations=80):
+    """root of function between low and high, on a log scale; function(low) and function(high) differ in sign"""
+    f_low = function(low)
+    for _ in range(iterations):
+        mid = math.sqrt(low * high)
+        f_mid = function(mid)
+        if (f_mid > 0) == (f_low > 0):
+            low, f_low = mid, f_mid
+        else:
+            high = mid
+    return math.sqrt(low * high)
+
+
+def margins(icp, r1, c1, c2, gain, f_ref):
+    """crossover, phase margin (deg), closed-loop -3 dB bandwidth and peaking (dB)"""
+    args = (icp, r1, c1, c2, gain, f_ref)
+    grid = np.logspace(3, math.log10(f_ref / 2), 1500)
+    magnitude = np.abs(open_loop(grid, *args))
+    above = np.flatnonzero(magnitude >= 1)
+    if above.size == 0 or above[-1] == grid.size - 1:
+        raise ValueError("the loop gain has no crossover below half the reference")
+    k = above[-1]
+    crossover = _bisect(lambda f: abs(open_loop(f, *args)) - 1, grid[k], grid[k + 1])
+    margin = 180 + float(phase_deg(crossover, r1, c1, c2, f_ref))
+
+    closed = np.abs(open_loop(grid, *args) / (1 + open_loop(grid, *args)))
+    low = np.flatnonzero(closed >= 1 / math.sqrt(2))
+    if low.size == 0 or low[-1] == grid.size - 1:
+        raise ValueError("the closed loop does not fall 3 dB below half the reference")
+    k = low[-1]
+
+    def excess(f):
+        h = open_loop(f, *args)
+        return abs(h / (1 + h)) - 1 / math.sqrt(2)
+
+    bandwidth = _bisect(excess, grid[k], grid[k + 1])
+    return dict(crossover=crossover, margin=margin, bandwidth=bandwidth, peaking=20 * math.log10(closed.max()))
+
+
+def noise_grid(low=10e3, high=100e6, points=2000):
+    return np.logspace(math.log10(low), math.log10(high), points)
+
+
+def integrate(f, density):
+    """rms of a one-sided density over the grid, trapezoid"""
+    return math.sqrt(float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(f))))
+
+
+def jitter_parts(f, loop, ring_white, ring_flicker, pump_white, pump_flicker, pump_off, duty, icp, f_ref,
+                 r1, c1, c2, gain, temp_c):
+    """rms time jitter (s) at the ring's edges by source, each shaped by the closed loop
+
+    ring: s_x = c / (2 pi^2 f^2) + b / f^3, high-passed by 1 / (1 + l)
+    pump: current noise over its on-time, referred to the pfd input as t_ref / icp, low-passed by l / (1 + l)
+    r1: thermal noise in series with r1 reaches vctrl through c1 / (c1 + c2 + s r1 c1 c2), then the ring
+    """
+    s = 2j * math.pi * f
+    high = np.abs(1 / (1 + loop)) ** 2
+    low = np.abs(loop / (1 + loop)) ** 2
+    ring = (ring_white / (2 * math.pi**2 * f**2) + ring_flicker / f**3) * high
+    current = duty * pump_white + duty**2 * pump_flicker / f + pump_off
+    pump = current / (icp * f_ref) ** 2 * low
+    to_vctrl = np.abs(c1 / (c1 + c2 + s * r1 * c1 * c2)) ** 2
+    kelvin = temp_c + 273.15
+    resistor = 4 * BOLTZMANN * kelvin * r1 * to_vctrl * (gain / (2 * math.pi * f)) ** 2 * high
+    return {"ring": integrate(f, ring), "pump": integrate(f, pump), "r1": integrate(f, resistor)}
+
+
+def supply_jitter(loop_at, supply_gain, amplitude, rate):
+    """peak time deviation (s) for a sinusoidal ripple on the ring's supply, after the loop"""
+    return abs(supply_gain) * amplitude / (2 * math.pi * rate) * abs(1 / (1 + loop_at))

@@ -1,0 +1,84 @@
+import numpy as np
+
+
+class Curve:
+    """ring frequency against control voltage for one band: monotone cubic in ln f, straight beyond the ends"""
+
+    def __init__(self, volts, freqs):
+        self.volts = np.asarray(volts, float)
+        self.log = np.log(np.asarray(freqs, float))
+        if self.volts.size < 3 or self.volts.size != self.log.size:
+            raise ValueError("a curve needs at least 3 points, one frequency each")
+        if np.any(np.diff(self.volts) <= 0) or np.any(np.diff(self.log) <= 0):
+            raise ValueError("a curve must rise with strictly increasing voltages")
+        self.slopes = _pchip_slopes(self.volts, self.log)
+        secants = np.diff(self.log) / np.diff(self.volts)
+        self.outer = (secants[0], secants[-1])
+
+    def _hermite(self, v):
+        v = np.asarray(v, float)
+        x, y, d = self.volts, self.log, self.slopes
+        k = np.clip(np.searchsorted(x, v) - 1, 0, x.size - 2)
+        h = x[k + 1] - x[k]
+        s = (v - x[k]) / h
+
+        # hermite basis and its derivative
+        h00, h10, h01, h11 = 2 * s**3 - 3 * s**2 + 1, s**3 - 2 * s**2 + s, -2 * s**3 + 3 * s**2, s**3 - s**2
+        value = h00 * y[k] + h10 * h * d[k] + h01 * y[k + 1] + h11 * h * d[k + 1]
+        slope = ((6 * s**2 - 6 * s) * y[k] + (3 * s**2 - 4 * s + 1) * h * d[k]
+                 + (-6 * s**2 + 6 * s) * y[k + 1] + (3 * s**2 - 2 * s) * h * d[k + 1]) / h
+
+        # straight in ln f beyond the measured ends, on the end segments' secants
+        below, above = v < x[0], v > x[-1]
+        first, last = self.outer
+        value = np.where(below, y[0] + first * (v - x[0]), np.where(above, y[-1] + last * (v - x[-1]), value))
+        slope = np.where(below, first, np.where(above, last, slope))
+        return value, slope
+
+    def freq(self, v):
+        return np.exp(self._hermite(v)[0])
+
+    def gain(self, v):
+        """relative gain dlnf/dv, 1/V"""
+        return self._hermite(v)[1]
+
+    def solve(self, target):
+        """control voltage where the curve meets target (bisection then newton on ln f)"""
+        goal = np.log(target)
+        low, high = self.volts[0] - 1.0, self.volts[-1] + 1.0
+        for _ in range(60):
+            mid = 0.5 * (low + high)
+            if float(self._hermite(mid)[0]) < goal:
+                low = mid
+            else:
+                high = mid
+        v = 0.5 * (low + high)
+        for _ in range(3):
+            value, slope = self._hermite(v)
+            v -= (float(value) - goal) / float(slope)
+        return float(v)
+
+
+def _pchip_slopes(x, y):
+    """fritsch-carlson slopes: the curve keeps the points' monotony with no overshoot"""
+    h = np.diff(x)
+    delta = np.diff(y) / h
+    d = np.zeros_like(y)
+    for k in range(1, x.size - 1):
+        if delta[k - 1] * delta[k] <= 0:
+            d[k] = 0.0
+        else:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            d[k] = (w1 + w2) / (w1 / delta[k - 1] + w2 / delta[k])
+    d[0] = _end_slope(h[0], h[1], delta[0], delta[1])
+    d[-1] = _end_slope(h[-1], h[-2], delta[-1], delta[-2])
+    return d
+
+
+def _end_slope(h0, h1, d0, d1):
+    d = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+    if d * d0 <= 0:
+        return 0.0
+    if d0 * d1 <= 0 and abs(d) > abs(3 * d0):
+        return 3 * d0
+    return d

@@ -1,0 +1,220 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import extract, linear, search
+from qclk.measure import MeasureError
+
+# ring waveforms
+
+def square(t, freq, duty=0.5, phase=0.0):
+    """a rail-to-rail clock with 2 ps edges, frequency varying with time when freq is an array"""
+    cycles = np.cumsum(np.concatenate([[0.0], 0.5 * (freq[1:] + freq[:-1]) * np.diff(t)])) + phase
+    return 0.7 * np.clip(((cycles % 1.0) < duty) * 1.0, 0, 1)
+
+
+def ramp_wave(lag=0.0):
+    t = np.arange(0.0, 5.4e-9, 0.1e-12)
+    v = np.interp(t, [0, 1.2e-9, 3.2e-9, 5.2e-9, 5.4e-9], [0.0, 0.0, 0.7, 0.0, 0.0])
+    seen = np.interp(t - lag, t, v)
+    f = 6e9 * np.exp(1.2 * (seen - 0.3))
+    # a clean square wave; the edge is its step between samples
+    return t, 0.7 - square(t, f), v
+
+
+def test_ramp_curve_known_curve():
+    t, node, v = ramp_wave()
+    grid = [0.1, 0.3, 0.5]
+    freqs, split = extract.ramp_curve(t, node, v, 0.35, 1.2e-9, 3.2e-9, 5.2e-9, grid)
+    assert freqs == pytest.approx([6e9 * math.exp(1.2 * (g - 0.3)) for g in grid], rel=2e-3)
+
+
+def test_ramp_curve_cancels_lag():
+    t, node, v = ramp_wave(lag=40e-12)
+    freqs, split = extract.ramp_curve(t, node, v, 0.35, 1.2e-9, 3.2e-9, 5.2e-9, [0.3])
+    assert split[0] > 1.005
+    assert freqs[0] == pytest.approx(6e9, rel=2e-3)
+
+
+def test_ramp_curve_needs_the_grid_covered():
+    t, node, v = ramp_wave()
+    with pytest.raises(MeasureError, match="covers"):
+        extract.ramp_curve(t, node, v, 0.35, 1.2e-9, 3.2e-9, 5.2e-9, [0.1, 0.8])
+
+
+def test_ramp_curve_stopped_ring_fails():
+    t, _, v = ramp_wave()
+    with pytest.raises(MeasureError):
+        extract.ramp_curve(t, np.zeros_like(t), v, 0.35, 1.2e-9, 3.2e-9, 5.2e-9, [0.3])
+
+
+# pfd and dividers
+
+def pulses(t, starts, widths):
+    v = np.zeros_like(t)
+    for s, w in zip(starts, widths):
+        v[(t >= s) & (t < s + w)] = 0.7
+    return v
+
+
+def test_pulse_overlap_known_width():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    up = pulses(t, [0.5e-9, 1.5e-9], [50e-12, 43e-12])
+    dn = pulses(t, [0.5e-9, 1.51e-9], [50e-12, 40e-12])
+    assert extract.pulse_overlap(t, up, dn, 0.35, 1.2e-9) == pytest.approx(33e-12, abs=1e-12)
+    assert extract.pulse_overlap(t, dn, up, 0.35, 1.2e-9) == pytest.approx(33e-12, abs=1e-12)
+
+
+def test_pulse_overlap_apart_fails():
+    t = np.arange(0, 3e-9, 0.5e-12)
+    with pytest.raises(MeasureError):
+        extract.pulse_overlap(t, pulses(t, [1.5e-9], [20e-12]), pulses(t, [1.6e-9], [20e-12]), 0.35, 1.2e-9)
+    with pytest.raises(MeasureError):
+        extract.pulse_overlap(t, np.zeros_like(t), pulses(t, [1.6e-9], [20e-12]), 0.35, 1.2e-9)
+
+
+def test_delay_after():
+    cause = np.arange(10) * 140e-12
+    assert extract.delay_after(cause, cause[2:] + 15e-12) == pytest.approx(15e-12)
+    assert extract.delay_after(cause, np.array([1.0e-9 + 100e-12])) == pytest.approx(1.1e-9 - 980e-12)
+    with pytest.raises(MeasureError):
+        extract.delay_after(cause, np.array([]))
+
+
+# impulse sensitivity
+
+def test_grid_fit_with_alternation():
+    n = np.arange(12)
+    rises = 1e-9 + n * 125e-12 + 8e-15 * (-1.0) ** n
+    start, period, alternation, residual = extract.grid_fit(rises)
+    assert period == pytest.approx(125e-12, rel=1e-9) and alternation == pytest.approx(8e-15, rel=1e-6)
+    assert residual < 1e-18
+    with pytest.raises(MeasureError):
+        extract.grid_fit(rises[:4])
+
+
+def test_kick_shifts_known_signs():
+    period = 125e-12
+    n = np.arange(80)
+    kicks = 2e-9 + period * (3 * np.arange(5) + 0.3)
+    shifts = [0.2e-12, -0.1e-12, 0.05e-12, -0.3e-12, 0.0]
+    rises = 1.5e-9 + n * period
+    for kick, shift in zip(kicks, shifts):
+        rises = np.where(rises > kick + 0.5 * period, rises + shift, rises)
+    got = extract.kick_shifts(rises, kicks, 1.5e-9, period)
+    assert got == pytest.approx(shifts, abs=1e-17)
+
+
+def test_fit_flicker_known():
+    f = 10.0 ** np.arange(4, 9.5, 0.5)
+    white, flicker = extract.fit_flicker(f, 2e-22 + 3e-16 / f)
+    assert white == pytest.approx(2e-22, rel=1e-6) and flicker == pytest.approx(3e-16, rel=1e-6)
+    with pytest.raises(MeasureError):
+        extract.fit_flicker(f, np.full(f.size, np.nan))
+
+
+def test_ring_noise_known():
+    period = 125e-12
+    phases = (np.arange(20) + 0.5) / 20
+    # half the cycle sensitive at +200 s/C, half at -100 s/C
+    shifts = np.where(phases < 0.5, 200.0, -100.0) * 1e-15
+    white = np.full(20, 2e-22)
+    flicker = np.full(20, 1e-16)
+    rate, coefficient, h = extract.ring_noise(phases, shifts, 1e-15, phases, white, flicker, period)
+    variance = 3 * (0.5 * 200.0**2 + 0.5 * 100.0**2) * 1e-22 * period
+    assert rate == pytest.approx(variance / period, rel=1e-9)
+    assert coefficient == pytest.approx(3 * (50.0 * 1e-8) ** 2 / (4 * math.pi**2), rel=1e-9)
+    # the sign of the mean survives: flipped shifts give the same coefficient
+    assert extract.ring_noise(phases, -shifts, 1e-15, phases, white, flicker, period)[1] == pytest.approx(coefficient)
+
+
+# linear view
+
+R1, C1, C2, F_REF = 3e3, 26.5e-12, 0.76e-12, 250e6
+
+
+def icp_for(crossover, gain):
+    return 1 / abs(linear.open_loop(crossover, 1.0, R1, C1, C2, gain, F_REF))
+
+
+def test_margins_closed_form():
+    icp = icp_for(10e6, 1.1)
+    m = linear.margins(icp, R1, C1, C2, 1.1, F_REF)
+    w = 2 * math.pi * 10e6
+    series = R1 * C1 * C2 / (C1 + C2)
+    expected = math.degrees(math.atan(w * R1 * C1) - math.atan(w * series) - w / (2 * F_REF))
+    assert m["crossover"] == pytest.approx(10e6, rel=1e-6)
+    assert m["margin"] == pytest.approx(expected, abs=1e-6)
+
+    f = np.logspace(6, 8.5, 200001)
+    loop = linear.open_loop(f, icp, R1, C1, C2, 1.1, F_REF)
+    closed = np.abs(loop / (1 + loop))
+    brute = f[np.flatnonzero(closed >= 1 / math.sqrt(2))[-1]]
+    assert m["bandwidth"] == pytest.approx(brute, rel=1e-4)
+
+
+def test_margins_grow_with_the_gain():
+    low = linear.margins(icp_for(10e6, 1.1), R1, C1, C2, 1.1, F_REF)
+    high = linear.margins(icp_for(10e6, 1.1), R1, C1, C2, 2.2, F_REF)
+    assert high["bandwidth"] > 1.6 * low["bandwidth"]
+    assert high["crossover"] == pytest.approx(2 * low["crossover"], rel=0.15)
+
+
+def test_jitter_open_loop_known():
+    f = linear.noise_grid(1e4, 1e8, 20001)
+    zero = np.zeros(f.size)
+    parts = linear.jitter_parts(f, zero, 2e-17, 0.0, 0.0, 0.0, 0.0, 0.0, 80e-6, F_REF, R1, C1, C2, 1.5, 25.0)
+    assert parts["ring"] == pytest.approx(math.sqrt(2e-17 / (2 * math.pi**2) * (1 / 1e4 - 1 / 1e8)), rel=1e-3)
+    assert parts["pump"] == 0.0
+
+
+def test_pump_jitter_in_band_known():
+    f = linear.noise_grid(1e4, 1e6, 20001)
+    huge = np.full(f.size, 1e9 + 0j)
+    parts = linear.jitter_parts(f, huge, 0.0, 0.0, 1e-22, 0.0, 0.0, 0.01, 80e-6, F_REF, R1, C1, C2, 1.5, 25.0)
+    expected = math.sqrt(0.01 * 1e-22 / (80e-6 * F_REF) ** 2 * (1e6 - 1e4))
+    assert parts["pump"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_supply_jitter_known():
+    assert linear.supply_jitter(0.0, 2.0, 10e-3, 1e6) == pytest.approx(2.0 * 10e-3 / (2 * math.pi * 1e6))
+    assert linear.supply_jitter(9.0, -2.0, 10e-3, 1e6) == pytest.approx(2.0 * 10e-3 / (2 * math.pi * 1e6) / 10)
+
+
+# the logic's band search
+
+def counts_from(table):
+    return lambda band: table[band]
+
+
+@pytest.mark.parametrize("table, band", [
+    ([40, 45, 50, 55, 60, 66, 72, 80], 5),
+    ([40, 45, 50, 55, 61, 67, 72, 80], 4),
+    ([70, 75, 80, 85, 90, 95, 100, 105], 0),
+    ([10, 15, 20, 25, 30, 35, 40, 45], 7),
+    ([40, 45, 50, 55, 62, 66, 72, 80], 4),
+])
+def test_band_search_nearest(table, band):
+    assert search.band_search(counts_from(table))[0] == band
+
+
+def test_band_search_ties():
+    # equal distances: a band above 64 is kept against its lower neighbour only when counted last
+    assert search.band_search(counts_from([40, 45, 50, 55, 60, 68, 72, 80]))[0] == 4
+    assert search.band_search(counts_from([40, 45, 50, 55, 61, 67, 72, 80]))[0] == 4
+
+
+def test_calibrate_code_and_error():
+    mid = [40, 45, 50, 55, 60, 66, 72, 80]
+    cal = search.calibrate(counts_from(mid), lambda band, far: mid[band] - 12 if far == "lo" else mid[band] + 12)
+    assert (cal["band"], cal["far"], cal["delta"], cal["code"], cal["cal_error"]) == (5, "lo", 12, 7, False)
+    slow = [20, 22, 24, 26, 28, 30, 32, 34]
+    cal = search.calibrate(counts_from(slow), lambda band, far: slow[band] + 10)
+    assert cal["band"] == 7 and cal["cal_error"] is True
+
+
+def test_count():
+    assert search.count(8e9, 32, 250e6) == 64
+    assert search.count(8e9 * 0.999, 32, 250e6) == 63
+    assert search.count(7e9, 26, 250e6) == 68
