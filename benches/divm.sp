@@ -3,18 +3,20 @@ divm bench: every ratio at one input frequency, reset released with the input ru
 .param period={1n/ghz} edge={min(20p, period/5)} release={cycles*period}
 .param tstop={release + counts*period}
 .csparam tstop={tstop}
-* the default reltol lost the time step at ff_cold on one first fb edge; 5e-4 passes it
-.option method=trap reltol=5e-4
+.option method=trap
 
 .subckt divm_inv a y vdd vss nf=3
 Nn y a vss vss nmos_lvt l=20n nfin={nf}
 Np y a vdd vdd pmos_lvt l=20n nfin={nf}
+Cw y vss {cwire}
 .ends
 
-* the detector's fb gates: one pmos fin and two nmos fins
+* the detector's fb gates: one pmos fin and two nmos fins; without the wire on their output the
+* solver lost its time step at ff_cold
 .subckt divm_fbload a vdd vss
 Nn y a vss vss nmos_lvt l=20n nfin=2
 Np y a vdd vdd pmos_lvt l=20n nfin=1
+Cw y vss {cwire}
 .ends
 
 vdd vdd 0 {vdd}

@@ -1,12 +1,13 @@
-loop first edge: ring and dividers on transistors from the loop's presets, to time fb after reset
-.param tstop=6n trel=3n band=3 mcode=3 vc0=0.3
+loop first edge: ring and dividers on transistors at a control voltage, fb after the release and the I frequency
+.param tstop=6n tmax=2p trel=3n band=3 mcode=3 vc0=0.3
 .csparam tstop={tstop}
+.csparam tmax={tmax}
 .option method=trap
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* reset of the dividers; power on from the operating point, as in the loop deck
+* release of the dividers; power on from the operating point, as in the loop deck
 vrsts rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+20p} 0)
 xdrst rsts rst vdrv 0 qc_bench_drv
 vpds pds 0 dc 0
@@ -38,12 +39,13 @@ nn1 mid in vss vss nmos_lvt l=20n nfin=2 $ kit-like driver, about 20 ps edges
 np1 mid in vdd vdd pmos_lvt l=20n nfin=2 $ kit-like driver
 nn2 out mid vss vss nmos_lvt l=20n nfin=4 $ second stage, twice the first
 np2 out mid vdd vdd pmos_lvt l=20n nfin=4 $ second stage, twice the first
+cw_mid mid vss {cwire}
 .ends qc_bench_drv
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p $&tstop 0 2p
+tran 1p $&tstop 0 $&tmax
 wrdata first.dat v(fb) v(i)
 echo bench done
 .endc

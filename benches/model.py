@@ -38,7 +38,7 @@ DECKS = HERE
 
 
 class Cost:
-    seconds = 0.0
+    by_deck = {}
 
 
 def run(name, corner, folder, temp=None, params=None, sources=None, lists=None, **header):
@@ -53,7 +53,7 @@ def run(name, corner, folder, temp=None, params=None, sources=None, lists=None, 
             raise KeyError(f"model_{name}.sp has no line {line!r}")
         text = text.replace(line, line.rsplit(" ", 1)[0] + " " + " ".join(f"{v:.9g}" for v in values))
     figures = spice.run(text, folder, name)
-    Cost.seconds += figures["_cpu_s"]
+    Cost.by_deck[name] = Cost.by_deck.get(name, 0.0) + figures["_cpu_s"]
     return figures
 
 
@@ -115,10 +115,13 @@ def log_words(folder, name, word):
 
 
 def noise_columns(path):
+    """columns of an ngspice noise file by name; the first of a repeated name is kept"""
+    if not path.exists():
+        raise spice.SimError(f"no noise file {path}")
     head = path.read_text().split("\n", 1)[0].split()
-    data = spice.read_wrdata(path, [head[0]])
-    columns = {}
+    data = spice.read_wrdata(path, head[:1])
     raw = np.loadtxt(path, skiprows=1, ndmin=2)
+    columns = {}
     for index, name in enumerate(head):
         columns.setdefault(name.lower(), raw[:, index])
     return data[head[0].lower()], columns
@@ -605,6 +608,8 @@ def main():
         print(f"lock_time_us = {max(times.values()) * 1e6:.4f}")
     end = os.times()
     cpu = end.user + end.system + end.children_user + end.children_system
+    print("# cpu by deck: " + ", ".join(f"{name} {seconds / 60:.2f} min" for name, seconds in Cost.by_deck.items())
+          + f"; lock-time runs and python {(cpu - sum(Cost.by_deck.values())) / 60:.2f} min")
     print(f"cpu_min = {cpu / 60:.3f}")
 
 

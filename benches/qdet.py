@@ -16,16 +16,19 @@ GAIN_GUESS = 9e-3
 F_REF = 250e6
 RIPPLE_M = 13
 PHASES = 8
-FIRST_REF = 3e-9
+FIRST_REF = 8e-9
+REPEAT_DEG = 0.05
+SEGMENT = 16e-9
+SETTLED_MV = 0.1
 
 def plan(freq, swap):
-    """segments of (swap, spacing in degrees, length in seconds); swap 1 runs downwards so that
-    the averager's lag moves the two crossings apart and cancels in their mean"""
+    """segments of (swap, spacing in degrees, length in seconds), each long enough for a 10 degree
+    step to settle at ss_hot; swap 1 runs downwards"""
     if swap == 1:
-        return [(1, 100.0, 6.5e-9), (1, 90.0, 6e-9), (1, 80.0, 6e-9)]
-    rows = [(0, 80.0, 6.5e-9), (0, 90.0, 6e-9), (0, 100.0, 6e-9)]
+        return [(1, 100.0, SEGMENT), (1, 90.0, SEGMENT), (1, 80.0, SEGMENT)]
+    rows = [(0, 80.0, SEGMENT), (0, 90.0, SEGMENT), (0, 100.0, SEGMENT)]
     if freq < 3.5e9:
-        rows.insert(2, (0, 90.0 + COUNT_DEG, 10e-9))
+        rows.insert(2, (0, 90.0 + COUNT_DEG, SEGMENT))
     return rows
 
 
@@ -184,6 +187,12 @@ def run_case(corner, freq, swap, flops):
     for k, (_, spacing, _) in enumerate(segments):
         end = bounds[k + 1]
         points.append((spacing, window_mean(time, diff, end - window, end)))
+
+        # compared one reference period back, because each comparator decision kicks the averagers
+        drift = points[-1][1] - window_mean(time, diff, end - window - 1 / F_REF, end - 1 / F_REF)
+        if abs(drift) > SETTLED_MV * 1e-3:
+            raise spice.SimError(f"{spacing:g} deg at {freq / 1e9:.2f} GHz, swap {swap}: moved "
+                                 f"{drift * 1e3:.2f} mV over the last reference period of its segment")
         ripple = max(ripple, window_ripple(time, diff, end - window, end))
         if k > 0 and abs(spacing - segments[k - 1][1] - COUNT_DEG) < 1e-9:
             piece = (time >= bounds[k]) & (time <= end)
@@ -318,6 +327,10 @@ def main():
         ripple_pp.append(float(np.ptp(found[:PHASES])))
         repeat.append(abs(found[PHASES] - found[0]))
         print(f"ripple_offset_swap{swap}_deg = {worst_abs(found[:PHASES]):.4f}")
+
+    if max(repeat) > REPEAT_DEG:
+        raise spice.SimError(f"the first reference phase moved {max(repeat):.3f} deg when repeated, so the ripple runs "
+                             "had not settled")
 
     cin, used = small_signal(args.corner, "qdet_cin.sp", "cin", "cin")
     cpu += used

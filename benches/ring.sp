@@ -24,7 +24,8 @@ rb2 b2s b2 1k
 vpd pds 0 pwl(0 {vdd} 50p {vdd} 70p 0)
 rpd pds pd 1k
 
-* ring into its divider; i carries the input stage of /m, q its twin inside qc_div2
+* ring into qc_div2; i carries the input stage of /m, q its twin inside qc_div2
+* the rest of /m is left out: behind that stage it moved the ring's period by under 0.001 ps
 xvco vdd 0 vctrl b0 b1 b2 pd ck qc_vco
 xdiv2 vdd 0 ck pd i q qc_div2
 Nmin mi i 0 0 nmos_lvt l=20n nfin=2

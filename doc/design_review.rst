@@ -339,3 +339,78 @@ C apart by 20 %).
      - The spur bench clocks the monitor.
      - spur bench with qc_vmon clocked, at both temperature ends
      - STATUS-33
+
+Review of the proposed centring change
+--------------------------------------
+
+The model and the bands and vco benches showed that the bandwidth rows miss at every corner and
+that a lock made at one temperature end leaves the control window before the other end (DR-14,
+DR-28). A change was then proposed: a gm-C integrator (qc_cent) driving a second starving device in
+the ring's tail, holding vctrl at vpre_mid after lock, with the pump code chosen for the gain at
+vpre_mid from two count windows at vpre_lo and vpre_hi. It was reviewed from the specification, its
+limits, the plan and the change alone, with hand calculations and no circuit simulation, before
+anything was built. The findings below stand against that change, so it is revised before it is
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 7 22 17 10
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - DR-34
+     - Pump code after centring, with calibration at 25 C and operation at 125 C. The code is the centred secant times a shape factor taken at tt, and it is not updated once centring starts. At a fixed temperature the count stays true, because the vcen share cancels in c_hi - c_lo and the PLL holds the total tail current at lock. Over temperature it does not stay true, because centring returns vctrl to vpre_mid while the ring's curve moves under it. On the fitted curve slid by the plan's drift, the tt shape factor is wrong by 1.38:1 to 1.61:1 at the temperature ends, and the loop gain with the code fixed spans 1.45:1 to 2.0:1 (hand calculation). Three terms are independent of that assumption (hand calculation). The code table's 19 % steps give 1.19:1. Count quantisation gives 1.14:1, because c_hi - c_lo is only 27 to 30 counts and each window is good to one count. The integrator's input offset is 14 mV sigma from 10 mV a device, and at -42 mV the gain falls from 1.8 to 1.42 /V by linear interpolation of the plan's figures, which gives 1.27:1. These three take 1.72:1 of the 2.14:1, and the plan's own mid-window spread of 1.4 to 1.9 /V brings the total to 2.34:1. Worst case found is loop gain 0.36 of design (calibration at 25 C, 125 C, offset -42 mV), which gives a closed-loop bandwidth of 5.5 to 6.6 MHz and a phase margin of 49 deg (48 deg with the centring zero at 100 kHz) against 10 MHz and 50 deg. Without the offset the same case gives 0.61 of design and 9.1 to 10.1 MHz.
+     - high
+     - Drop the tt shape factor. Measure the gain on a narrow secant about the centring point (about +-50 mV) with a resolution under 2 %, for example by counting I (N/2 counts for each fb count) or by longer windows inside the lock-time budget. Centre where the ring's gain peaks rather than at vpre_mid, so that offset and drift act only in second order, or let vcen scale the vctrl devices' share together with the total tail current. Size the integrator's input pair for an offset under 10 mV at 3 sigma.
+     - vco bench with g at vctrl = vpre_mid and vcen at its centred value, every band, -40, 25 and 125 C, each corner. Model sweep over calibration temperature, operating temperature, integrator offset seeds, N, bands and R, C +-20 %, with the logic's own code. logic bench case that calibrates at one temperature end and ramps to the other.
+     - open: the change is not built
+   * - DR-35
+     - Lock time after the lo and hi windows. vctrl is forced to vpre_lo, then to vpre_hi, and C1 follows through R1 with R1.C1 = 80 ns at tt and 115 ns at ss_hot (zero at fc/5, R and C +20 %). At ss_hot C1 ends the hi window 0.143 V above vpre_mid, and the 0.13 us settle (1.1 time constants) leaves 46 mV at release, which is 8 % of frequency at 1.8 /V instead of the band residual that the acquisition figure assumes (hand calculation). The plan's items (0.15, 0.82, 0.27, 0.54, 0.13 and 0.42 us) add to 2.33 us, not 2.5 us. Acquisition with lock detect also falls from 0.75 us in the architecture to 0.42 us, and no reason is given. Recomputed at ss_hot with a settle to 5 mV (0.39 us), lock takes 2.58 us with the plan's acquisition figure and 2.91 us with the architecture's, and 3.10 us with a settle to 1 mV (hand calculation). The retry on the adjacent band then adds a timeout and a second acquisition.
+     - high
+     - Keep C1 at vpre_mid while vctrl is preset to vpre_lo and vpre_hi. Precharge C1's top plate through its own switch and open it on the release edge, so that no settle is needed. Otherwise budget the settle at 4 time constants at ss_hot (0.46 us). Restate every lock-time item from the model at each corner.
+     - model lock_time at ss_hot and ff_cold with R and C at both ends and the worst N, with the lo and hi windows in the logic's sequence. logic bench check that vctrl and C1 are within 5 mV of vpre_mid at PFD release.
+     - open: the change is not built
+   * - DR-36
+     - Centring range in the plan's own drift case. Lock is made at -40 C near a band's switch point, and at 125 C the ring needs vctrl 0.567 V. With centring, vcen must supply that band's f(0.567 V)/f(0.323 V). Up to vpre_hi alone this is 25 % by the trapezoid rule on the plan's figures (1.8 /V at mid, 0.77 /V at the top), and the fitted curve gives 31 % to vpre_hi and 36 % to 0.567 V (hand calculation). vcen is sized for about +-20 %. In general the need is the drift plus half a band step, and half a band step is 5.8 % for a 2.2x span in seven equal steps (hand calculation). vcen saturates and vctrl settles about 64 mV above vpre_mid on the fitted curve, or 110 mV with a 3 sigma offset. That is outside the lock points the model sweep takes (vpre_mid plus the residual). qc_vmon watches vctrl against vpre_lo and vpre_hi only, so nothing reports the saturation.
+     - medium
+     - Size the vcen device for drift plus half the largest band step plus the integrator offset at every corner. Its share at the reset level must also cover the downward need. Add a status flag for vcen near either end of its range, and have the model sweep take the saturated lock point.
+     - bands bench with vctrl at vpre_mid and vcen at both range ends, every band, -40 and 125 C, each corner, compared with the lock points of the drift case. Model drift case in both directions (lock at -40 C near a switch point and ramp to 125 C, and the reverse) at every N, reporting vcen and vctrl at the end.
+     - open: the change is not built
+   * - DR-37
+     - Mixer step under centring. The mixers' delayed copy is biased from vctrl as a replica of a ring stage (DR-8), and it does not see vcen. With centring, vctrl stays at vpre_mid while vcen carries the correction, so the replica's delay no longer tracks the period. The error equals the centring correction, which is up to +-20 % by the plan's figure. Take ff_cold at 3.25 GHz, calibrated at -40 C on a band that runs 5.8 % slow at vpre_mid. The step grows from 1.32 to 1.40 deg, above the hysteresis set against 1.32 deg (DR-30), so TRACK can toggle between two codes. At -20 % the trim range shrinks from +-8 to +-6.4 deg against an untrimmed +-6 deg. At +20 % the one-count term of the quadrature residual becomes 1.28 deg and the residual 2.80 deg against 3 deg (hand calculation on the architecture's budget). Quadrature calibration also runs while vcen is still slewing after en rises (at least 1.6 us time constant against a 0.8 us calibration), so the code is found on a moving step.
+     - medium
+     - Give qc_mixer a vcen port and place the same vcen device in its replica tail, at the same ratio to the vctrl devices as in the ring.
+     - quad bench with vcen at its reset level, at both range ends and at the centred value, at both temperature ends, N = 26 and 32, with the step measured per count. duty bench at the same vcen values. logic bench case in TRACK after a band residual of +-6 %, asserting that the code does not toggle.
+     - open: the change is not built
+   * - DR-38
+     - vcen at reset release and at relock. C_cen is 24 pF at ss_hot and starts at 0 V, and the band search's first window follows the 0.15 us bias settle. With the plan's average vcen gain (+-20 % over 0.15 to 0.55 V, about 1 /V), one count (1.56 %) equals 15.6 mV of vcen. To be within that in 0.15 us, vcen needs a time constant under 50 ns. The switch and the vpre_mid buffer together must then stay under 2.1 kohm, and the buffer that also presets vctrl must deliver 7.8 pC (52 uA on average) (hand calculation). On relock vcen starts up to 0.23 V away. The plan names only a transistor switch and no wait, so the search can choose a band on a wrong count. The lock point then sits off mid or outside the window, which costs a retry and lock time.
+     - medium
+     - Size the reset switch and the vpre_mid buffer for these figures at ss_hot, or give C_cen its own precharge. Add a wait after en falls (or a comparator on vcen against vpre_mid) before the first window, and carry it in the lock-time budget.
+     - qc_cent bench with en low from vcen at 0 V and at 0.55 V, at ss_hot and ff_cold, measuring the time to within 15 mV of vpre_mid. logic bench relock case with vcen starting at a range end.
+     - open: the change is not built
+   * - DR-39
+     - en in BYPASS. The plan keeps en high in TRACK and HOLD and does not say what it does in BYPASS. Suppose en follows the mode, and BYPASS is written after a lock at -40 C and a warm-up to 125 C. vcen then returns to its reset level, and the ring needs vctrl 0.567 V (the plan's figure), above vpre_hi. Lock is lost in a mode that should only park the mixers.
+     - medium
+     - en falls only on reset, power-down and loss of lock. Mode writes never change it.
+     - logic bench case that locks cold on the model, ramps to 125 C and steps through TRACK, BYPASS, HOLD and TRACK, asserting en high, vcen continuous and no loss of lock.
+     - open: the change is not built
+   * - DR-40
+     - Integrator noise. The plan says that C_cen filters the integrator's noise above its unity-gain frequency. With the PLL closed, the transfer from the integrator's input noise to ring timing is flat instead. It is 1.36 ps/mV from about 200 kHz to 1 MHz, falls to 0.14 ps/mV at 10 kHz, and rolls off only above the loop zero (hand calculation with 100 kHz unity gain, 1.8 /V, 10 MHz crossover and 2 MHz zero). It scales with the unity-gain frequency. An input flicker of 6.1 uV/rtHz at 1 kHz adds 0.5 ps rms over 10 kHz to 100 MHz (hand calculation). The room left is 2.86 ps RSS to the 4 ps row and 1.08 ps to the 3 ps stretch row, counted from the architecture's 2.8 ps. The model injects ring and pump noise only, so model.rj_ps would leave this source out. The vcen device's own flicker is counted only if the ring's noise bench biases it at the vcen values that occur in use.
+     - low
+     - Run qc_cent .noise at each corner, inject its input-referred noise at vcen in the model, and add a line for it to the jitter budget. Run the ring's .noise and impulse sensitivity with vcen at both range ends.
+     - qc_cent .noise at tt, ss_hot and ff_cold. model.rj_ps at the worst corner with the unity-gain frequency at its largest.
+     - open: the change is not built
+   * - DR-41
+     - CI time. The plan gives no CPU figure for the new block bench or for the changed model and benches. The coverage that DR-34, DR-36 and DR-37 need adds 32 ring transients a corner to the bands bench (8 bands, 2 vcen ends, 2 temperature ends), on top of its 48 (8 bands, 2 window ends, 3 temperatures). The gain points at vpre_mid come in addition, so that bench grows by two thirds or more (hand count). The plan gives no cost per time point, so the minutes cannot be computed from it. The loop deck also has to carry qc_cent on transistors, because the specification allows no ideal source between the IP's analog blocks.
+     - low
+     - Measure the cost of each changed bench at ss_hot before landing, and restate the CI line against 200 CPU minutes in all and 40 a corner. In the loop deck, preset vcen at its centred value from the vco bench by an initial condition, with en high.
+     - CI timing log of every bench at each corner. loop at ss_hot with qc_cent on transistors.
+     - open: the change is not built
+
+Several checks found no fault, all of them hand calculations. With the centring zero at 100 kHz the phase margin at the low-gain edge of the sweep falls from 57.7 to 56.9 deg. It falls to 55.7 deg at 250 kHz and to 50.0 deg at 1 MHz, and the allowed gain spread stays at 2.14:1 to 2.17:1. The 100 kHz bound must therefore hold at every corner and at every vcen value. With en high the open loop is of type 3 and its phase crosses -180 deg near 450 kHz with 40 dB of gain in hand. It would take a loss of loop gain of that size to destabilise it, and en falls on loss of lock. The centring loop seen through the closed PLL is a single integrator with almost 90 deg of margin. The centring lags a temperature ramp by the vctrl drift rate over its unity-gain frequency. At 0.12 V over 165 C and 100 kHz, any ramp slower than 165 C in 38 us keeps that lag under 5 mV, so temperature drift at physical rates is tracked. Note that the plan bounds the centring bandwidth from above only and names no ramp rate for the model's residual.
+
+Three items were not checked. The headroom of qc_cent and of the 0.15 to 0.55 V vcen range at ss_hot and ff_cold needs device thresholds that the documents read do not give. The same holds for the vcen device's downward reach, which is its share of tail current at the reset level. Power and the reference spur were not recomputed beyond noting that the change adds no switching at the reference rate.

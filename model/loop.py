@@ -311,7 +311,7 @@ class Loop:
         self._apply(controls)
         self._take_ref(t_ref)
         self._advance(t_ref + period)
-        return list(self.edges)
+        return [float(e) for e in self.edges]
 
     def _take_ref(self, t_ref):
         p = self.params

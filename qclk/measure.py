@@ -287,3 +287,13 @@ def first_count(release, input_edges, output_edges):
     if inputs.size == 0 or inputs[-1] < after[0]:
         raise MeasureError("the input edges stop before the first output edge")
     return int(np.count_nonzero((inputs > release) & (inputs < after[0])))
+
+
+def error_gap(ref_edges, fb_edges, other_fb_edges):
+    """largest difference between two runs' phase errors at the same reference edges, every edge paired in both"""
+    ref = _edge_times(ref_edges, "reference edges")
+    times, errors = phase_error(ref, fb_edges)
+    other_times, other_errors = phase_error(ref, other_fb_edges)
+    if times.size < ref.size or other_times.size < ref.size:
+        raise MeasureError(f"{min(times.size, other_times.size)} of {ref.size} reference edges paired in both runs")
+    return float(np.max(np.abs(other_errors - errors)))

@@ -36,8 +36,8 @@ module qc_seq #(
 
   // cycles of the 250 MHz reference
   localparam int BIAS_CYCLES = 38;
-  localparam int BAND_SETTLE = 6;
-  localparam int PRESET_SETTLE = 32;
+  localparam int BAND_SETTLE = 6;     // output flop, ring and three cycles of synchroniser
+  localparam int PRESET_SETTLE = 32;  // the mid preset takes up to 123 ns at ss_hot
   localparam int WINDOW = 64;
   localparam int LOCK_TIMEOUT = 256;
   localparam int RELOCK_TIMEOUT = 256;

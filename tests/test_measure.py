@@ -3,8 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from qclk.measure import (MeasureError, duty, edges, frequency, lock, phase_error, phase_window, settling_time,
-                          spacing_deg, worst)
+from qclk.measure import (MeasureError, counts_between, duty, edges, error_gap, first_count, frequency, lock,
+                          phase_error, phase_window, settling_time, spacing_deg, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 PERIOD = 1 / 3.6e9
@@ -481,3 +481,110 @@ def test_phase_window_too_few_cycles():
     ref, fb, _, _ = loop_edges(count=8)
     with pytest.raises(MeasureError):
         phase_window(ref, fb, cycles=10)
+
+
+# divider counts
+
+I_PERIOD = 250 * PS
+
+
+def divided(m, first, count=5, release=1.03e-9, delay=40 * PS):
+    """an input clock from 1 ns and an output whose first edge follows the first-th input edge after release"""
+    inputs = 1e-9 + I_PERIOD * np.arange(200)
+    start = np.flatnonzero(inputs > release)[first - 1]
+    return release, inputs, inputs[start + m * np.arange(count)] + delay
+
+
+def test_first_count_full():
+    release, inputs, outputs = divided(16, 16)
+    assert first_count(release, inputs, outputs) == 16
+
+
+def test_first_count_first_edge():
+    release, inputs, outputs = divided(16, 1)
+    assert first_count(release, inputs, outputs) == 1
+
+
+def test_first_count_ignores_edges_before_release():
+    release, inputs, outputs = divided(13, 13)
+    earlier = np.concatenate([[release - 0.3e-9], outputs])
+    assert first_count(release, inputs, earlier) == 13
+
+
+def test_counts_between_known():
+    _, inputs, outputs = divided(13, 13)
+    assert counts_between(inputs, outputs) == [13, 13, 13, 13]
+
+
+def test_counts_between_uneven():
+    _, inputs, outputs = divided(16, 16)
+    outputs = outputs.copy()
+    outputs[2] += I_PERIOD
+    assert counts_between(inputs, outputs) == [16, 17, 15, 16]
+
+
+@pytest.mark.parametrize("release, inputs, outputs", [
+    (None, [1e-9, 2e-9], [3e-9]),
+    (0.5e-9, None, [3e-9]),
+    (0.5e-9, [1e-9, 2e-9], []),
+    (4e-9, [1e-9, 2e-9], [3e-9]),
+    (0.5e-9, [2e-9, 1e-9], [3e-9]),
+    (0.5e-9, [1e-9, np.nan], [3e-9]),
+    (0.5e-9, [1e-9, 2e-9], [3e-9]),
+])
+def test_first_count_garbled(release, inputs, outputs):
+    with pytest.raises(MeasureError):
+        first_count(release, inputs, outputs)
+
+
+@pytest.mark.parametrize("inputs, marks", [
+    ([1e-9, 2e-9], [3e-9]),
+    (None, [1e-9, 2e-9]),
+    ([1e-9, 2e-9], [2e-9, 1e-9]),
+    (["a", "b"], [1e-9, 2e-9]),
+])
+def test_counts_between_garbled(inputs, marks):
+    with pytest.raises(MeasureError):
+        counts_between(inputs, marks)
+
+
+# gap between two runs
+
+def two_runs():
+    ref = 2e-9 + 4e-9 * np.arange(12)
+    error = 300 * PS * np.exp(-np.arange(12) / 4)
+    other = error.copy()
+    other[3] += 11 * PS
+    other[7] -= 23 * PS
+    return ref, ref + error, ref + other
+
+
+def test_error_gap_known():
+    ref, fb, other = two_runs()
+    assert error_gap(ref, fb, other) == pytest.approx(23 * PS, abs=1e-3 * PS)
+
+
+def test_error_gap_either_order():
+    ref, fb, other = two_runs()
+    assert error_gap(ref, other, fb) == pytest.approx(error_gap(ref, fb, other), abs=1e-6 * PS)
+
+
+def test_error_gap_early_fb_keeps_its_sign():
+    ref, fb, _ = two_runs()
+    early = ref - (fb - ref)
+    assert error_gap(ref, fb, early) == pytest.approx(600 * PS, abs=1e-3 * PS)
+
+
+def test_error_gap_unpaired_edge():
+    ref, fb, other = two_runs()
+    with pytest.raises(MeasureError):
+        error_gap(ref, fb, other[:-2])
+
+
+@pytest.mark.parametrize("slot", [0, 1, 2])
+@pytest.mark.parametrize("bad", [None, [], [1e-9, float("nan")], [3e-9, 1e-9]])
+def test_error_gap_garbled(slot, bad):
+    runs = list(two_runs())
+    runs[slot] = bad
+    with pytest.raises(MeasureError):
+        error_gap(*runs)

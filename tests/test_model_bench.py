@@ -218,3 +218,95 @@ def test_count():
     assert search.count(8e9, 32, 250e6) == 64
     assert search.count(8e9 * 0.999, 32, 250e6) == 63
     assert search.count(7e9, 26, 250e6) == 68
+
+
+# the bench's readers
+
+def bench_module():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def noise_file(path, scale=1.0):
+    """an ngspice wrdata noise file: two pump devices and one bias device whose squares add to the spectrum"""
+    f = np.array([1e4, 1e6, 1e8])
+    pump_a = np.sqrt(1e-22 + 1e-18 / f)
+    pump_b = np.sqrt(0.5e-22 + 0.0 * f)
+    bias = np.sqrt(0.2e-22 + 2e-19 / f)
+    spectrum = np.sqrt(pump_a**2 + pump_b**2 + bias**2)
+    head = ["frequency", "frequency", "inoise_spectrum", "onoise_n.xcp.na", "onoise_n.xcp.na_id",
+            "onoise_n.xcp.nb", "onoise_n.xbias.nc", "onoise_n.xbias.nc_1overf", "onoise_spectrum"]
+    rows = np.column_stack([f, f, spectrum, pump_a, 0.9 * pump_a, pump_b, bias, 0.5 * bias, scale * spectrum])
+    lines = [" " + " ".join(head)] + [" " + " ".join(f"{v:.10e}" for v in r) for r in rows]
+    path.write_text("\n".join(lines) + "\n")
+    return f, bias**2, spectrum**2
+
+
+def test_device_split_known(tmp_path):
+    bench = bench_module()
+    f, bias, total = noise_file(tmp_path / "noise.txt")
+    freq, spectrum, part = bench.device_split(tmp_path / "noise.txt", "n.xbias.")
+    assert freq == pytest.approx(f)
+    assert spectrum == pytest.approx(total, rel=1e-9)
+    assert part == pytest.approx(bias, rel=1e-9)
+    assert bench.device_split(tmp_path / "noise.txt", "n.xcp.")[2] == pytest.approx(total - bias, rel=1e-9)
+
+
+def test_device_split_bad_input(tmp_path):
+    bench = bench_module()
+    noise_file(tmp_path / "noise.txt", scale=1.5)
+    with pytest.raises(bench.spice.SimError, match="add up"):
+        bench.device_split(tmp_path / "noise.txt", "n.xbias.")
+    with pytest.raises(bench.spice.SimError):
+        bench.device_split(tmp_path / "none.txt", "n.xbias.")
+
+
+MIXER = """3g25: band 3 vctrl 0.3741
+code 7.000 spacing_rise 91.716 mean_rise 105.238 spacing_fall 91.423 mean_fall 105.519
+code 8.000 spacing_rise 90.600 mean_rise 105.238 spacing_fall 90.200 mean_fall 105.520
+4g00: band 4 vctrl 0.4224
+code 8.000 spacing_rise 91.000 mean_rise 114.968 spacing_fall 90.600 mean_fall 111.884
+step_deg_3g25 = 1.14
+step_deg_4g00 = 1.00
+"""
+QDET = "gain_mv_per_deg = 8.9\noffset_swap0_3g25_deg = 0.01\noffset_swap1_3g25_deg = -0.03\n"
+COMP = "trim_step_mv = 5.7\noffset_sigma_mv = 14.0\n"
+
+
+def test_quad_figures_known():
+    q = bench_module().quad_figures(dict(mixer=MIXER, qdet=QDET, comp=COMP))
+    assert q["step_deg_m13"] == 1.14 and q["step_deg_m16"] == 1.00
+    assert q["untrimmed_deg"] == pytest.approx(0.6)
+    assert q["det_gain"] == pytest.approx(8.9e-3) and q["det_offset_deg"] == pytest.approx(-0.02)
+    assert q["os_step"] == pytest.approx(5.7e-3) and q["comp_offset_sigma"] == pytest.approx(14e-3)
+
+
+def test_quad_figures_missing():
+    bench = bench_module()
+    with pytest.raises(bench.spice.SimError, match="trim_step_mv"):
+        bench.quad_figures(dict(mixer=MIXER, qdet=QDET, comp="offset_sigma_mv = 14.0\n"))
+    with pytest.raises(bench.spice.SimError, match="code 8"):
+        bench.quad_figures(dict(mixer=MIXER.replace("code 8.000", "code 9.000"), qdet=QDET, comp=COMP))
+
+
+def test_worst_case_both_orders():
+    bench = bench_module()
+    cases = [dict(bandwidth=12e6, margin=61.0), dict(bandwidth=31e6, margin=48.0)]
+    for order in (cases, cases[::-1]):
+        assert bench.worst(order, "bandwidth", max)["bandwidth"] == 31e6
+        assert bench.worst(order, "bandwidth", min)["bandwidth"] == 12e6
+        assert bench.worst(order, "margin", min)["margin"] == 48.0
+
+
+def test_kick_shifts_bad_input():
+    period = 125e-12
+    rises = 1.5e-9 + np.arange(40) * period
+    with pytest.raises(MeasureError):
+        extract.kick_shifts(rises, np.array([2e-9, 2.1e-9]), 1.5e-9, period)
+    with pytest.raises(MeasureError, match="no settled edge"):
+        extract.kick_shifts(rises, np.array([2e-9, 2.5e-9, 9e-9]), 1.5e-9, period)

@@ -74,6 +74,7 @@ async def locked_start(h, figures):
     row = await h.until(lambda r: r["lock"] or r["cal_error"], lock_cycles(h), "lock")
     check(not row["cal_error"], "cal_error on a reachable target")
     figures["lock_time_us"] = round(h.lock_time_s() * 1e6, 4)
+    figures["phase_error_at_lock_ps"] = round(row["phase_error"] * 1e12, 1)
     check(h.lock_time_s() <= LOCK_LIMIT_S, f"lock after {h.lock_time_s() * 1e6:.3f} us")
 
     expected = nearest_bands(h.params, h.m, h.loop.freq_scale)
@@ -244,6 +245,7 @@ async def lock_loss_relock(tb, figures):
     row = await locked_start(h, figures)
     await calibrated(h, figures)
     first_band = row["b"]
+    figures["first_band"] = first_band
 
     # the ring speeds up by a band and a half at once
     h.loop.freq_scale = 1.35

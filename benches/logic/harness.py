@@ -2,6 +2,7 @@ import heapq
 import json
 import os
 
+import cocotb
 import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, ReadOnly, RisingEdge, Timer
@@ -56,10 +57,6 @@ class Harness:
         self.tick = Event()
         self.failure = None
         self.row = {}
-        self.rows = []
-        self.keep_rows = False
-        self.unsettled = 0
-        self.random_decisions = 0
 
     # per reference cycle
 
@@ -133,7 +130,6 @@ class Harness:
             decision = self.quad.decide()
         else:
             decision = int(self.rng.integers(2))
-            self.random_decisions += 1
         self._push(now_ps + OUTPUT_DELAY_PS, "dec", decision)
         self._push(now_ps + OUTPUT_DELAY_PS, "lo", int(loop.lo))
         self._push(now_ps + OUTPUT_DELAY_PS, "hi", int(loop.hi))
@@ -149,8 +145,6 @@ class Harness:
         if row["lock"] and self.lock_ps is None and self.release_ps is not None:
             self.lock_ps = now_ps
         self.row = row
-        if self.keep_rows:
-            self.rows.append(row)
         for hook in list(self.hooks):
             hook(self, row)
         self.cycle += 1
@@ -158,7 +152,7 @@ class Harness:
     # case steps
 
     async def start(self, reset_cycles=4):
-        self.task = __import__("cocotb").start_soon(self._run())
+        cocotb.start_soon(self._run())
         self.tb.rst_n.value = 0
         for _ in range(reset_cycles):
             await self.next_cycle()
@@ -169,9 +163,6 @@ class Harness:
         # m is written while the bias settles, ahead of the search
         await self.write(DIVIDER, self.m)
         check(self.row["state"] == 0, "m written after the bias wait")
-
-    def stop(self):
-        self.task.cancel()
 
     async def next_cycle(self):
         if self.failure is None:
