@@ -10,7 +10,8 @@ from qclk import bench, measure, spice  # noqa: E402
 RATIOS = (13, 14, 15, 16)
 BAND_GHZ = [3.25, 4.0, 6.0]
 SPEED_GHZ = [12.0]
-RESET_CYCLES = 2.5
+# release in the input's high half, its low half and on its falling edge: the first count must not care
+RESET_CYCLES = {3.25: 2.25, 4.0: 2.75, 6.0: 2.5, 12.0: 2.5}
 PERIODS = 2
 # the first fb edge comes a full count after release, then PERIODS more counts and a margin
 COUNTS = (PERIODS + 1) * max(RATIOS) + 3
@@ -61,7 +62,7 @@ def run(corner, ghz, temp=None):
     vdd = spice.corners()[corner]["vdd"]
     tag = f"f{ghz}_t{'nom' if temp is None else temp}"
     folder = bench.folder("divm", corner, tag)
-    text = bench.set_params((spice.ROOT / "benches" / "divm.sp").read_text(), ghz=ghz, cycles=RESET_CYCLES,
+    text = bench.set_params((spice.ROOT / "benches" / "divm.sp").read_text(), ghz=ghz, cycles=RESET_CYCLES[ghz],
                             counts=COUNTS)
     figures = spice.run(bench.compose_text(text, corner, temp), folder, "divm")
     names = ["time", "v(rst)"] + [f"{p}({s}{m})" for m in RATIOS for p, s in (("v", "in"), ("v", "fb"), ("i", "vs"))]

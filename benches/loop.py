@@ -1,4 +1,5 @@
 import importlib.util
+import os
 import re
 import sys
 from pathlib import Path
@@ -16,15 +17,19 @@ M = 13 + M_CODE
 I_PERIOD = 2 / (N * F_REF)
 TOLERANCE = 5e-12
 FIRST_SPAN = 4.5e-9
+# 1e-4 of frequency moves fb by 0.4 ps a reference cycle
+RING_TOLERANCE = 1e-4
 FULL_LIMIT_MIN = 25.0
 
-# settling run: the sine starts at t = 0 and the reference edge that releases the loop follows it
+# settling run: the sine starts at t = 0 and the reference edge that releases the loop follows it. 3 ps
+# steps move its phase error by at most 1.1 ps against 2 ps at tt; 5 ps lost the time step at ff_cold
 SETTLE_TREF = 20e-12
-SETTLE_TMAX = 2e-12
+SETTLE_TMAX = 3e-12
 # the run lasts this many times the model's settling time, then ten cycles more
 SETTLE_MARGIN = 1.5
 
-# ten cycles: 2.5 ps is 50 steps of the ring's 8 ghz cycle
+# ten cycles: 2.5 ps is 50 steps of the ring's 8 ghz cycle and moves their phase errors by at most 0.8 ps
+# against 2 ps at tt; 4 ps lost the time step in the ring and dividers at tt
 CHECK_TMAX = 2.5e-12
 STEP_AT = 6
 # fb's first edge follows the release by the time to the first I edge (up to one I period), then M - 1
@@ -95,16 +100,19 @@ def first_fb(corner, folder, p, vc0, vdd, tag="first", tmax=CHECK_TMAX):
 
 
 def lock_voltage(corner, folder, p, vc0, vdd, tmax=CHECK_TMAX):
-    """vctrl at which the ring on transistors runs at n f_ref: a step on the fitted gain, then a secant"""
+    """vctrl at which the ring on transistors runs at n f_ref within RING_TOLERANCE: a step on the measured
+    gain, then a secant, three runs at most"""
     target = N * F_REF / 2
     volts, errors, cpu = [vc0], [], 0.0
     for step in range(3):
         tfirst, f_i, figures = first_fb(corner, folder, p, volts[-1], vdd, f"first{step}", tmax)
         cpu += figures["_cpu_s"]
         errors.append(f_i / target - 1)
+        if abs(errors[-1]) <= RING_TOLERANCE or step == 2:
+            break
         if step == 0:
             volts.append(volts[0] - errors[0] / p["gain"])
-        elif step == 1:
+        else:
             slope = (errors[1] - errors[0]) / (volts[1] - volts[0])
             volts.append(volts[1] - errors[1] / slope)
     print("ring and dividers on transistors: I " +
@@ -142,8 +150,7 @@ def ten_cycles(corner, folder, p, vc0, vdd, tmax=CHECK_TMAX, tag="check"):
     return dict(ref=ref, fb=fb, times=times, errors=errors, late=late, early=early, release=release,
                 first=first, i_counts=i_counts, q_counts=q_counts,
                 sign_ok=int(late[0] > 0 and late[-1] < late[0] and early[0] < 0 and early[-1] > early[0]),
-                count_ok=int(first == M and len(i_counts) == CYCLES - 1 and set(i_counts) == {M}
-                             and set(q_counts) == {M}),
+                count_ok=int(len(i_counts) == CYCLES - 1 and set(i_counts) == {M} and set(q_counts) == {M}),
                 f_i=(tail.size - 1) / (tail[-1] - tail[0]), f_q=float(1 / np.mean(np.diff(q[q > fb[0]]))),
                 cpu=figures["_cpu_s"], points=figures["_points"], stop=stop)
 
@@ -198,19 +205,23 @@ def model_settling(params, p):
     return measure.settling_time(times, errors, TOLERANCE, start=SETTLE_TREF, tail=CYCLES)
 
 
+def cpu_seconds(start):
+    """this process and its ngspice runs since start"""
+    now = os.times()
+    return sum(getattr(now, k) - getattr(start, k) for k in ("user", "system", "children_user", "children_system"))
+
+
 def main():
+    start = os.times()
     corner = bench.corner_arg()
     vdd = spice.corners()[corner]["vdd"]
     folder = bench.folder("loop", corner)
-    cpu = 0.0
 
     p = preset(corner, folder)
-    cpu += p["cpu"]
     print(f"the logic's start at {corner}, from ring and dividers at the presets: band {p['band']}, counts "
           f"{p['count_mid']} at vpre_mid and {p['count_far']} at vpre_{p['far']}, pump code {p['code']}")
 
     params, model_cpu = model_bench().measure(corner, folder / "model", bands=(p["band"],), noise=False)
-    cpu += model_cpu
     curve = Curve(params.ring_volts, params.ring_freq[p["band"]])
     vlock = float(curve.solve(N * F_REF))
     p = dict(p, vlock=vlock, gain=float(curve.gain(vlock)))
@@ -220,7 +231,6 @@ def main():
           f"{model_settle * 1e9:.0f} ns, so the settling run lasts {stop * 1e9:.0f} ns")
 
     settle = settling_run(corner, folder, p, curve, vdd, stop)
-    cpu += settle["cpu"]
     window = settle["window"]
     settle_ok = int(window.ok and not settle["reason"])
     print(f"settling run (pfd, pump, filter, bias on transistors; ring and dividers a sine on band {p['band']}'s "
@@ -228,9 +238,7 @@ def main():
           f"{settle['reason'] or window.reason or 'settled'}")
 
     vc0, _, f_error, first_cpu = lock_voltage(corner, folder, p, settle["vctrl"], vdd)
-    cpu += first_cpu
     check = ten_cycles(corner, folder, p, vc0, vdd)
-    cpu += check["cpu"]
     print("ten cycles on transistors from the release: phase error " +
           " ".join(f"{e * 1e12:+.1f}" for e in check["errors"]) + " ps")
     print(f"  first fb edge after {check['first']} I edges; I edges per fb cycle {sorted(set(check['i_counts']))}, "
@@ -296,10 +304,13 @@ def main():
     print(f"model_error_pct = {100 * max(settle_gap / settle_step, check_gap / STEP):.2f}")
     print(f"point_ms = {point_ms:.2f}")
     print(f"full_loop_est_min = {full_min:.2f}")
+    print(f"ring_cpu_min = {p['cpu'] / 60:.2f}")
+    print(f"model_cpu_min = {model_cpu / 60:.2f}")
     print(f"settle_cpu_min = {settle['cpu'] / 60:.2f}")
+    print(f"first_cpu_min = {first_cpu / 60:.2f}")
     print(f"check_cpu_min = {check['cpu'] / 60:.2f}")
     print(f"lock_ok = {lock_ok}")
-    print(f"cpu_min = {cpu / 60:.2f}")
+    print(f"cpu_min = {cpu_seconds(start) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE.parent))
-sys.path.insert(0, str(HERE))
+# the model package must come before benches/model.py, which shares its name
+sys.path[:0] = [str(HERE.parent), str(HERE)]
 from loop import lock_voltage  # noqa: E402
 from qclk import bench, measure, spice  # noqa: E402
 from qclk.pll import F_REF, preset, transistor_deck  # noqa: E402
@@ -38,7 +38,7 @@ def main():
     p = preset(corner, folder)
 
     # the reference lined up with fb, so the loop holds 8 GHz through the averaging window
-    vc0, tfirst, _, first_cpu = lock_voltage(corner, folder, p, p["vlock"], vdd)
+    vc0, tfirst, _, first_cpu = lock_voltage(corner, folder, p, p["vlock"], vdd, tmax=2e-12)
     start = tfirst + 0.5e-9
     stop = start + 1 / F_REF
     rises = tfirst + np.arange(3) / F_REF

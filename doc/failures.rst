@@ -197,3 +197,272 @@ Loop benches
      - About 1150 BSIM-CMG devices and the flops' extracted networks.
      - The loop deck loads the buffers with the flops' Liberty clock-pin capacitance; the power
        bench keeps the flops.
+
+Model and model bench
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - The model's first step after a release drove vctrl up by about 0.47 V and the loop slipped cycles
+     - The PFD took the reference edge on which it was released, so up stayed on for a whole period
+       until /M's first edge a full count later.
+     - The logic releases the PFD just after that edge, so the model's PFD misses it (and the first edge
+       after construction).
+   * - Ring ramp stopped with too small a time step on vctrl
+     - Trapezoidal steps at the ramp's corners stall at 1.5 ps steps at some bands and temperatures.
+     - The bench reruns that band at two thirds of the step.
+   * - Ramp curve rejected as not rising
+     - At the top of the ramp the ring lags the turn, and at 0 V the curve is flat, so cycles there are
+       out of order.
+     - Only the cycles that bracket the grid (0.10 to 0.55 V) are checked and used; up and down sweeps
+       are averaged in ln f, which takes out the lag to first order (0.5 to 1.2 % apart before it).
+   * - Every charge kick gave a shift of the same sign
+     - vctrl held through 1 Mohm on the filter was walked by the ring's own kickback, 4 mV over 10 ns.
+     - vctrl held stiff (100 ohm, 2 pF) in the kick run; the pump and filter noise are counted apart.
+   * - Grid of unkicked edges drifted by 80 fs a cycle
+     - The supply steps ahead of the kicks left the output buffer's duty loop settling for 2.5 ns.
+     - Supply steps after the kicks; the grid is fitted from 2.5 to 3.7 ns.
+   * - Grid residual of 8 fs with nothing kicked
+     - The /2 loads alternate ring cycles differently.
+     - The grid is fitted with an alternating term.
+   * - Pump currents from bit weights 2.8 % high at code 15
+     - The code mirror's drain voltage moves with the total current.
+     - Every code is measured at the lock-region vctrl.
+   * - lock_time failed at once with the bench's parameters
+     - The logic's harness built the quadrature model, whose figures the model bench does not measure.
+     - The logic bench leaves the quadrature model out of its lock-time run.
+   * - benches/model.py imported itself in place of the model package
+     - The script and the package share a name, and a script's own folder comes first on the path.
+     - The repository root is put first.
+
+Logic
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - The band output went unknown at the first fb edge in the logic bench
+     - The testbench set ``rst_n`` to 0 in its declaration, so it never fell. The fb-domain counter
+       has an asynchronous reset and no fb edge while ``rst_n`` is low, so it was never reset.
+     - ``rst_n`` starts unknown in both testbenches, so its fall is an edge. The counter needs no
+       clock in reset in silicon, where the reset is a level.
+   * - The drift case saw lock claimed for 54 cycles with vctrl outside the window
+     - Lock fell only after two bad 32-cycle windows, up to 96 cycles after ``lo`` or ``hi`` rose.
+     - ``lo`` or ``hi`` held for 8 cycles drops lock at once.
+   * - The comparator's offset searches in the model ran to an end
+     - ``model/quad.py`` lowered the trip with a higher offset code, where ``qc_comp``'s varactors
+       and the comp bench raise it, and it left out the half LSB that ``az`` takes off the trip.
+     - The model follows the circuit (the trip rises with the code, half an LSB lower with az).
+   * - The mode applied read back on bit 8 of the control register, where a write of 1 restarts the
+       search
+     - Field placement.
+     - The mode applied reads on bits 13:12 and bit 8 reads 0.
+   * - The loss-of-lock case read ``lock_lost`` as 0
+     - The bench read the status register two cycles after the lock flag fell, before the
+       sequencer's own edge had set the flag.
+     - The bench reads the status four cycles later.
+   * - The model bench's lock-time call failed on the tt figures
+     - The lock-time run built the comparator model, which needs the quadrature figures that the
+       model bench does not measure.
+     - The lock-time run leaves the comparator out, since no decision is used before lock.
+
+Band and ring benches
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - The bands bench took 5.6-6.2 CPU minutes a run unloaded and up to 9.9 in CI, 60-81 over its
+       nine runs
+     - The ring deck carried the whole /M (112 of its 180 devices) behind qc_div2, ran every band
+       for 5.5 ns at a 1 ps step and reloaded the models at each ``reset``, and the pump match came
+       from the cp bench's deck, which also steps 16 codes through source-stepped operating points.
+     - The ring deck (``benches/ring.sp``) keeps qc_div2 and loads i with a copy of /M's input
+       inverter; bands and vctrl change by ``alter``; each run is sized from the slower run before
+       it (1.2 ns plus two periods to settle, three periods measured, a step of a hundredth of a
+       period between 1 and 2.5 ps). The pump match has its own deck (``benches/bands.sp``) with
+       the presets and the two sweeps only. 0.89-0.95 CPU minutes a run for 24 ring points in
+       place of 16 (bands bench at tt 25 C, ss_hot 125 C, ff_cold -40 C, schematic).
+   * - The old ring deck read the top of the window 0.3-0.5 % low
+     - vctrl came through 6 kohm and 0.38 pF (2.3 ns). When the ring starts, the tail's gate
+       charge pulls vctrl 18 mV down, and it was still 10 mV low in the 1.5-3.5 ns over which the
+       frequency was measured (band 7 at 0.5 V, tt: 68.51 ps there against 68.23 ps settled).
+     - vctrl through 300 ohm (a tenth of R1) with the filter's C2 (0.76 pF), which still sets the
+       ripple at the ring's frequency. vctrl settles within 0.2 mV in 1 ns, and the period
+       measured after 1.2 ns plus two periods is within 0.04 % of a 12 ns run with R1 itself.
+   * - Probe run stopped with too small a time step at ff_cold, -40 C
+     - A 3 ps maximum step on the first, rough run; the kit devices at -40 C need 1 ps there, as the
+       loop's settling run found before.
+     - The probe runs at 1 ps for 2.5 ns, and no sized run takes a step over 2.5 ps.
+   * - A cubic in ln f missed the measured tuning curve by 0.58 % (vco bench, tt)
+     - The curve is S-shaped: the relative gain goes from 0.23 /V at the bottom of the window to
+       1.8 /V in the middle and back to 0.77 /V at the top (band 0, -40 C, secants of 59 mV).
+     - A monotone piecewise cubic (Fritsch and Carlson) through nine points of ln f; the bench
+       prints the worst error at an inner point left out of it.
+   * - bands.py failed to import while benches/model.py existed
+     - The script's folder comes first on the module path, so ``import model`` in qclk.pll found
+       benches/model.py and not the model package.
+     - bands.py and vco.py put the project's root ahead of benches/.
+
+Oscillator tail (qc_vco, converter-fed tail)
+--------------------------------------------
+
+These entries come from the work on a ring whose relative gain holds still as the lock point moves
+with temperature. All runs are schematic simulations in ngspice 45, ring loaded by its /2, from the
+scratch decks in build/ring (ring.sp and sweep.py: frequency from the rising edges of n1 after
+1.5 ns, 1 ps step). The drift spread is the largest ratio of relative gain d ln f/dv over the lock
+points that one frequency reaches at -40, 25 and 125 C inside the 0.15-0.50 V window, read from a
+cubic fit of ln f against vctrl through eight points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - Present ring: drift spread 7.2 (band 0), 12.6 (band 3), 13.8 (band 7) at tt
+       (build/ring batch.sh present.sp, tt at -40/25/125 C, schematic)
+     - The tuning curve is S-shaped. Below about 0.25 V the slvt and rvt tail devices are in weak
+       inversion and the fixed share carries the ring, so the gain is 0.41 /V; at the top vs falls
+       to 80 mV and the tail devices enter triode, so it is 0.63 /V; in between it is 1.64 /V
+       (band 0, 25 C, finite differences). Temperature moves the lock point from the steep part to a
+       flat one.
+     - The tail current is taken from a voltage-to-current converter (amplifier, pass pmos and
+       resistor), so its slope is set by a resistor.
+   * - A degenerated tail device driven by vctrl could not be linear over the window
+       (DC sweeps of single devices, tt, -40/25/125 C)
+     - An slvt device at l=40n carries 0.03-0.44 uA a fin at 0.15 V, and its gm at a fixed current
+       moves 1.35-1.5 times over temperature in every inversion level. Degeneration needs gm.R of
+       2 or more, so 0.17 V across the resistor, which neither the window nor vs (80-180 mV) allows.
+     - Converter in its own branch with a mirror into the tail.
+   * - Slvt ring nmos alone did not remove the S-shape (present tail, slvt ring nmos, band 3, tt):
+       drift spread 13.6
+     - The flat ends come from the tail devices, not from the ring.
+     - Kept for the converter design, where it lifts vs by about 70 mV.
+   * - Smaller ring nmos (96 fins) pulled vs below zero with an ideal current tail
+       (characterisation deck, 125 C)
+     - A weaker pull-down needs more gate drive, so its source sits lower.
+     - Ring nmos 256 fins slvt, which holds vs above 0.178 V in every sweep.
+   * - Converter slope rose 2 times at the window top (pass pmos 16 and 32 fins, DC, tt)
+     - The pass pmos has 0.2 V (0.165 V at ss) across it at 0.5 V and left saturation, so its
+       copy, which sees 0.4 V, carried more.
+     - Pass pmos 192 fins at l=80n (weak inversion), copy 384 fins. The slope still rises toward
+       0.5 V (by a third at tt, by up to 80 % at ss at 125 C), but at a fixed current it moves 8 %
+       or less between -40 and 125 C, because the hot lock point sits lower.
+   * - Converter slope 10 % low at 0.15 V and 125 C (DC, tt)
+     - Loop gain falls to about 37 at the bottom of the window at hot, because the pass pmos carries
+       only v/Rv and its gm.Rv is about v/(n.VT).
+     - A 32-fin sink at r adds about 30 uA through the pass pmos; the bottom slope then holds within
+       3 % over temperature.
+   * - A slope bump at 0.10-0.15 V with the sink at l=80n (DC, tt)
+     - The sink left saturation with r at 0.1-0.15 V.
+     - Sink at l=200n.
+   * - Converter loop phase margin 32 deg at ff_cold mid window, overshoot 74 % on a 10 mV step
+       (AC loop-gain and step runs, vs held at 0.2 V)
+     - Both input pairs conduct in mid window and the bias current is highest at ff_cold, so the
+       unity-gain frequency reached 6.6 GHz against a second pole near 5-10 GHz.
+     - Cog 60 fF with a 1 kohm zero and an lvt nmos pair; with the kick capacitor in place the
+       margin is 64 deg or more at tt, ss_hot, ff_cold and the crossed temperatures.
+   * - Start-up of the converter took 1.1-1.9 ns to 0.1 % (tt, ss_hot, ff_cold)
+     - The amplifier slews og from vdd with about 20 uA into its gate load and Cog.
+     - A 40 fF capacitor from power-down, delayed by one more inverter, kicks og down at release:
+       0.65, 1.08 and 0.56 ns. 60 fF overshot at ss_hot (1.91 ns).
+   * - Netlist would not load: device rz already exists
+     - The new zero resistor took the duty loop's name.
+     - Renamed rzc.
+
+Crossings
+---------
+
+Failures met when each block's own bench ran at the specification's crossings (doc/crossings.rst).
+All are open: the fix belongs to the block's owner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - comp bench stopped at seed 17 at ss, -40 C, 0.665 V (trip at the edge of the residual's
+       +-8 mV bracket)
+     - The offset trim spans +-26.3 mV there (+-42.1 mV at ss_hot), 1.96 sigma of a 13.4 mV offset
+       spread; seed 17's 39 mV is beyond code 0. The MOS varactors switch less capacitance at the
+       higher threshold of ss at -40 C (likely; not traced further).
+     - Not fixed (open): a trim whose range holds 3 sigma at ss, -40 C.
+   * - comp residual after trim above half the largest step at every crossing
+     - The successive approximation lands one code from the nearest for some seeds; the residuals
+       lean negative, which points at the half-step varactor switched by az.
+     - Not fixed (open); tt shows it too (3.88 mV against 3.07 mV).
+   * - vco bench printed duty_settle_ns = nan at ff, -40 C, 0.735 V, R and C at 1.2
+     - The duty loop's R and C scale, so it overshoots to 76 % and settles at 3.85 ns, after the
+       bench's 3.7 ns run for ff_cold ends.
+     - Not fixed (open): a run long enough for the slowest duty loop.
+   * - Pump preset at ss, -40 C, 0.665 V takes 217 ns to reach vpre_mid within 5 mV
+     - vctrl follows C1 through R1 behind the preset switch; the first band-search window opens
+       200 ns after reset, with vctrl 6.9 mV low.
+     - Not fixed (open), as the 123 ns at ss_hot.
+
+Bandwidth and phase margin (rows bandwidth_low, bandwidth_high, phase_margin)
+-----------------------------------------------------------------------------
+
+The three rows miss at every corner. Each attempt is listed with the figure it reached and the run
+that gave it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - attempt
+     - design
+     - result
+     - cause and next step
+   * - 1
+     - Pump code from the gain that the logic measures in the chosen band: fb counts over 64
+       reference cycles at vpre_mid and at the far preset, code from a table (model/pumpcode.py,
+       rtl/qc_pump_table.svh).
+     - Closed-loop bandwidth 7.37-36.27 MHz at tt, 9.54-41.95 MHz at ss_hot, 7.07-45.21 MHz at
+       ff_cold; phase margin 52.86, 43.22 and 43.00 deg (model bench, model on schematic block
+       figures, N = 26 to 32, calibration and operation at each temperature end, R and C at 0.8 to
+       1.2).
+     - The ring's tuning curve is S-shaped, so the secant reads 0.9-1.1 /V where mid-window lock
+       points see 1.4-1.9 /V, and temperature drift after calibration moves the lock point by up
+       to 0.12 V with the code fixed. The loop gain spreads 4.8-7.5:1 against the 2.14:1 that the
+       rows allow (vco bench: gain spread 5.2:1 at tt, 78:1 at ss_hot, 6.2:1 at ff_cold).
+   * - 2
+     - A ring whose tail current comes from a voltage-to-current converter (amplifier, pass pmos
+       and a 9.4 kohm resistor, mirrored about 15 times into the tail), so that df/dv is set by a
+       resistor and holds still with temperature. Kept as a candidate in
+       ``spice/candidates/qc_vco_vi.sp``, not in place.
+     - Relative gain over the lock points that one frequency reaches from -40 to 125 C within
+       1.11-1.22:1 in bands 0, 3 and 7 at tt, ss and ff (against 7.2-13.8:1 for the present ring by
+       the same method); range 2.64 GHz I/Q at the bottom (ff, 125 C) and 4.77 GHz at the top (ss,
+       -40 C); overlap at least 18.0 %; duty at ck within 0.76 %; 1.18 mW at 8 GHz, tt (scratch
+       decks, ring loaded by its /2, schematic). Not run through the model, loop or mixer benches.
+     - Not put in place because the converter's branches run at tens of uA: the tail current noise
+       is 92 ppb/rtHz white against 7.2 for the present tail, and a first ring-noise run gives 3.4
+       times the node noise, an estimate of about 2 ps of ring jitter against 0.23 ps (estimate from
+       device noise, unsettled run). The mixers' replicas copy the old tail and would no longer
+       track the ring. Next: raise the converter's currents, give qc_mixer the same tail, and run
+       the model's jitter and the quad figures on it.
+   * - 3
+     - A slow centring path (gm-C integrator on a second starving input, vctrl held at vpre_mid
+       after lock) with the code chosen for the gain at vpre_mid.
+     - Reviewed before building, with eight findings (DR-34 to DR-41 in doc/design_review.rst).
+       The worst case found by hand calculation still gives 5.5-6.6 MHz and 49 deg.
+     - Not built. Centring at vpre_mid leaves the shape of the curve and the integrator's offset in
+       the loop gain. The change is revised together with attempt 2 before it is built.

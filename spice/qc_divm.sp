@@ -10,7 +10,9 @@ Cw_clk clk vss {cwire}
 
 * reset holds the ring at t = 10000000, the state just after fb rises, so the first fb edge after
 * release comes on the m-th input edge, a full count later. every flop's input agrees with its reset
-* value, so the state holds while the input runs and while it rests low
+* value, so the state holds while the input runs and while it rests low. flops 0 and 1 hold y low
+* rather than pulling q: their output then stays put until the first whole input cycle after release,
+* so the count starts there wherever the release falls in the cycle
 Nrsn rstb rst vss vss nmos_lvt l=20n nfin=1 $ static input
 Nrsp rstb rst vdd vdd pmos_lvt l=20n nfin=1 $ static input
 Cw_rstb rstb vss {cwire}
@@ -20,41 +22,41 @@ Cw_rstb rstb vss {cwire}
 Nf0a p0 d0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, data has a whole cycle
 Nf0b x0 clk p0 vdd pmos_lvt l=20n nfin=1 $ minimum, data has a whole cycle
 Nf0c x0 d0 vss vss nmos_lvt l=20n nfin=1 $ minimum, data has a whole cycle
-Nf0d y0 clk vdd vdd pmos_lvt l=20n nfin=1 $ precharge in the low half
+Nf0d y0 clk w0 vdd pmos_lvt l=20n nfin=2 $ precharge in the low half, two in series
+Nf0k w0 rst vdd vdd pmos_lvt l=20n nfin=2 $ no precharge in reset, two in series
+Nf0j y0 rst vss vss nmos_lvt l=20n nfin=1 $ reset holds y low, so q stays high
 Nf0e y0 x0 e0 vss nmos_lvt l=20n nfin=2 $ fast evaluate beats the output glitch
 Nf0f e0 clk vss vss nmos_lvt l=20n nfin=2 $ fast evaluate beats the output glitch
 Nf0g q0 y0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum output stage
-Nf0h q0 clk s0 vss nmos_lvt l=20n nfin=2 $ three in series, q falls with a whole cycle to spare
-Nf0i s0 y0 r0 vss nmos_lvt l=20n nfin=2 $ three in series, q falls with a whole cycle to spare
-Nf0s r0 rstb vss vss nmos_lvt l=20n nfin=2 $ reset cuts the pull-down, so q is held without a fight
-Nf0r q0 rstb vdd vdd pmos_lvt l=20n nfin=1 $ reset, minimum
+Nf0h q0 clk s0 vss nmos_lvt l=20n nfin=1 $ minimum output stage
+Nf0i s0 y0 vss vss nmos_lvt l=20n nfin=1 $ minimum output stage
 Cw_p0 p0 vss {cwire}
 Cw_x0 x0 vss {cwire}
 Cw_y0 y0 vss {cwire}
 Cw_e0 e0 vss {cwire}
+Cw_w0 w0 vss {cwire}
 Cw_q0 q0 vss {cwire}
 Cw_s0 s0 vss {cwire}
-Cw_r0 r0 vss {cwire}
 
 * flop 1
 Nf1a p1 q0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, data has a whole cycle
 Nf1b x1 clk p1 vdd pmos_lvt l=20n nfin=1 $ minimum, data has a whole cycle
 Nf1c x1 q0 vss vss nmos_lvt l=20n nfin=1 $ minimum, data has a whole cycle
-Nf1d y1 clk vdd vdd pmos_lvt l=20n nfin=1 $ precharge in the low half
+Nf1d y1 clk w1 vdd pmos_lvt l=20n nfin=2 $ precharge in the low half, two in series
+Nf1k w1 rst vdd vdd pmos_lvt l=20n nfin=2 $ no precharge in reset, two in series
+Nf1j y1 rst vss vss nmos_lvt l=20n nfin=1 $ reset holds y low, so q stays high
 Nf1e y1 x1 e1 vss nmos_lvt l=20n nfin=2 $ fast evaluate beats the output glitch
 Nf1f e1 clk vss vss nmos_lvt l=20n nfin=2 $ fast evaluate beats the output glitch
 Nf1g q1 y1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum output stage
-Nf1h q1 clk s1 vss nmos_lvt l=20n nfin=2 $ three in series, q falls with a whole cycle to spare
-Nf1i s1 y1 r1 vss nmos_lvt l=20n nfin=2 $ three in series, q falls with a whole cycle to spare
-Nf1s r1 rstb vss vss nmos_lvt l=20n nfin=2 $ reset cuts the pull-down, so q is held without a fight
-Nf1r q1 rstb vdd vdd pmos_lvt l=20n nfin=1 $ reset, minimum
+Nf1h q1 clk s1 vss nmos_lvt l=20n nfin=1 $ minimum output stage
+Nf1i s1 y1 vss vss nmos_lvt l=20n nfin=1 $ minimum output stage
 Cw_p1 p1 vss {cwire}
 Cw_x1 x1 vss {cwire}
 Cw_y1 y1 vss {cwire}
 Cw_e1 e1 vss {cwire}
+Cw_w1 w1 vss {cwire}
 Cw_q1 q1 vss {cwire}
 Cw_s1 s1 vss {cwire}
-Cw_r1 r1 vss {cwire}
 
 * flop 2
 Nf2a p2 q1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, data has a whole cycle

@@ -49,12 +49,12 @@ Cw_kn kn vss {cwire}
 .ends qc_qdet
 
 .subckt qc_qdet_split vdd vss x t c
-Nn1 xb x vss vss nmos_lvt l=20n nfin=2 $ small load on the flop clock
-Np1 xb x vdd vdd pmos_lvt l=20n nfin=2 $ small load on the flop clock
-Nn2 t xb vss vss nmos_lvt l=20n nfin=2 $ drives two crossbar pass gates
-Np2 t xb vdd vdd pmos_lvt l=20n nfin=2 $ drives two crossbar pass gates
-Nn3 xb vdd c vss nmos_lvt l=20n nfin=2 $ pass gate delay near the inverter
-Np3 xb vss c vdd pmos_lvt l=20n nfin=2 $ pass gate delay near the inverter
+Nn1 xb x vss vss nmos_lvt l=20n nfin=4 $ light against the flop clocks, fast into the pair
+Np1 xb x vdd vdd pmos_lvt l=20n nfin=4 $ light against the flop clocks, fast into the pair
+Nn2 t xb vss vss nmos_lvt l=20n nfin=4 $ sharp edges into the 3-fin gates, else an i-q offset at ss_hot
+Np2 t xb vdd vdd pmos_lvt l=20n nfin=4 $ sharp edges into the 3-fin gates, else an i-q offset at ss_hot
+Nn3 xb vdd c vss nmos_lvt l=20n nfin=4 $ pass gate delay near the inverter
+Np3 xb vss c vdd pmos_lvt l=20n nfin=4 $ pass gate delay near the inverter
 Nn4 c t vss vss nmos_lvt l=20n nfin=1 $ weak keeper aligns the pair
 Np4 c t vdd vdd pmos_lvt l=20n nfin=1 $ weak keeper aligns the pair
 Nn5 t c vss vss nmos_lvt l=20n nfin=1 $ weak keeper aligns the pair
@@ -63,14 +63,14 @@ Cw_xb xb vss {cwire}
 .ends qc_qdet_split
 
 .subckt qc_qdet_cross vdd vss t c s sb y yb
-Nn1 t sb y vss nmos_lvt l=20n nfin=2 $ low resistance into the gate pins
-Np1 t s y vdd pmos_lvt l=20n nfin=2 $ low resistance into the gate pins
-Nn2 c s y vss nmos_lvt l=20n nfin=2 $ low resistance into the gate pins
-Np2 c sb y vdd pmos_lvt l=20n nfin=2 $ low resistance into the gate pins
-Nn3 c sb yb vss nmos_lvt l=20n nfin=2 $ low resistance into the gate pins
-Np3 c s yb vdd pmos_lvt l=20n nfin=2 $ low resistance into the gate pins
-Nn4 t s yb vss nmos_lvt l=20n nfin=2 $ low resistance into the gate pins
-Np4 t sb yb vdd pmos_lvt l=20n nfin=2 $ low resistance into the gate pins
+Nn1 t sb y vss nmos_lvt l=20n nfin=4 $ low resistance into the gate pins
+Np1 t s y vdd pmos_lvt l=20n nfin=4 $ low resistance into the gate pins
+Nn2 c s y vss nmos_lvt l=20n nfin=4 $ low resistance into the gate pins
+Np2 c sb y vdd pmos_lvt l=20n nfin=4 $ low resistance into the gate pins
+Nn3 c sb yb vss nmos_lvt l=20n nfin=4 $ low resistance into the gate pins
+Np3 c s yb vdd pmos_lvt l=20n nfin=4 $ low resistance into the gate pins
+Nn4 t s yb vss nmos_lvt l=20n nfin=4 $ low resistance into the gate pins
+Np4 t sb yb vdd pmos_lvt l=20n nfin=4 $ low resistance into the gate pins
 .ends qc_qdet_cross
 
 .subckt qc_qdet_xor vdd vss a ab b bb y

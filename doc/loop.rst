@@ -1,0 +1,153 @@
+Closed loop
+===========
+
+The loop testbench (``benches/loop.py``, signoff bench ``loop``, ``make loop CORNER=corner``) shows
+that the phase-locked loop reaches and holds lock from the state in which the logic leaves it. A
+whole loop on transistors would cost about 85-105 CPU minutes a corner (the whole IP deck takes
+about 38 ms a time point), so the bench runs in the specification's two-run form: a settling run
+with the ring and dividers as a behavioural oscillator, and ten reference cycles with every block on
+transistors. ``lock_ok`` is 1 when the settling run settles and the ten cycles show the right count
+and a correction of the right sign both ways. The same bench compares the model with both runs.
+
+Release
+-------
+
+The logic leaves the loop with the PFD held in reset, vctrl tied to vpre_mid by the pump's preset
+switch and /M held in reset, in the band that its search picked and with the pump code from its
+table. It releases all three on one reference edge, a clock-to-q of its release flop after that
+edge. The bench places the release 50 ps after the reference edge at the sources, and its drivers
+add about 10 ps (kit DFFHQNx1 clock to q at tt into 3 fF is about 60 ps).
+
+qc_divm's reset holds its twisted ring in the state just after fb rises, so fb is high in reset and
+its first rising edge comes on the M-th I edge after the release, as in a locked loop. The PFD arms
+on a low input, so neither the release edge nor the high fb in reset gives it an edge. The first
+edge then falls within one I period of the reference edge that follows the release.
+
+.. list-table:: /M after its release (divm bench, schematic)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - I edges from release to the first fb edge, M = 13 to 16, released in the high half, the low
+       half and on the falling edge of I
+     - M
+     - M
+     - M
+   * - every M at 3.25, 4 and 6 GHz
+     - divides
+     - divides
+     - divides
+   * - /M delay, I to fb (ps), nominal temperature / other end
+     - 34.4
+     - SSHOT
+     - 26.6 / 30.7
+
+Settling run
+------------
+
+The PFD, pump, filter and bias are transistors (``benches/loop_settle.sp``). An XSPICE sine
+oscillator stands in for the ring and both dividers. Its frequency follows the chosen band's ring
+curve over N, as the model bench measures it in the same run (one ramp, ten points from 0.10 to
+0.55 V, a monotone cubic in ln f, tabulated every 5 mV), and a bench driver squares it. The sine
+rises through mid-swing at t = 0, and the reference edge that releases the loop follows 20 ps
+later. The sine's own edge at t = 0 falls inside the PFD's reset, so its first counted edge comes a
+whole period later, as /M gives it.
+
+The band and code are the logic's own. The ring deck gives every band's frequency at vpre_mid and
+the chosen band's at vpre_lo and vpre_hi. ``model.search`` turns them into the counts of a 64-cycle
+window, runs the logic's search on them, and ``model.pumpcode`` picks the code from the count
+difference at the far preset. vctrl starts on vpre_mid from the operating point, through the preset
+switch.
+
+The run lasts 1.5 times the settling time that the model shows from the same start, plus ten
+reference cycles, at a 3 ps step. It has settled when every later phase error lies within 5 ps of
+the mean of the last ten, the last ten lie within 5 ps of each other, and that mean lies within
+30 ps of zero. The settling time is counted from the release.
+
+Ten cycles
+----------
+
+Every block is a transistor (``benches/loop.sp``), with the serializer flops as their clock-pin
+capacitance. vctrl starts at the voltage where the ring and dividers alone run at N f_ref, found on
+``benches/loop_first.sp`` at the same time step by a step on the measured gain and a secant, to
+1e-4 of frequency. The dividers and the PFD are released on the reference edge at 3 ns, after the
+ring and its duty loop have settled.
+
+The first fb edge follows the release by the time to the first I edge, up to one I period, then by
+M - 1 I periods and /M's delay. The reference after the release is therefore advanced by one I
+period (250 ps), so fb starts late whatever the I phase. fb then lags by at most 50 + 250 + 48 =
+348 ps, with 48 ps the slowest /M delay (ss_hot at 125 C). At the sixth reference edge the reference
+steps 400 ps late, which turns fb early from any start. The run is judged on 16 I and 16 Q edges in
+every fb cycle, on the first error late and falling, and on the first error after the step early and
+rising. The first count from the release is printed but not judged here, because the divm bench
+judges it at a known release phase.
+
+The ten cycles run at a 2.5 ps step, 50 steps of the ring's 8 GHz cycle. Against 2 ps at tt their
+phase errors moved by at most 0.8 ps and the run cost 23 % less. A 4 ps step lost the time step in
+the ring and dividers deck at tt.
+
+Agreement with the model
+------------------------
+
+``benches/model.py``'s ``measure`` gives the model's parameters at the corner in the same run,
+with the ring measured in the chosen band only. ``model.loop.Loop`` then runs from the start of
+each transistor run, with the same band, code and starting vctrl, and is stepped on that run's own
+reference edges. The I phase at the release is not a model parameter, so the model's PFD and /M are
+released on the reference edge that puts the model's first fb edge on the transistors' first fb
+edge, found by iteration. The first compared errors are then equal, and the figure judges the
+response that follows.
+
+.. list-table:: Compared runs
+   :header-rows: 1
+   :widths: 16 30 26 28
+
+   * - run
+     - model's start
+     - compared cycles
+     - the step
+   * - settling run
+     - vpre_mid preset held until the release, the logic's band and code
+     - every reference edge from the release to the end of the run
+     - the largest phase error of the transistor run: the initial phase error, carried on by the
+       frequency error at vpre_mid
+   * - ten cycles
+     - the transistors' lock voltage, no preset
+     - the ten reference edges, with the advance and the 400 ps step
+     - the reference step, 400 ps
+
+For each run the gap is the largest difference between the model's and the transistors' fb phase
+error at the same reference edge, and every edge must pair in both. ``model_error_pct`` is the
+larger of the two gaps, each as a percentage of its own step.
+
+Results
+-------
+
+Schematic runs are on the kit's models in ngspice 45. Each figure comes from
+``python3 benches/loop.py --corner corner`` unless the run column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 28
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - run, source
+RESULTS
+
+Costs
+-----
+
+.. list-table:: CPU minutes a corner (loop bench)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - part
+     - tt
+     - ss_hot
+     - ff_cold
+COSTS
