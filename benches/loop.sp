@@ -131,7 +131,9 @@ nn1 mid in vss vss nmos_lvt l=20n nfin=2 $ kit-like driver, about 20 ps edges
 np1 mid in vdd vdd pmos_lvt l=20n nfin=2 $ kit-like driver
 nn2 out mid vss vss nmos_lvt l=20n nfin=4 $ second stage, twice the first
 np2 out mid vdd vdd pmos_lvt l=20n nfin=4 $ second stage, twice the first
+* wire on both nodes: a node with gate charge alone lost the solver its time step at ff_cold
 cw_mid mid vss {cwire}
+cw_out out vss {cwire}
 .ends qc_bench_drv
 
 .control

@@ -55,8 +55,8 @@ Ports
      - two inverters to four DFFHQNx1 clock pins, 10 fF of wire and the detector
    * - qc_qdet
      - vdd vss cki ckq swap avp avn
-     - XOR and XNOR of the buffered clocks, each through a two-pole averager; swap exchanges Q and
-       Q-bar at the gates' inputs
+     - XOR and XNOR of the buffered clocks, each through a three-pole averager; swap exchanges Q
+       and Q-bar at the gates' inputs
    * - qc_comp
      - vdd vss clk inp inn az os0 os1 os2 os3 ibn dec
      - StrongARM with a NOR latch, decides on the rising edge of clk; az shorts the inputs; 4-bit
@@ -131,40 +131,73 @@ Block figures
      - divides
      - divides
      - divides
-   * - mixer step per count (deg of I/Q)
-     - 1.14 (3.25 GHz), 1.00 (4 GHz)
-     - 0.88 (4 GHz)
-     - 1.32 (3.25 GHz)
+   * - mixer step per count at 3.25 / 4 GHz (deg of I/Q)
+     - 1.14 / 1.00
+     - 0.98 / 0.88
+     - 1.32 / 1.20
    * - mixer duty change over codes (%)
      - 0.13
      - 0.49
      - 0.16
-   * - mixer code step 7 to 8 across the edge, worst excursion (deg)
+   * - mixer and buffer duty at the flops, 3.25 / 4 GHz, mean over codes (%)
+     - 50.2 / 49.3
+     - 49.6 / 49.6
+     - 52.5 / 50.9
+   * - mixer code steps across the edge at 4 GHz, worst excursion (deg)
      - 0.42
-     - not run
-     - not run
+     - 0.41
+     - 0.39
    * - buffer rise / fall into the flops (ps)
-     - 30.0 / 19.6
-     - 52.1 / 31.5
-     - 17.9 / 12.5
+     - 30.6 / 19.9
+     - 52.9 / 31.9
+     - 18.4 / 12.8
    * - detector gain (mV/deg)
-     - 8.93
-     - 8.74
-     - 8.99
+     - 8.58
+     - 8.58
+     - 8.70
+   * - detector offset left by the swap, worst of 3.25 and 4 GHz (deg)
+     - 0.038
+     - 0.076
+     - 0.045
    * - detector settling to 0.5 mV after one count (ns)
-     - 4.08
-     - 6.5
-     - 2.57
+     - 3.41
+     - 4.75
+     - 2.15
+   * - detector ripple at the comparator's decisions, 3.25 GHz, worst / peak to peak (deg)
+     - 0.061 / 0.093
+     - 0.022 / 0.032
+     - 0.205 / 0.354
    * - comparator offset sigma, 20 seeds / trim range (mV)
      - 14.0 / +-42.7
      - 14.0 / +-42.1
-     - not run
+     - 13.9 / +-48.3
+   * - comparator trim step, mean / largest (mV)
+     - 5.70 / 6.14
+     - 5.62 / 5.88
+     - 6.44 / 7.14
+   * - comparator offset left after the trim, worst of 20 seeds (mV)
+     - 3.88
+     - 3.38
+     - 4.62
    * - monitor threshold error lo / hi (mV)
      - 0.15 / 0.15
      - 0.15 / 0.15
      - 0.93 / 0.24
 
-The comparator's ff_cold run stopped on a singular-matrix warning that the runner then treated as
-an error; the runner now accepts a warning that gmin stepping recovers from, and that bench has not
-been run again. The mixer duty at ss_hot, the buffer rise at ss_hot and the detector settling at
-ss_hot miss their design targets and are listed in ``doc/failures.rst``.
+The mixer duty change at ss_hot, the buffer rise at ss_hot, the mixer and buffer duty at ff_cold and
+3.25 GHz, and the comparator's residual offset (more than half a trim step at every corner) miss their
+design targets and are listed in ``doc/failures.rst``.
+
+The detector's ripple is measured where the comparator samples it. The reference is locked to the
+clocks (13 I periods a reference period), so each decision sees the same ripple phase. The qdet
+bench moves the reference edge by an eighth of a ring period at each of eight decisions, in both
+swap states, and reads the averagers' difference at the comparator's clock edge against its mean
+over the ripple periods before it. The worst of these offsets must stay within 0.3 deg, its share of
+the quadrature budget. The same phase is read again at the end of each run and must agree within
+0.05 deg. The logic uses the decision taken two reference edges after a code change, so the
+settling figure has about 7.6 ns to fit in after the mixers retime the code.
+
+The mixer and comparator rows come from the mixer bench (``python3 benches/mixer.py --corner C``)
+and the comp bench, run with the detector before its input inverters were enlarged. The buffer rows
+were rerun with the final detector, which moved the edges by 0.3-0.8 ps and the duty by 0.02 %
+equally on I and Q.

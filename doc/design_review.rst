@@ -295,7 +295,10 @@ C apart by 20 %).
        current track the ring.
      - model rows bandwidth_low and bandwidth_high over those lock points with the logic's own
        code rule; vco bench prints the gain spread
-     - STATUS-28
+     - open: shown by the model bench at every corner (bandwidth 7.07-45.21 MHz, phase margin
+       43.00-52.86 deg, loop gain spread 4.8-7.5:1; model) and by the vco bench (gain spread
+       5.2:1 at tt, 78:1 at ss_hot, 6.2:1 at ff_cold; schematic); three attempts in
+       doc/failures.rst; pending (bandwidth rows, ring_gain, centring)
    * - DR-29
      - The logic releases /M a flop delay after a reference edge and /M's first edge follows
        0.2-0.45 ns later, so the PFD holds DN for most of a period and acquisition starts 3.7 ns
@@ -323,7 +326,7 @@ C apart by 20 %).
        choosing each decision, the bench stepping the logic's own sequence; few seeds in CI and
        64 in ``make mc``.
      - quad bench prints its cost per point and CPU minutes per seed
-     - STATUS-31
+     - open: quad bench not built; the rule stands in its signoff/pending row
    * - DR-32
      - CI already used 144-199 CPU minutes before the model, logic, quadrature, duty, spur and flow
        benches and the fault reruns, against about 220 on a 2-core machine in 120 minutes.
@@ -338,7 +341,7 @@ C apart by 20 %).
      - medium
      - The spur bench clocks the monitor.
      - spur bench with qc_vmon clocked, at both temperature ends
-     - STATUS-33
+     - open: spur bench not built; the rule stands in its signoff/pending row
 
 Review of the proposed centring change
 --------------------------------------
@@ -414,3 +417,71 @@ built.
 Several checks found no fault, all of them hand calculations. With the centring zero at 100 kHz the phase margin at the low-gain edge of the sweep falls from 57.7 to 56.9 deg. It falls to 55.7 deg at 250 kHz and to 50.0 deg at 1 MHz, and the allowed gain spread stays at 2.14:1 to 2.17:1. The 100 kHz bound must therefore hold at every corner and at every vcen value. With en high the open loop is of type 3 and its phase crosses -180 deg near 450 kHz with 40 dB of gain in hand. It would take a loss of loop gain of that size to destabilise it, and en falls on loss of lock. The centring loop seen through the closed PLL is a single integrator with almost 90 deg of margin. The centring lags a temperature ramp by the vctrl drift rate over its unity-gain frequency. At 0.12 V over 165 C and 100 kHz, any ramp slower than 165 C in 38 us keeps that lag under 5 mV, so temperature drift at physical rates is tracked. Note that the plan bounds the centring bandwidth from above only and names no ramp rate for the model's residual.
 
 Three items were not checked. The headroom of qc_cent and of the 0.15 to 0.55 V vcen range at ss_hot and ff_cold needs device thresholds that the documents read do not give. The same holds for the vcen device's downward reach, which is its share of tail current at the reset level. Power and the reference spur were not recomputed beyond noting that the change adds no switching at the reference rate.
+
+Status of earlier findings after the logic and the model
+--------------------------------------------------------
+
+The logic, the logic bench and the model bench close or narrow several earlier findings. The rows
+above keep their first status; the present one is below. Logic figures come from
+``python3 benches/logic.py`` on ``model/figures/tt.toml`` (model on schematic block figures, 15
+cases, no failure).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - id
+     - status
+   * - DR-3
+     - Built in the logic: PFD held in rst through the search, mid preset, neighbour and far-preset
+       windows, one-edge release of PFD, preset and /M, 256-cycle lock timeout with one retry on the
+       other band of the pair, then cal_error. Cases no_band_reaches_slow, no_band_reaches_fast
+       (cal_error at band 7 and band 0, no lock or ready at any cycle) and lock_timeout_retry (lock
+       on the neighbour at 3.388 us) pass. Lock time 2.236 us at M = 13 to 16 with the tt and the
+       ss_hot figures (benches/logic.lock_time); ff_cold not run by the logic.
+   * - DR-4
+     - Built in the logic: lo or hi held for 8 cycles drops lock at once, and a window with lo or
+       hi in it is never a good one. Drift cases: lock claimed for at most 12 cycles with vctrl
+       outside the window (checked).
+   * - DR-9
+     - Built: HOLD waits for the running calibration and holds the calibrated centre; trim_error
+       when a pass or an offset search ends at 0 or 15, or TRACK would pass them. Cases
+       hold_during_pass and trim_range_end pass.
+   * - DR-13
+     - Built in the logic: the offset code kept for TRACK is the midpoint of the flip codes of both
+       polarities at the centre code. Case detector_offset (two counts): the normal pass alone
+       would leave -2.40 deg, TRACK ends at -0.40 deg. The quad bench's judgement after TRACK is
+       not the logic's.
+   * - DR-14
+     - Drift cases run from the worst-placed switch point among bands 2 to 6 (the bands with
+       curves at -40 and 125 C). Hot to cold holds lock (vctrl 0.271 to 0.207 V, band 6). Cold to
+       hot does not: vctrl would need 0.567 V at 125 C on band 5, above vpre_hi (0.498 V), so lock
+       is dropped and regained by a new search. Open for the centring path.
+   * - DR-16
+     - Built: ti1..ti15 and tq1..tq15 leave flops; the logic bench checks every cycle that both
+       are thermometer codes with tq the complement of ti.
+   * - DR-22
+     - Built: the offset search at the centre always ends in 8 decisions; case half_step
+       (quadrature 0.45 of a step above a code, comparator offset half an offset code from any
+       cancelling code) ends with no trim_error on codes 8 and 9, 0.45 deg.
+   * - DR-29
+     - The logic releases PFD, preset and /M on one reference edge after 32 cycles of /M held at
+       vpre_mid; the lock detector's first window opens 4 cycles after the release.
+   * - DR-30
+     - Built: each decision uses the comparator's result from the second reference edge after the
+       codes change, three cycles a decision. The logic bench draws a decision at random whenever
+       the codes changed in the two cycles before the comparator's edge; a copy with a one-cycle
+       wait failed all four quadrature cases tried (start_n26, start_n32, detector_offset,
+       half_step). TRACK dead band one offset code each way by default (1.28 deg wide at the tt
+       figures): at ff_cold and 3.25 GHz the 1.32 deg step is wider, so TRACK can move between the
+       two codes either side of quadrature; a hysteresis of 2 (register) stops that.
+   * - DR-14 (bands)
+     - The ring drifts 17.4-21.3 % at fixed band and vctrl over -40 to 125 C against lock margins of
+       0.23-6.75 %, so a lock made at one temperature end leaves the window before the other at
+       every corner (vco bench: drift_margin_min_pct -2.13, -7.60, -2.87 % at tt, ss_hot, ff_cold;
+       centring_needed 1; schematic). The centring path is needed and is not built (DR-34 to DR-41).
+   * - DR-24
+     - Built: the bands bench prints every band's switch-point margin from the measured window ends
+       and the points at vpre_mid, less one count, at its temperature. margin_min_pct at -40, 25,
+       125 C: tt 8.34, 8.99, 4.33 %; ss_hot 0.33, 1.79, 1.16 %; ff_cold 7.89, 11.79, 6.80 %
+       (bands, schematic).
