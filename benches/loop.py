@@ -28,9 +28,9 @@ SETTLE_TMAX = 3e-12
 # the run lasts this many times the model's settling time, then ten cycles more
 SETTLE_MARGIN = 1.5
 
-# ten cycles: 2.5 ps is 50 steps of the ring's 8 ghz cycle and moves their phase errors by at most 0.8 ps
-# against 2 ps at tt; 4 ps lost the time step in the ring and dividers at tt
-CHECK_TMAX = 2.5e-12
+# ten cycles and the ring and dividers that set their vctrl, at one step: 2.5 ps saved 23 % at tt and
+# moved no phase error by more than 0.8 ps, but lost the time step in the ring and dividers at ff_cold
+CHECK_TMAX = 2e-12
 STEP_AT = 6
 # fb's first edge follows the release by the time to the first I edge (up to one I period), then M - 1
 # I periods and /M's delay; the reference is advanced by one I period so that fb starts late whatever the

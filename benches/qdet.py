@@ -21,6 +21,7 @@ REPEAT_DEG = 0.05
 SEGMENT = 16e-9
 SETTLED_MV = 0.1
 
+
 def plan(freq, swap):
     """segments of (swap, spacing in degrees, length in seconds), each long enough for a 10 degree
     step to settle at ss_hot; swap 1 runs downwards"""
@@ -103,7 +104,8 @@ def reference_pwl(instants, vdd="{vdd}", rise=20e-12, high=1.98e-9):
     """pwl of the reference ahead of its two drivers, rising at each instant"""
     points = ["0 0"]
     for t in instants:
-        points += [f"{t:.6e} 0", f"{t + rise:.6e} {vdd}", f"{t + rise + high:.6e} {vdd}", f"{t + 2 * rise + high:.6e} 0"]
+        points += [f"{t:.6e} 0", f"{t + rise:.6e} {vdd}", f"{t + rise + high:.6e} {vdd}",
+                   f"{t + 2 * rise + high:.6e} 0"]
     return "pwl(" + " ".join(points) + ")"
 
 
@@ -227,7 +229,13 @@ def run_ripple(corner, swap, flops, gain):
 
 def crossings(time, wave, level):
     """rising crossings of level, interpolated"""
-    above = np.asarray(wave) > level
+    time = np.asarray(time, float)
+    wave = np.asarray(wave, float)
+    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
+        raise ValueError("waveform is empty or garbled")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
+        raise ValueError("waveform is not finite or its time does not increase")
+    above = wave > level
     index = np.nonzero(~above[:-1] & above[1:])[0]
     t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)

@@ -83,18 +83,26 @@ Block figures
      - 3.43 / 14.66
      - 2.09 / 9.38
      - 5.98 / 22.56
-   * - ring relative gain, band mean (1/V)
-     - 0.94-1.12
-     - 0.87-1.02
-     - 0.95-1.17
+   * - ring relative gain at vpre_mid, over bands (1/V)
+     - 1.40-1.67
+     - 1.24-1.46 (125 C)
+     - 1.45-1.79 (-40 C)
+   * - ring relative gain spread over band choice and drift
+     - 5.2:1
+     - 78:1
+     - 6.2:1
+   * - ring drift at fixed band and vctrl, -40 to 125 C (%)
+     - 19.6
+     - 17.4
+     - 21.3
    * - ring duty at ck, worst error (%)
      - 0.41
      - 0.47
      - 0.14
-   * - ring and buffer power at 8 GHz (mW)
-     - 1.19
-     - 0.92
-     - 2.13
+   * - ring and buffer power at 8 GHz, in the band the search picks (mW)
+     - 1.47
+     - 0.93
+     - 2.44
    * - pump match window at code 15 (V)
      - 0.05-0.635
      - 0.055-0.58
@@ -131,6 +139,10 @@ Block figures
      - divides
      - divides
      - divides
+   * - /M, first fb edge after release (input edges)
+     - M, every M
+     - M, every M
+     - M, every M
    * - mixer step per count at 3.25 / 4 GHz (deg of I/Q)
      - 1.14 / 1.00
      - 0.98 / 0.88
@@ -143,7 +155,7 @@ Block figures
      - 50.2 / 49.3
      - 49.6 / 49.6
      - 52.5 / 50.9
-   * - mixer code steps across the edge at 4 GHz, worst excursion (deg)
+   * - mixer code steps 7-8, 8-7 and 3-8 across the edge at 4 GHz, worst excursion (deg)
      - 0.42
      - 0.41
      - 0.39
@@ -197,7 +209,7 @@ the quadrature budget. The same phase is read again at the end of each run and m
 0.05 deg. The logic uses the decision taken two reference edges after a code change, so the
 settling figure has about 7.6 ns to fit in after the mixers retime the code.
 
-The mixer and comparator rows come from the mixer bench (``python3 benches/mixer.py --corner C``)
-and the comp bench, run with the detector before its input inverters were enlarged. The buffer rows
-were rerun with the final detector, which moved the edges by 0.3-0.8 ps and the duty by 0.02 %
-equally on I and Q.
+The mixer rows come from mixer bench runs (``python3 benches/mixer.py --corner C``) made with the
+detector before its input inverters were enlarged, 0.15-0.22 fF less on each buffer output. The
+buffer rows were rerun with the final detector, which moved the edges by 0.3-0.8 ps on I and Q
+alike and the duty at tt by 0.02 %.

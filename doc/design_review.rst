@@ -161,8 +161,8 @@ for the plan as it stood.
      - Fifteen thermometer bits from the logic's flops, each retimed in the mixer, so one count
        changes one bit.
      - mixer bench: 7 to 8, 8 to 7 and 3 to 8 at six offsets across a period, bits skewed 20 ps
-     - built; worst excursion 0.42 deg against a 1.0 deg step at tt (mixer bench, schematic);
-       ss_hot and ff_cold not run
+     - built; worst excursion 0.42 / 0.41 / 0.39 deg against steps of 1.00 / 0.88 / 1.20 deg at
+       4 GHz at tt / ss_hot / ff_cold, within one step at every corner (mixer bench, schematic)
    * - DR-17
      - I-Q spacing equals the ring clock's high time, so 4 % of ring duty error is 7.2 deg and the
        trim stops short, while no bench measured ring duty.
@@ -317,7 +317,14 @@ C apart by 20 %).
        against the largest step (1.32 deg at ff_cold, 3.25 GHz).
      - qdet bench at ff_cold, 3.25 GHz, comparator at 250 MHz locked to the clocks, swap 0 and 1,
        eight reference phases
-     - STATUS-30
+     - built: third averaging pole and 3-fin XOR gates in qc_qdet; worst ripple offset at the
+       comparator's decisions 0.205 deg at ff_cold (0.354 deg peak to peak), 0.061 deg at tt,
+       0.022 deg at ss_hot, against 0.3 deg of the quadrature budget (0.595 deg and 1.08 deg peak
+       to peak at ff_cold with the two-pole averager); settling after one count 2.15-4.75 ns,
+       inside the 8 ns the logic leaves between a code change and the decision it uses (qdet
+       bench, ``python3 benches/qdet.py --corner C``, schematic); the logic's TRACK dead band is
+       one offset code each way, 1.28 deg wide at tt figures, narrower than the 1.32 deg step at
+       ff_cold, so TRACK can alternate there unless the hysteresis register is set to 2
    * - DR-31
      - The quadrature deck costs 26-44 ms a point, so a whole calibration is 48-132 CPU minutes a
        seed, corner and N.

@@ -164,18 +164,12 @@ Detector, comparator and monitor (qc_qdet, qc_comp, qc_vmon)
    * - Averager slower than planned
      - The XOR pull-up adds about 10 kohm to R1.
      - 15k/25f/50k/10f in place of 20k/30f/60k/10f.
-   * - Detector settling 6.5 ns at ss_hot and ripple 1.15 deg at ff_cold (open)
-     - With R and C at +-20 % a two-pole averager cannot meet both at every corner.
-     - Not fixed; one decision every second reference cycle is the candidate for the logic.
    * - Trim successive approximation landed one code low
      - The residual lay between minus one step and zero.
      - Half a step of varactor switched by az.
    * - Trim range 2.6 sigma
      - 24 nm varactors.
      - 30 nm varactors, 3.0 sigma.
-   * - Comparator latch singular at ff_cold
-     - Latch stack nodes carry no current at -40 C.
-     - A recovered singular-matrix warning is no longer an error; not rerun since.
 
 Loop benches
 ------------
@@ -466,3 +460,141 @@ that gave it.
        The worst case found by hand calculation still gives 5.5-6.6 MHz and 49 deg.
      - Not built. Centring at vpre_mid leaves the shape of the curve and the integrator's offset in
        the loop gain. The change is revised together with attempt 2 before it is built.
+
+Detector, comparator, mixers and buffers (qc_qdet, qc_comp, qc_mixer, qc_obuf)
+------------------------------------------------------------------------------
+
+Every figure is schematic, from ``python3 benches/NAME.py --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - The detector's ripple put a fixed offset of up to 0.595 deg on every decision at ff_cold
+       and 3.25 GHz, 1.08 deg peak to peak over the reference phase, the same in both swap states
+       (qdet bench ripple runs on the two-pole qc_qdet)
+     - The XOR/XNOR ripple is at 2 f_iq = N f_ref, so a comparator clocked by the locked
+       reference samples it at one phase every time, and the swap turns ripple and signal round
+       together. The two-pole averager (15k/25f, 50k/10f behind the gate's 1-fin pull-up) left
+       10.3 mV of differential ripple at ff_cold, where R and C are 20 % low.
+     - A third pole (6.4k/30f, 21k/14f, 86k/5f) and XOR gates of 3 fins. Worst offset 0.205 deg
+       at ff_cold (0.354 deg peak to peak), 0.061 deg at tt and 0.022 deg at ss_hot, against
+       0.3 deg in the quadrature budget. Settling after one count 2.15 / 3.41 / 4.75 ns at
+       ff_cold / tt / ss_hot, where it was 2.57 / 4.08 / 6.5 ns. Gain 8.58-8.70 mV/deg (8.74-8.99
+       before). The detector draws 46-77 uW (40 uW at ff_cold before).
+   * - A three-pole averager behind the 1-fin gates (6k/28f, 22k/10f, 60k/6f) cut the ripple at
+       ff_cold to 0.19 deg but settled in 7.2 ns at ss_hot
+     - The gate's pull-up adds about 10 kohm at tt and more at ss_hot, so the first pole spreads
+       more over corners than R and C do: the two-pole detector settled in 2.57 ns at ff_cold and
+       6.5 ns at ss_hot (2.5:1 against 2.25:1 from R and C alone).
+     - XOR gates of 3 fins, the ladder chosen on a linear model fitted to the two-pole runs and
+       checked by the bench at ff_cold and ss_hot.
+   * - The 3-fin XOR gates gave the detector an offset that the swap does not remove: 0.28 deg at
+       ss_hot and 4 GHz (0.08 deg at 3.25 GHz), with an unequal transfer (-98.3 and +93.3 mV at 80
+       and 100 deg)
+     - The split inverters and the crossbar pass gates (2 fins) drove three times the gate load
+       and gave slow edges at ss_hot. Driving the i crossbar's controls through inverters like
+       the q crossbar's changed nothing (0.34 deg), and 2-fin gates left 0.10 deg (swap 0 at 89
+       and 91 deg, ss_hot, 4 GHz).
+     - Split inverters and crossbar pass gates of 4 fins: 0.076 deg at ss_hot, 0.038-0.045 deg at
+       tt and ff_cold. The detector's input capacitance rises from 0.15-0.22 fF to 0.31-0.43 fF.
+   * - qdet bench: the 80, 90 and 100 deg points at ss_hot were read before they had settled, and
+       the swap mean showed 0.31 deg of offset that was not there
+     - Segments of 6-6.5 ns, while a 10 deg step (90 mV) needs about 11 ns at ss_hot to come
+       within 0.1 mV. The bench relied on the two swap states lagging by equal amounts, which
+       they do not.
+     - Segments of 16 ns, and each point must agree within 0.1 mV with the same point one
+       reference period earlier, since every comparator decision kicks the averagers by up to
+       3 mV when its input is large. The bench fails otherwise.
+   * - qdet bench: the ripple runs read 0.056 deg more at the first reference phase than when it
+       came round again at tt
+     - The first decision came 3 ns after the start, while the averagers still carried the
+       clocks' start-up step of about 18 mV.
+     - First decision at 8 ns. Each run repeats the first phase at its end and fails when the two
+       differ by more than 0.05 deg (0.0004-0.0023 deg now).
+   * - qdet bench: its comparator bias source drove 10 uA into a node with no other connection,
+       and the comparator sat at trim code 0, the end of its range
+     - The deck tied the comparator's ibn to vss and left the source's node open.
+     - The source feeds the comparator's ibn termination, and the trim is at mid code (8).
+   * - Runs of the new bench decks stopped with ``&tstop: no such variable``
+     - A ``.param`` is not a vector in the control section.
+     - ``.csparam`` copies the run lengths into the control section.
+   * - comp bench: the decision window was taken from one of its two runs only
+     - dec rests at 0.39 V, above mid-supply, at the operating point, so a first decision high
+       never crosses vdd/2, and the bench took the larger of a number and a NaN.
+     - The window is measured to 75 % of vdd for a high decision and 25 % for a low one, and both
+       must decide. The transfer run's timing skips its first decision, which starts from the
+       operating point.
+   * - Comparator offset left after the trim is more than half a trim step on some seeds at every
+       corner: 3.88 / 3.38 / 4.62 mV against steps of 5.70 / 5.62 / 6.44 mV at tt / ss_hot /
+       ff_cold (open)
+     - The residuals lean low (-3.9 to +2.9 mV at tt, -4.6 to +2.6 mV at ff_cold), so the half-lsb
+       varactor that az switches onto dn, or the charge of the az switches, shifts the trip by
+       about 1 mV more than intended.
+     - Not fixed. Every residual is within one step (0.8 deg at the detector's gain), and the
+       logic's TRACK hysteresis moves the threshold by whole trim codes.
+   * - Mixer and buffer duty 52.3-52.6 % at the flops at ff_cold and 3.25 GHz (band 0, vctrl
+       0.26 V), from 50.1 % at the /2 outputs (open)
+     - The mixer's replica stages are starved on their falling edge only, and the buffer's weak
+       first fall, which trims the replica's long high time at tt, does too much where the
+       replica runs fast. The chain adds +2.2 to +2.5 % at ff_cold and 3.25 GHz, 0.0 to +0.2 % at
+       tt and 3.25 GHz, -0.8 to -1.0 % at tt and 4 GHz and -0.6 to -0.9 % at ss_hot (mixer bench
+       sweeps, mean over codes).
+     - Not fixed. I and Q move together (0.24 % apart), so the spacing is not touched, but the
+       duty budget gives the mixer 0.5 % and the buffer 1.0 %. The duty bench must judge it, and
+       the duty trim (pending) or a buffer tuned per band is the candidate.
+
+PFD and dividers (qc_divm), rows to add
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - After release the first fb edge came on the first I edge, 0.2-0.45 ns later, so the PFD saw a
+       DN pulse of most of a reference period (DR-29)
+     - Reset put every stage of the twisted ring at t = 0, the state just before t0 rises.
+     - Reset holds t = 10000000, the state just after fb rises: flops 0 and 1 are held high by a pmos
+       while a series nmos gated by the inverted reset cuts their output pull-down, and the feedback
+       gate no longer takes rst. The first fb edge comes on the M-th I edge at every M, fb is high in
+       reset (divm bench, schematic, tt, ss_hot and ff_cold with both temperature ends).
+   * - A first version held the dynamic node y of flops 0 and 1 low in reset (a series pmos in the
+       precharge, an nmos to ground); it divided at tt and ss_hot, but the divm bench lost its time
+       step at ff_cold on the first fb edge after release
+     - The bench's own clock drivers and fb load were inverters whose outputs carried no wire load,
+       and a node with only gate and drain charge made the solver fail; the same deck with the old
+       divider and with a later release passed, so the fault was numerical and moved with the timing.
+     - Every inverter output in the divm deck carries cwire, as in the blocks, and the bench drivers
+       of the loop decks carry it on their inner node. The reset was also moved to the output stage,
+       so it no longer sits on the dynamic node. The bench passes at every corner with the default
+       tolerances.
+
+Loop benches, rows to add
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - The settling run's sine was 1.7 % slow at the lock point at tt (ring and dividers on
+       transistors, loop bench)
+     - The sine followed a quadratic through the band's frequencies at vpre_lo, vpre_mid and vpre_hi,
+       which bends away from the ring curve between them.
+     - The sine follows the band's ring curve that the model bench measures in the same run (ten
+       points from one ramp, monotone cubic in ln f), tabulated every 5 mV.
+   * - A settling run from the logic's release costs 1.2 (tt) to 1.9 (ff_cold) CPU seconds a
+       nanosecond at a 2 ps step, and must run about 450 ns
+     - The start is now the band's frequency error at vpre_mid (2-3 %), not 300 ps of phase, and the
+       tail decays with the filter zero (R1 C1, 51-115 ns over corners).
+     - A 5 ps step lost the time step at ff_cold at the release and a 10 ps step at tt on the first
+       PFD reset, so the step stays at 2 ps. The run's length is 1.5 times the model's settling time
+       from the same start, plus ten cycles, instead of a fixed length for every corner.

@@ -36,6 +36,30 @@ def test_reference_pwl_rises_at_each_instant():
     assert rises == pytest.approx([3e-9, 7e-9], abs=1e-15)
 
 
+# decision instants
+
+def test_crossings_rising_only():
+    time = np.arange(0, 10e-9, 1e-12)
+    clock = np.clip(np.sin(2 * np.pi * (time - 1e-9) / 4e-9) * 5, -0.35, 0.35) + 0.35
+    found = qdet.crossings(time, clock, 0.35)
+    assert found == pytest.approx([1e-9, 5e-9, 9e-9], abs=1e-12)
+    assert qdet.crossings(time, 0.7 - clock, 0.35) == pytest.approx([3e-9, 7e-9], abs=1e-12)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "backwards"])
+def test_crossings_garbled(case):
+    time = np.arange(0, 10e-9, 1e-12)
+    wave = np.sin(2 * np.pi * time / 4e-9)
+    if case == "nan":
+        wave[5] = np.nan
+    elif case == "short":
+        wave = wave[:-1]
+    else:
+        time = time[::-1]
+    with pytest.raises(ValueError):
+        qdet.crossings(time, wave, 0.0)
+
+
 # ripple offsets
 
 def test_offset_known_answer():

@@ -59,4 +59,50 @@ design review is in `doc/design_review.rst` and the failures met on the way in `
 
 ## Results
 
-RESULTS_TABLE
+Every row's figure from one `signoff run signoff/qclk.toml` of this tree (CI_RUN), schematic
+block figures in ngspice 45; the model rows are model figures on block figures measured in the same
+run at the same corner. The worst corner is given. Rows not met stand in `signoff/pending` with
+their best figures and reasons.
+
+| row | limit | figure | corner | source | bench | status |
+|---|---|---|---|---|---|---|
+| range_low | at most 3.25 GHz | 2.994 GHz | ff_cold, -40 C | schematic | bands | met |
+| range_high | at least 4.0 GHz | 4.631 GHz | ss_hot, 125 C | schematic | bands | met |
+| band_overlap | at least 1.0 % | 8.30 % | ss_hot, 125 C | schematic | bands | met |
+| lock_time | at most 3.0 us | 2.236 us | every corner | model, the logic's sequence in Icarus | model | met |
+| bandwidth_low | at least 10 MHz | 7.07 MHz | ff_cold | model | model | pending (DR-28) |
+| bandwidth_high | at most 25 MHz | 45.21 MHz | ff_cold | model | model | pending (DR-28) |
+| phase_margin | at least 50 deg | 43.00 deg | ff_cold | model | model | pending (DR-28); met at tt |
+| random_jitter | at most 4.0 ps rms | 1.14 ps rms | ss_hot | model, estimate from device noise | model | met |
+| quadrature_error | at most 3.0 deg | none | | schematic | quad | pending: bench not built |
+| duty_cycle | at most 3.0 % | none | | schematic | duty | pending: bench not built |
+| reference_spur | at most -35 dBc | none | | schematic | spur | pending: bench not built |
+| power | at most 40 mW | 2.065 mW | tt | schematic | power | met |
+| lock_typical | lock_ok at least 1 | R_LOCKTT | tt | schematic, two-run form | loop | R_LOCKTT_STATUS |
+| lock_every_corner | lock_ok at least 1 | R_LOCKALL | tt, ss_hot, ff_cold | schematic, two-run form | loop | R_LOCKALL_STATUS |
+| model_agreement | at most 20 % | R_AGREE | R_AGREE_CORNER | model against schematic | loop | R_AGREE_STATUS |
+| logic_bench, logic_cases | 0 failures, at least 8 cases | 0 failures, 15 cases | | model, RTL in Icarus | logic | met |
+| reset_unknowns | 0 | 0 | | RTL in Icarus | reset | met |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | | flow | pending: flow not run |
+| random_jitter_stretch (stretch) | at most 3.0 ps rms | 1.14 ps rms | ss_hot | model, estimate from device noise | model | met, printed only |
+| model.supply_jitter_ps (goal) | reported | 124.2 ps rms | ss_hot | model | model | printed only |
+
+The loop runs in the specification's two-run form. The settling run (PFD, pump, filter and bias on
+transistors, a sine oscillator on the ring curve measured at that corner for the ring and dividers)
+starts as the logic leaves the loop: band and pump code as the logic's search would choose them,
+vctrl at vpre_mid, and PFD, presets and /M released on one reference edge, with /M's first edge a
+full count later. The second run puts every block on transistors for ten reference cycles from the
+same release, with a reference step of fixed size halfway that turns fb from late to early; it
+checks 16 I and Q edges in every fb cycle and a correction of the right sign both ways. The model
+runs from the same two starts, and model_agreement is its largest gap to the transistors as a share
+of the step (doc/loop.rst).
+
+The bandwidth and phase-margin rows miss because the ring's relative gain moves 5:1 and more across
+the lock points that band choice and temperature drift reach (DR-28). A converter-fed ring tail
+(`spice/candidates/qc_vco_vi.sp`) holds it within 1.22:1 on its own scratch runs but is not in
+place, and the centring path that DR-14 needs was reviewed (DR-34 to DR-41) and not built. The
+supply-induced jitter goal, 70.7-124.2 ps rms for 10 mV at 1 MHz, shows that the unregulated ring
+needs a regulated supply or a ripple limit. Both are listed in `signoff/pending`.
+
+CI prints every bench's CPU minutes and their sum. The last whole run (CI_RUN) took CI_CPU CPU
+minutes in all, fault reruns included, and CI_WALL of wall time on 8 cores.
