@@ -308,7 +308,11 @@ C apart by 20 %).
        release timing.
      - divm bench prints the first count; settling run from the release; model lock time from
        reset with the logic's sequence
-     - STATUS-29
+     - built: qc_divm gives its first fb edge on the M-th I edge after the release at every M,
+       released in either half of the I cycle (divm bench at tt, ss_hot, ff_cold, schematic); the
+       settling run and the ten cycles start from the logic's release, and the first fb edge comes
+       after 16 I edges at every corner (loop bench, CI run); lock time from reset with the RTL's
+       own sequence 2.236 us at every corner (model bench, CI run)
    * - DR-30
      - The detector's ripple at 2 f_IQ is sampled at the same phase by a comparator clocked from
        the reference, so it stays as an offset of up to 0.575 deg that the swap does not cancel.
@@ -341,7 +345,10 @@ C apart by 20 %).
      - At most 200 CPU minutes with fault reruns and no bench over 40 a corner: band points from
        ring-only decks, one script for the model and loop benches, faults aimed at short benches.
      - CI prints each bench's CPU minutes and the sum; the README records the last whole run
-     - STATUS-32
+     - built: CI prints each bench's CPU minutes and their sum; the last whole run took 104.9 CPU
+       minutes with the fault reruns (bands 8.3 over nine runs, loop 19.1-24.1 a corner, model
+       3.0-3.7 a corner, power 6.3, logic 0.8, fault reruns 14.2), about 35 minutes of wall time on
+       8 cores
    * - DR-33
      - qc_vmon's two clocked comparators kick vctrl at 250 MHz, an estimated -44 dBc, more than the
        pump's mismatch and leakage, and the planned spur bench leaves the monitor out.

@@ -315,9 +315,9 @@ Oscillator tail (qc_vco, converter-fed tail)
 --------------------------------------------
 
 These entries come from the work on a ring whose relative gain holds still as the lock point moves
-with temperature. All runs are schematic simulations in ngspice 45, ring loaded by its /2, from the
-scratch decks in build/ring (ring.sp and sweep.py: frequency from the rising edges of n1 after
-1.5 ns, 1 ps step). The drift spread is the largest ratio of relative gain d ln f/dv over the lock
+with temperature. All runs are schematic simulations in ngspice 45, ring loaded by its /2, from
+exploration decks that are not kept in the project (frequency from the rising edges of n1 after
+1.5 ns, 1 ps step); the candidate itself is ``spice/candidates/qc_vco_vi.sp``. The drift spread is the largest ratio of relative gain d ln f/dv over the lock
 points that one frequency reaches at -40, 25 and 125 C inside the 0.15-0.50 V window, read from a
 cubic fit of ln f against vctrl through eight points.
 
@@ -329,7 +329,7 @@ cubic fit of ln f against vctrl through eight points.
      - cause
      - fix
    * - Present ring: drift spread 7.2 (band 0), 12.6 (band 3), 13.8 (band 7) at tt
-       (build/ring batch.sh present.sp, tt at -40/25/125 C, schematic)
+       (present ring, tt at -40/25/125 C, schematic)
      - The tuning curve is S-shaped. Below about 0.25 V the slvt and rvt tail devices are in weak
        inversion and the fixed share carries the ring, so the gain is 0.41 /V; at the top vs falls
        to 80 mV and the tail devices enter triode, so it is 0.63 /V; in between it is 1.64 /V

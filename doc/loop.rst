@@ -3,11 +3,15 @@ Closed loop
 
 The loop testbench (``benches/loop.py``, signoff bench ``loop``, ``make loop CORNER=corner``) shows
 that the phase-locked loop reaches and holds lock from the state in which the logic leaves it. A
-whole loop on transistors would cost about 85-105 CPU minutes a corner (the whole IP deck takes
-about 38 ms a time point), so the bench runs in the specification's two-run form: a settling run
-with the ring and dividers as a behavioural oscillator, and ten reference cycles with every block on
-transistors. ``lock_ok`` is 1 when the settling run settles and the ten cycles show the right count
-and a correction of the right sign both ways. The same bench compares the model with both runs.
+whole loop on transistors would cost 58-117 CPU minutes a corner (the whole IP deck takes 30-34 ms a
+time point), so the bench runs in the specification's two-run form: a settling run with the ring
+and dividers as a behavioural oscillator, and ten reference cycles with every block on transistors.
+``lock_ok`` is 1 when the settling run settles and the ten cycles show the right count and a
+correction of the right sign both ways. The same bench compares the model with both runs.
+
+The whole loop's cost is estimated from the ten cycles' own cost a time point. If the estimate fell
+to 25 CPU minutes or below, the whole loop would be the required form, and the bench then fails
+with that reason.
 
 Release
 -------
@@ -15,8 +19,9 @@ Release
 The logic leaves the loop with the PFD held in reset, vctrl tied to vpre_mid by the pump's preset
 switch and /M held in reset, in the band that its search picked and with the pump code from its
 table. It releases all three on one reference edge, a clock-to-q of its release flop after that
-edge. The bench places the release 50 ps after the reference edge at the sources, and its drivers
-add about 10 ps (kit DFFHQNx1 clock to q at tt into 3 fF is about 60 ps).
+edge. The bench releases 50 ps after the reference edge, through drivers alike, within the kit
+DFFHQNx1's clock-to-q at tt (47-65 ps for 5-20 ps of clock slew into 0.7-2.9 fF, from its Liberty
+file).
 
 qc_divm's reset holds its twisted ring in the state just after fb rises, so fb is high in reset and
 its first rising edge comes on the M-th I edge after the release, as in a locked loop. The PFD arms
@@ -40,9 +45,9 @@ edge then falls within one I period of the reference edge that follows the relea
      - divides
      - divides
      - divides
-   * - /M delay, I to fb (ps), nominal temperature / other end
+   * - /M delay, I to fb (ps), at the corner's temperature / at its other end
      - 34.4
-     - SSHOT
+     - 46.1 / 39.8
      - 26.6 / 30.7
 
 Settling run
@@ -63,9 +68,12 @@ difference at the far preset. vctrl starts on vpre_mid from the operating point,
 switch.
 
 The run lasts 1.5 times the settling time that the model shows from the same start, plus ten
-reference cycles, at a 3 ps step. It has settled when every later phase error lies within 5 ps of
-the mean of the last ten, the last ten lie within 5 ps of each other, and that mean lies within
-30 ps of zero. The settling time is counted from the release.
+reference cycles, at a 3 ps step. Two settling runs of the same deck at tt, at 3 ps and at 2 ps,
+differ by at most 1.1 ps in any phase error, and the 3 ps run cost 36 % less. A 5 ps step lost the
+time step at ff_cold at the release. The run has
+settled when every later phase error lies within 5 ps of the mean of the last ten, the last ten lie
+within 5 ps of each other, and that mean lies within 30 ps of zero. The settling time is counted
+from the release.
 
 Ten cycles
 ----------
@@ -78,16 +86,17 @@ ring and its duty loop have settled.
 
 The first fb edge follows the release by the time to the first I edge, up to one I period, then by
 M - 1 I periods and /M's delay. The reference after the release is therefore advanced by one I
-period (250 ps), so fb starts late whatever the I phase. fb then lags by at most 50 + 250 + 48 =
-348 ps, with 48 ps the slowest /M delay (ss_hot at 125 C). At the sixth reference edge the reference
+period (250 ps), so fb starts late whatever the I phase. fb then lags by at most 50 + 250 + 46 =
+346 ps, with 46 ps the slowest /M delay (ss_hot at 125 C). At the sixth reference edge the reference
 steps 400 ps late, which turns fb early from any start. The run is judged on 16 I and 16 Q edges in
 every fb cycle, on the first error late and falling, and on the first error after the step early and
 rising. The first count from the release is printed but not judged here, because the divm bench
 judges it at a known release phase.
 
-The ten cycles run at a 2.5 ps step, 50 steps of the ring's 8 GHz cycle. Against 2 ps at tt their
-phase errors moved by at most 0.8 ps and the run cost 23 % less. A 4 ps step lost the time step in
-the ring and dividers deck at tt.
+The ten cycles and the ring and dividers runs that set their vctrl use the same 2 ps step, so that
+the two see the same ring. Ten-cycle runs of the same deck at tt at 2.5 ps and at 2 ps differ by at
+most 0.8 ps in any phase error, and the 2.5 ps run cost 23 % less, but 2.5 ps lost the time step in
+the ring and dividers deck at ff_cold, and 4 ps lost it at tt.
 
 Agreement with the model
 ------------------------
@@ -137,7 +146,96 @@ Schematic runs are on the kit's models in ngspice 45. Each figure comes from
      - ss_hot
      - ff_cold
      - run, source
-RESULTS
+   * - lock_ok
+     - 1
+     - 1
+     - 1
+     - both runs, schematic
+   * - band, pump code
+     - 5, 7
+     - 7, 9
+     - 1, 6
+     - ring deck and ``model.search``, schematic
+   * - window counts at vpre_mid / at vpre_lo
+     - 66 / 54
+     - 65 / 55
+     - 65 / 52
+     - ring deck, schematic
+   * - vctrl at the release, vpre_mid through the preset (V)
+     - 0.3236
+     - 0.3065
+     - 0.3401
+     - settling run, schematic
+   * - phase error at the first reference edge (ps)
+     - -120.9
+     - -46.0
+     - -90.9
+     - settling run, schematic
+   * - largest phase error, the settling run's step (ps)
+     - 260.6
+     - 150.0
+     - 144.1
+     - settling run, schematic
+   * - settling time to 5 ps from the release (ns)
+     - 299.9
+     - 363.9
+     - 155.9
+     - settling run, schematic
+   * - settling time to 5 ps from the release (ns)
+     - 300.0
+     - 384.0
+     - 164.0
+     - model from the same start
+   * - length of the settling run (ns)
+     - 494.1
+     - 620.1
+     - 290.1
+     - 1.5 times the model's settling time and ten cycles
+   * - mean / spread of the last ten phase errors (ps)
+     - -3.23 / 0.15
+     - -3.65 / 0.09
+     - -2.99 / 0.07
+     - settling run, schematic
+   * - vctrl of the ten cycles (V); ring and dividers off N f_ref (%)
+     - 0.3063; -0.0016
+     - 0.2954; -0.0022
+     - 0.3304; -0.0021
+     - ring and dividers, schematic
+   * - I edges from the release to the first fb edge; I and Q edges per fb cycle
+     - 16; 16 and 16
+     - 16; 16 and 16
+     - 16; 16 and 16
+     - ten cycles, schematic
+   * - phase error, first and fifth edge, fb late (ps)
+     - +111.7, +5.9
+     - +265.8, +41.4
+     - +87.9, +0.6
+     - ten cycles, schematic
+   * - phase error, first and fifth edge after the 400 ps step (ps)
+     - -401.4, -23.0
+     - -385.1, -73.4
+     - -404.0, -4.8
+     - ten cycles, schematic
+   * - model gap, settling run (ps; % of its step)
+     - 7.5; 2.88
+     - 4.7; 3.14
+     - 4.0; 2.76
+     - model against schematic
+   * - model gap, ten cycles (ps; % of 400 ps)
+     - 9.3; 2.31
+     - 5.7; 1.41
+     - 2.7; 0.68
+     - model against schematic
+   * - model_error_pct (limit at most 20 %)
+     - 2.88
+     - 3.14
+     - 2.76
+     - model against schematic
+   * - whole IP deck, cost a time point (ms); whole loop estimated (CPU minutes)
+     - 29.7; 86
+     - 34.0; 117
+     - 34.0; 58
+     - ten cycles
 
 Costs
 -----
@@ -150,4 +248,37 @@ Costs
      - tt
      - ss_hot
      - ff_cold
-COSTS
+   * - ring deck, every band at vpre_mid and the chosen band at vpre_lo, vpre_hi
+     - 0.49
+     - 0.49
+     - 0.65
+   * - model parameters (``measure``, chosen band only)
+     - 0.72
+     - 0.67
+     - 0.82
+   * - settling run
+     - 7.74
+     - 10.98
+     - 4.35
+   * - ring and dividers for the lock voltage (one or two runs)
+     - 0.77
+     - 0.77
+     - 0.23
+   * - ten cycles
+     - 10.82
+     - 12.37
+     - 12.41
+   * - whole bench, with the model runs and this process (``cpu_min``)
+     - 20.71
+     - 25.50
+     - 18.62
+
+The bench took 34-36 CPU minutes a corner before this form. Of its parts, measured at tt, the ring
+deck took 3.4 CPU minutes for its ten points, the separate cost run 0.7 and each of the three ring
+and dividers runs 0.26. The ring deck has since become cheaper, the cost run is gone because the ten
+cycles give their own cost a point, the lock voltage takes one or two runs from the model's curve,
+the ten cycles end 0.3 ns after their tenth reference edge, and the settling run steps at 3 ps.
+
+Not run: the wire-load doubling (``--at cwire=0.3e-15``) and the specification's crossings of
+corner and temperature were not run with this bench. The power bench, which shares ``loop.sp`` and
+``lock_voltage``, gave 2.065 mW at tt (``python3 benches/power.py --corner tt``, schematic).

@@ -59,7 +59,7 @@ design review is in `doc/design_review.rst` and the failures met on the way in `
 
 ## Results
 
-Every row's figure from one `signoff run signoff/qclk.toml` of this tree (CI_RUN), schematic
+Every row's figure from one `signoff run signoff/qclk.toml` of this tree (CI run of commit 9567756 in a fresh clone, empty HOME), schematic
 block figures in ngspice 45; the model rows are model figures on block figures measured in the same
 run at the same corner. The worst corner is given. Rows not met stand in `signoff/pending` with
 their best figures and reasons.
@@ -78,9 +78,9 @@ their best figures and reasons.
 | duty_cycle | at most 3.0 % | none | | schematic | duty | pending: bench not built |
 | reference_spur | at most -35 dBc | none | | schematic | spur | pending: bench not built |
 | power | at most 40 mW | 2.065 mW | tt | schematic | power | met |
-| lock_typical | lock_ok at least 1 | R_LOCKTT | tt | schematic, two-run form | loop | R_LOCKTT_STATUS |
-| lock_every_corner | lock_ok at least 1 | R_LOCKALL | tt, ss_hot, ff_cold | schematic, two-run form | loop | R_LOCKALL_STATUS |
-| model_agreement | at most 20 % | R_AGREE | R_AGREE_CORNER | model against schematic | loop | R_AGREE_STATUS |
+| lock_typical | lock_ok at least 1 | 1 | tt | schematic, two-run form | loop | met |
+| lock_every_corner | lock_ok at least 1 | 1 at each corner | tt, ss_hot, ff_cold | schematic, two-run form | loop | met |
+| model_agreement | at most 20 % | 3.14 % | ss_hot | model against schematic | loop | met |
 | logic_bench, logic_cases | 0 failures, at least 8 cases | 0 failures, 15 cases | | model, RTL in Icarus | logic | met |
 | reset_unknowns | 0 | 0 | | RTL in Icarus | reset | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | | flow | pending: flow not run |
@@ -104,5 +104,13 @@ place, and the centring path that DR-14 needs was reviewed (DR-34 to DR-41) and 
 supply-induced jitter goal, 70.7-124.2 ps rms for 10 mV at 1 MHz, shows that the unregulated ring
 needs a regulated supply or a ripple limit. Both are listed in `signoff/pending`.
 
-CI prints every bench's CPU minutes and their sum. The last whole run (CI_RUN) took CI_CPU CPU
-minutes in all, fault reruns included, and CI_WALL of wall time on 8 cores.
+That whole run ended SIGNOFF FAIL on two items that were not yet in `signoff/pending`: the goals
+check finds no figure model.supply_jitter_ps although the model bench prints it at every corner (a
+limit of the tool, now a row whose reason starts with 'tool:'), and the model's fault cannot be
+caught while phase_margin, its row, misses at ss_hot and ff_cold without it (now listed until that
+row is met). With both rows added, the goals and faults checks were run again alone
+(`signoff run signoff/qclk.toml --only goals,faults`): ONLY_RESULT. The whole run was not repeated.
+No run has ended SIGNOFF PASS, and none can while rows stand in `signoff/pending`.
+
+CI prints every bench's CPU minutes and their sum. The last whole run (CI run of commit 9567756 in a fresh clone, empty HOME) took 104.9 CPU
+minutes in all, fault reruns included, and about 35 minutes of wall time on 8 cores.
