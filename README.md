@@ -109,7 +109,9 @@ check finds no figure model.supply_jitter_ps although the model bench prints it 
 limit of the tool, now a row whose reason starts with 'tool:'), and the model's fault cannot be
 caught while phase_margin, its row, misses at ss_hot and ff_cold without it (now listed until that
 row is met). With both rows added, the goals and faults checks were run again alone
-(`signoff run signoff/qclk.toml --only goals,faults`): ONLY_RESULT. The whole run was not repeated.
+(`signoff run signoff/qclk.toml --only goals,faults`). Goals then read OPEN. The faults check
+first reruns every bench on a clean copy, which did not fit in the time left, so it was stopped
+before its verdict, and the whole run was not repeated.
 No run has ended SIGNOFF PASS, and none can while rows stand in `signoff/pending`.
 
 CI prints every bench's CPU minutes and their sum. The last whole run (CI run of commit 9567756 in a fresh clone, empty HOME) took 104.9 CPU
