@@ -547,8 +547,8 @@ Every figure is schematic, from ``python3 benches/NAME.py --corner CORNER``.
        duty budget gives the mixer 0.5 % and the buffer 1.0 %. The duty bench must judge it, and
        the duty trim (pending) or a buffer tuned per band is the candidate.
 
-PFD and dividers (qc_divm), rows to add
----------------------------------------
+PFD and dividers, after the first loop
+-------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -560,23 +560,28 @@ PFD and dividers (qc_divm), rows to add
    * - After release the first fb edge came on the first I edge, 0.2-0.45 ns later, so the PFD saw a
        DN pulse of most of a reference period (DR-29)
      - Reset put every stage of the twisted ring at t = 0, the state just before t0 rises.
-     - Reset holds t = 10000000, the state just after fb rises: flops 0 and 1 are held high by a pmos
-       while a series nmos gated by the inverted reset cuts their output pull-down, and the feedback
-       gate no longer takes rst. The first fb edge comes on the M-th I edge at every M, fb is high in
-       reset (divm bench, schematic, tt, ss_hot and ff_cold with both temperature ends).
-   * - A first version held the dynamic node y of flops 0 and 1 low in reset (a series pmos in the
-       precharge, an nmos to ground); it divided at tt and ss_hot, but the divm bench lost its time
-       step at ff_cold on the first fb edge after release
-     - The bench's own clock drivers and fb load were inverters whose outputs carried no wire load,
-       and a node with only gate and drain charge made the solver fail; the same deck with the old
-       divider and with a later release passed, so the fault was numerical and moved with the timing.
-     - Every inverter output in the divm deck carries cwire, as in the blocks, and the bench drivers
-       of the loop decks carry it on their inner node. The reset was also moved to the output stage,
-       so it no longer sits on the dynamic node. The bench passes at every corner with the default
-       tolerances.
+     - Reset holds t = 10000000, the state just after fb rises. Flops 0 and 1 hold their dynamic
+       node y low (an nmos on rst, and a pmos on rst in series with the precharge), and the feedback
+       gate no longer takes rst. fb is high in reset and its first edge comes on the M-th I edge at
+       every M (divm bench, schematic, tt, ss_hot and ff_cold with both temperature ends, released
+       in the high half, the low half and on the falling edge of I).
+   * - A version that held q of flops 0 and 1 high (a pmos on q, an nmos cutting the output stack)
+       gave a first count of M - 1 when the release fell in the high half of I (loop bench, ss_hot,
+       first fb edge 15 I edges after the release)
+     - A TSPC output stage follows y while the clock is high, so the edge before the release was
+       counted as soon as the reset let go of q.
+     - Hold y instead of q, so the output stays put until the first whole input cycle after the
+       release. The divm bench now releases in the high half, the low half and on the falling edge.
+   * - The divm bench lost its time step at ff_cold on the first fb edge after the release (3.25 and
+       4 GHz), with either reset
+     - The bench's clock drivers and fb load were inverters whose outputs carried gate charge only;
+       the same deck with the old divider, or with the release one cycle later, passed, so the fault
+       was numerical and moved with the timing.
+     - Every inverter output in the divm deck carries cwire, as every net in the blocks does; the
+       bench passes at every corner with the default tolerances.
 
-Loop benches, rows to add
--------------------------
+Loop benches, after the first loop
+----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -590,11 +595,19 @@ Loop benches, rows to add
      - The sine followed a quadratic through the band's frequencies at vpre_lo, vpre_mid and vpre_hi,
        which bends away from the ring curve between them.
      - The sine follows the band's ring curve that the model bench measures in the same run (ten
-       points from one ramp, monotone cubic in ln f), tabulated every 5 mV.
+       points from one ramp, monotone cubic in ln f), tabulated every 5 mV; the ring and dividers on
+       transistors then run within 0.04 % of N f_ref at the settled vctrl (loop bench, all three corners).
    * - A settling run from the logic's release costs 1.2 (tt) to 1.9 (ff_cold) CPU seconds a
-       nanosecond at a 2 ps step, and must run about 450 ns
+       nanosecond at a 2 ps step, and must run 300-600 ns
      - The start is now the band's frequency error at vpre_mid (2-3 %), not 300 ps of phase, and the
        tail decays with the filter zero (R1 C1, 51-115 ns over corners).
-     - A 5 ps step lost the time step at ff_cold at the release and a 10 ps step at tt on the first
-       PFD reset, so the step stays at 2 ps. The run's length is 1.5 times the model's settling time
-       from the same start, plus ten cycles, instead of a fixed length for every corner.
+     - A 3 ps step moves the phase errors by at most 1.1 ps against 2 ps at tt and costs 36 % less.
+       5 ps lost the time step at ff_cold at the release and 10 ps at tt on the first PFD reset. The
+       run lasts 1.5 times the model's settling time from the same start, plus ten cycles, rather
+       than one fixed length for every corner.
+   * - The ten cycles at a 2.5 ps step (23 % cheaper than 2 ps at tt, phase errors within 0.8 ps) lost
+       the time step in the ring and dividers deck at ff_cold; 4 ps lost it at tt
+     - The same numerical fault as in the divm bench, at a ring or /2 edge; a wire load on the rst
+       driver's output moved it to another cycle but did not remove it.
+     - The ten cycles and the ring and dividers runs stay at 2 ps. Every bench driver in the loop
+       decks carries cwire on its inner node and its output.
