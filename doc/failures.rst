@@ -548,7 +548,7 @@ Every figure is schematic, from ``python3 benches/NAME.py --corner CORNER``.
        the duty trim (pending) or a buffer tuned per band is the candidate.
 
 PFD and dividers, after the first loop
--------------------------------------
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
