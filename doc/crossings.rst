@@ -453,6 +453,88 @@ and the mixer step over 1.07 deg at ff (1.20-1.29 deg, within the 1.32 deg that 
 all stand as at the corners. The detector's ripple is largest with R and C at 0.8 (0.96 deg at
 ff, 125 C and 0.69 deg at ss, 125 C), where the averager's poles sit highest.
 
+Second run of qc_divm and qc_qdet
+---------------------------------
+
+qc_divm (first fb edge a full count after release, DR-29) and qc_qdet (third averaging pole,
+DR-30) changed after the crossings above, so both benches were run again at the four crossings on
+the circuits of commit 2f93d0e (``python3 -m qclk.bench divm|qdet --corner C --at ...`` with all four
+values written out, schematic). Targets as above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 21 14 11 11 11 11 12
+
+   * - block
+     - figure
+     - target
+     - ss, -40 C
+     - ff, 125 C, 0.665 V
+     - ss, R C 0.8
+     - ff, R C 1.2
+     - status
+   * - divm
+     - every M at 3.25, 4 and 6 GHz, M = 13 and 16 at 12 GHz
+     - divides
+     - yes
+     - yes
+     - yes
+     - yes
+     - pass
+   * - divm
+     - input edges from release to the first fb edge, M = 13 to 16
+     - M (DR-29)
+     - M
+     - M
+     - M
+     - M
+     - pass
+   * - divm
+     - delay at 3.25 GHz (ps)
+     - no target
+     - 39.8
+     - 33.7
+     - 46.1
+     - 26.6
+     - pass
+   * - qdet
+     - gain (mV/deg)
+     - no target
+     - 8.41
+     - 8.18
+     - 9.08
+     - 8.50
+     - pass
+   * - qdet
+     - settling to 0.5 mV after one count (ns)
+     - at most 8
+     - 4.63
+     - 2.22
+     - 2.53
+     - 4.39
+     - pass
+   * - qdet
+     - ripple (deg) / offset from the ripple (deg) / offset with swap (deg)
+     - at most 0.3 / no target / 0.5
+     - 0.05 / 0.02 / 0.05
+     - 0.35 / 0.20 / 0.04
+     - 0.29 / 0.16 / 0.08
+     - 0.07 / 0.02 / 0.03
+     - ripple miss at ff, 125 C, 0.665 V
+   * - divm, qdet
+     - CPU minutes of the run
+     - 
+     - 9.9, 13.8
+     - 10.0, 14.0
+     - 10.7, 13.0
+     - 10.6, 12.8
+     - 
+
+The third pole cuts the ripple from 0.36-0.96 deg to 0.05-0.35 deg. At the fast, hot, low-supply
+crossing it still reads 0.35 deg against 0.3 deg, and the offset it leaves after averaging is
+0.20 deg, the same as DR-30's 0.205 deg at ff_cold. That miss is listed in signoff/pending
+(crossing_qdet_ripple). The runs ran two at a time while other work shared the machine.
+
 Notes
 -----
 
@@ -478,7 +560,7 @@ ten-cycle runs. The bands, power and loop benches were not run at the crossings,
 judge rows at the corners and are not block benches, and the quad, duty and spur benches are not
 built yet. Blocks changed after eab3d3c (qc_divm, qc_qdet
 and the benches of vco, divm, qdet and comp were being changed while these runs were made) were not
-run again.
+run again then. qc_divm and qc_qdet were run again later (below). The vco and comp benches were not.
 
 Cost
 ----
