@@ -109,8 +109,8 @@ def main():
     w = window(corner, folder / "match")
     low_mv, mid_mv, high_mv = int(np.ceil(w["low"] * 1e3)), int(round(w["mid"] * 1e3)), int(np.floor(w["high"] * 1e3))
 
-    # every band at both ends of the window and at vpre_mid, where the search counts
-    table, cpu = ring.points(corner, folder, range(8), [low_mv, mid_mv, high_mv], tag="bands")
+    # every band at both ends of the window and at vpre_mid, where the search counts; vcen at vpre_mid
+    table, cpu = ring.points(corner, folder, range(8), [low_mv, mid_mv, high_mv], tag="bands", vcen=w["mid"])
     low = np.array([table[(b, low_mv)] for b in range(8)])
     mid = np.array([table[(b, mid_mv)] for b in range(8)])
     high = np.array([table[(b, high_mv)] for b in range(8)])

@@ -14,7 +14,8 @@ FIGURES = ROOT / "model" / "figures" / "tt.toml"
 TOP = "tb_qc_logic"
 CASES = ["start_n26", "start_n32", "no_band_reaches_slow", "no_band_reaches_fast", "detector_offset", "half_step",
          "hold_during_pass", "bypass_and_back", "lock_loss_relock", "lock_timeout_retry", "trim_range_end",
-         "register_writes", "forced_codes", "drift_cold_to_hot", "drift_hot_to_cold"]
+         "register_writes", "forced_codes", "drift_cold_to_hot", "drift_hot_to_cold", "modes_after_drift",
+         "relock_from_reach_end"]
 
 sys.path[:0] = [str(ROOT), str(HERE)]
 

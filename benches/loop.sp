@@ -102,6 +102,9 @@ rtq14 tq14s tq14 1k
 vtq15 tq15s 0 dc {dq>=15 ? vdd : 0}
 rtq15 tq15s tq15 1k
 
+* centring off, as the logic holds it until lock is declared
+rcen lo cen_en 1k
+
 * detector and comparator idle, offset code at mid scale
 rswap lo swap 1k
 raz lo az 1k
@@ -111,7 +114,7 @@ ros2 lo os2 1k
 vos3 os3s 0 dc {vdd}
 ros3 os3s os3 1k
 
-xtop vdd 0 ref rst rst pd b0 b1 b2 icp0 icp1 icp2 icp3 m0 m1 presel0 presel1
+xtop vdd 0 ref rst rst pd cen_en b0 b1 b2 icp0 icp1 icp2 icp3 m0 m1 presel0 presel1
 + ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8 ti9 ti10 ti11 ti12 ti13 ti14 ti15
 + tq1 tq2 tq3 tq4 tq5 tq6 tq7 tq8 tq9 tq10 tq11 tq12 tq13 tq14 tq15
 + swap az os0 os1 os2 os3 ck_i ck_q dec mlo mhi qc_top

@@ -1,5 +1,5 @@
 loop first edge: ring and dividers on transistors at a control voltage, fb after the release and the I frequency
-.param tstop=6n tmax=2p trel=3n band=3 mcode=3 vc0=0.3
+.param tstop=6n tmax=2p trel=3n band=3 mcode=3 vc0=0.3 vmid={0.464*vdd}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .option method=trap
@@ -27,7 +27,11 @@ rm1 m1s m1 1k
 
 * ring and dividers with the filter holding vctrl; the mixers' input load is left out
 xlpf vctrl 0 qc_lpf
-xvco vdd 0 vctrl b0 b1 b2 pd ck qc_vco
+* centring input at vpre_mid, as en low holds it through acquisition
+vcn vcns 0 dc {vmid}
+rcn vcns vcen 1k
+ccn vcen 0 {1.2p*cscale}
+xvco vdd 0 vctrl b0 b1 b2 pd ck vcen qc_vco
 xdiv2 vdd 0 ck pd i q qc_div2
 xdivm vdd 0 i m0 m1 rst fb qc_divm
 .ic v(vctrl)={vc0} v(xlpf.vz)={vc0}

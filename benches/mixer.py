@@ -41,9 +41,14 @@ def bit_sources(events, skew_i=None, skew_q=None):
     return sources
 
 
+def centring():
+    """vcen for the mixers' and the ring's decks; their own vpre_mid unless the bench is given a level"""
+    return {} if VCEN is None else {"vcen": f"{VCEN:.4f}"}
+
+
 def deck(freq, events, t_end, band, vctrl, skew_i=None, skew_q=None):
     text = bench.set_params((BENCHES / "mixer.sp").read_text(), ring=f"{0.5 / freq:.6e}", edge=f"{EDGE:.4e}",
-                            trst=f"{RESET:.4e}", band=band, vc=f"{vctrl:.4f}", tstop=f"{t_end:.6e}")
+                            trst=f"{RESET:.4e}", band=band, vc=f"{vctrl:.4f}", tstop=f"{t_end:.6e}", **centring())
     for name, value in bit_sources(events, skew_i, skew_q).items():
         text = bench.set_source(text, name, value)
     return text
@@ -157,10 +162,13 @@ def sweep_figures(wave, vdd, freq, events):
 
 
 REUSE = False
+VCEN = None
 
 
 def simulate(corner, tag, text, temp, names):
     """runs one deck in its folder, or with --reuse reads the waveform that the last run left there"""
+    if VCEN is not None:
+        tag = f"{tag}_vcen{VCEN * 1e3:.0f}"
     folder = bench.folder("mixer", corner, tag)
     folder.mkdir(parents=True, exist_ok=True)
     if REUSE:
@@ -171,7 +179,7 @@ def simulate(corner, tag, text, temp, names):
 
 def ring_curve(corner, band, temp=None):
     """ring frequency against vctrl for one band, from a slow vctrl ramp on qc_vco"""
-    text = bench.set_params((BENCHES / "mixer_ring.sp").read_text(), band=band, tend="8e-09")
+    text = bench.set_params((BENCHES / "mixer_ring.sp").read_text(), band=band, tend="8e-09", **centring())
     wave, used = simulate(corner, f"ring{band}", text, temp, ["v(ck)", "v(vctrl)"])
     vdd = spice.corners()[corner]["vdd"]
     rise = crossings(wave["time"], wave["v(ck)"], vdd / 2, True)
@@ -202,6 +210,10 @@ def ring_bias(corner, targets, temp=None, low=0.18, high=0.47):
             else:
                 break
         vctrl, freq = curves[band]
+        # with vcen far from vpre_mid the bands can stop overlapping, and the search ends beside a gap
+        if not freq.min() <= target <= freq.max():
+            raise ValueError(f"no band runs at {target / 1e9:.3f} GHz: band {band} spans {freq.min() / 1e9:.3f} to "
+                             f"{freq.max() / 1e9:.3f} GHz over its vctrl ramp")
         order = np.argsort(freq)
         found[target] = (band, float(np.interp(target, freq[order], vctrl[order])))
     return found, cpu
@@ -327,9 +339,12 @@ def main(argv=None):
     parser.add_argument("--mid", action="store_true", help="vctrl 0.325 V and band 3 instead of the ring's own bias")
     parser.add_argument("--no-glitch", action="store_true")
     parser.add_argument("--reuse", action="store_true", help="measure the waveforms of the last run again")
+    parser.add_argument("--vcen", type=float, default=None,
+                        help="vcen (V) for ring and mixers, with vctrl found again to hold the period; vpre_mid if not given")
     args = parser.parse_args(argv)
-    global REUSE
+    global REUSE, VCEN
     REUSE = args.reuse
+    VCEN = args.vcen
     corner = args.corner
     vdd = spice.corners()[corner]["vdd"]
     freqs = [float(f) * 1e9 for f in args.freqs.split(",")]
@@ -384,6 +399,8 @@ def main(argv=None):
         cpu += used
         check_phase(wave, vdd, freq, phase)
         figures["step_glitch_deg"] = glitch_figures(wave, vdd, freq, events)
+    if VCEN is not None:
+        figures["vcen_v"] = VCEN
     figures["cpu_min"] = cpu / 60
     print(f"clock source: ring-rate pulse through the /2; schematic, corner {corner}, temperature {args.temp if args.temp is not None else 'of the corner'}")
     for key, value in figures.items():

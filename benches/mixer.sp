@@ -1,13 +1,15 @@
 mixer bench: two mixers at codes D and 15-D from the /2, each to its buffer, flops and the detector
-.param ring=153.846p edge=10p trst=0.21n band=3 vc=0.325 tstop=10n
+.param ring=153.846p edge=10p trst=0.21n band=3 vc=0.325 vcen={0.464*vdd} tstop=10n
 .csparam tstop={tstop}
 
 Vdd vdd 0 {vdd}
 Vmix vddm 0 {vdd}
 
-* control voltage and band bits, as the ring sees them
+* control and centring voltages and band bits, as the ring sees them; vcen at vpre_mid unless the bench moves it
 Vvc vcs 0 {vc}
 Rvc vcs vctrl 2k
+Vce vces 0 {vcen}
+Rce vces vcen 2k
 Cvc vctrl 0 {100e-15*cscale}
 Vb0 bs0 0 {vdd*(band-2*floor(band/2))}
 Vb1 bs1 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -123,8 +125,8 @@ Ntq15n tq15 stq15 0 0 nmos_lvt l=20n nfin=1
 Ntq15p tq15 stq15 vdd vdd pmos_lvt l=20n nfin=1
 
 * mixers
-xmixi vddm 0 in_i ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8 ti9 ti10 ti11 ti12 ti13 ti14 ti15 vctrl b0 b1 b2 mix_i qc_mixer
-xmixq vddm 0 in_q tq1 tq2 tq3 tq4 tq5 tq6 tq7 tq8 tq9 tq10 tq11 tq12 tq13 tq14 tq15 vctrl b0 b1 b2 mix_q qc_mixer
+xmixi vddm 0 in_i ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8 ti9 ti10 ti11 ti12 ti13 ti14 ti15 vctrl b0 b1 b2 vcen mix_i qc_mixer
+xmixq vddm 0 in_q tq1 tq2 tq3 tq4 tq5 tq6 tq7 tq8 tq9 tq10 tq11 tq12 tq13 tq14 tq15 vctrl b0 b1 b2 vcen mix_q qc_mixer
 
 * buffers, wire, four flops each and the detector
 xbufi vdd 0 mix_i ck_i qc_obuf

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -34,6 +35,15 @@ SUPPLY_HOLD = 1.2e-9
 # the ring's noise is measured at the lock points of the end ratios
 NOISE_RATIOS = (26, 32)
 RIPPLE = (10e-3, 1e6)
+# centring: the integrator's input step, least dc gain of its swing, seeds
+CENT_STEP = 0.01
+CENT_LEAST_GAIN = 100.0
+CENT_SEEDS = 20
+SIGMA = 10e-3
+OFFSETS = (-3, 0, 3)
+# the ring over vcen is ramped at half the rate of vctrl's ramp: at 2 ns the ring read up to 3 % fast
+# at the bottom of the swing against the vco bench's static points, at 4 ns under 1 %
+CENT_RAMP = 2 * RAMP
 DECKS = HERE
 
 
@@ -41,9 +51,20 @@ class Cost:
     by_deck = {}
 
 
-def run(name, corner, folder, temp=None, params=None, sources=None, lists=None, **header):
-    """one model deck at the corner; lists replace its compose lines (vectors for the control block)"""
-    text = bench.compose(DECKS / f"model_{name}.sp", corner, temp, **header)
+def run(name, corner, folder, temp=None, params=None, sources=None, lists=None, cell=None, vmid=None, **header):
+    """one model deck at the corner; lists replace its compose lines (vectors for the control block); a
+    mismatch copy of a block stands in for its one instance when cell is given; a ring deck that holds vcen
+    at a parameter vmid gets the measured vpre_mid"""
+    text = (DECKS / f"model_{name}.sp").read_text()
+    if vmid is not None and re.search(r"(?m)^\.param .*\bvmid=", text):
+        params = dict(params or {}, vmid=f"{vmid:.6g}")
+    extra = ""
+    if cell is not None:
+        block, copy, extra = cell
+        text, count = re.subn(rf"(?m)^(x\S+ .*) {block}$", rf"\1 {copy}", text)
+        if count != 1:
+            raise KeyError(f"model_{name}.sp has no single {block} instance")
+    text = bench.compose_text(text, corner, temp, extra=extra, **header)
     if params:
         text = bench.set_params(text, **params)
     for source, value in (sources or {}).items():
@@ -64,33 +85,36 @@ def corner_values(corner):
 
 # ring
 
-def ring_band(corner, folder, band, temp=None, guess=None):
-    """the band's frequency at the grid voltages, from one ramp up and down; a slow band whose cycles are
-    too long for the ramp is run again with a ramp twice as long, a fast one with a finer step"""
+def ring_band(corner, folder, band, temp=None, guess=None, deck="ring", node="v(vctrl)", grid=GRID, held=None,
+              vmid=None, ramp=RAMP):
+    """the band's frequency at the grid voltages, from one ramp up and down of vctrl (or of vcen, with vctrl
+    held); a slow band whose cycles are too long for the ramp, or too few to rise cycle by cycle where the
+    curve is flat, is run again with a ramp twice as long, a fast one with a finer step"""
     vdd = corner_values(corner)[0]
+    held = held or {}
     tmax = TMAX if guess is None else min(TMAX, 1 / (FREQ_POINTS * guess))
-    ramp = RAMP
     for _ in range(4):
         where = folder / f"b{band}"
         try:
-            run("ring", corner, where, temp, params=dict(band=band, tmax=f"{tmax:.4g}", tramp=f"{ramp:.4g}"))
+            run(deck, corner, where, temp, params=dict(band=band, tmax=f"{tmax:.4g}", tramp=f"{ramp:.4g}", **held),
+                vmid=vmid)
         except spice.SimError as error:
             # trapezoidal steps at the ramp's corners can stall; a finer step gets through
-            if "too small" not in (where / "ring.log").read_text(errors="replace"):
+            if "too small" not in (where / f"{deck}.log").read_text(errors="replace"):
                 raise
             tmax *= 2 / 3
             continue
-        wave = spice.read_wrdata(where / "ramp.txt", ["time", "v(xvco.n1)", "v(vctrl)"])
+        wave = spice.read_wrdata(where / "ramp.txt", ["time", "v(xvco.n1)", node])
         t = wave["time"]
         rises, freq, _ = extract.cycles(t, wave["v(xvco.n1)"], vdd / 2, SETTLE, SETTLE + 2 * ramp)
         if extract.samples_per_cycle(t, rises) < 50:
             tmax = 1 / (FREQ_POINTS * freq.max())
             continue
         try:
-            table, split = extract.ramp_curve(t, wave["v(xvco.n1)"], wave["v(vctrl)"], vdd / 2,
-                                              SETTLE, SETTLE + ramp, SETTLE + 2 * ramp, GRID)
+            table, split = extract.ramp_curve(t, wave["v(xvco.n1)"], wave[node], vdd / 2,
+                                              SETTLE, SETTLE + ramp, SETTLE + 2 * ramp, grid)
         except extract.MeasureError as error:
-            if "cycles on one side" not in str(error) and "sweep covers" not in str(error):
+            if not any(text in str(error) for text in ("cycles on one side", "sweep covers", "does not rise")):
                 raise
             ramp *= 2
             continue
@@ -98,13 +122,98 @@ def ring_band(corner, folder, band, temp=None, guess=None):
     raise spice.SimError(f"band {band}: no ramp run that ends, has 50 points a cycle and covers the grid")
 
 
-def ring_table(corner, folder, bands, temp=None):
+def ring_table(corner, folder, bands, vmid, temp=None):
     rows, splits, fastest = [[] for _ in range(8)], [], None
     for band in sorted(bands):
         guess = None if fastest is None else 1.5 * fastest
-        rows[band], fastest, split = ring_band(corner, folder, band, temp, guess)
+        rows[band], fastest, split = ring_band(corner, folder, band, temp, guess, vmid=vmid)
         splits.append(split)
     return rows, max(splits)
+
+
+def cent_grid(params):
+    """vcen points of the ring's table: the swing's ends, vpre_mid and two points between on each side"""
+    low, high, mid = params.cent["swing_lo"], params.cent["swing_hi"], params.vpre_mid
+    points = list(np.linspace(low, mid, 4)) + list(np.linspace(mid, high, 4))[1:]
+    return [round(float(v), 4) for v in points]
+
+
+def cent_band(corner, folder, band, params, temp=None):
+    """the band's frequency over vcen at vctrl = vpre_mid"""
+    held = dict(vc=f"{params.vpre_mid:.6g}")
+    return ring_band(corner, folder / f"b{band}", band, temp, deck="ringcen", node="v(vcen)", grid=cent_grid(params),
+                     held=held, ramp=CENT_RAMP)[0]
+
+
+# centring integrator
+
+def cent_cell(seed):
+    """a copy of qc_cent with delvtrand drawn at 10 mV sigma on every transistor"""
+    text = (spice.ROOT / "spice" / "qc_cent.sp").read_text()
+    name = f"mc_cent_{seed}"
+    text = re.sub(r"\bqc_cent\b", name, text)
+    lines = text.splitlines()
+    devices = [i for i, line in enumerate(lines) if line[:1] == "N"]
+    if not devices:
+        raise spice.SimError("spice/qc_cent.sp holds no transistor")
+    shifts = np.random.default_rng(seed).normal(0.0, SIGMA, len(devices))
+    for i, shift in zip(devices, shifts):
+        device, mark, reason = lines[i].partition(" $ ")
+        lines[i] = f"{device} delvtrand={shift:.6f}" + (f" $ {reason}" if mark else "")
+    return "qc_cent", name, "\n".join(lines)
+
+
+def cent_offset(corner, folder, tag, cell=None):
+    """vctrl less vpre_mid where the integrator's current into vcen held at vpre_mid is zero"""
+    figures = run("centoff", corner, folder / tag, cell=cell)
+    if "vpre_mid" not in figures:
+        raise spice.SimError(f"the offset deck printed no vpre_mid ({tag})")
+    wave = spice.read_wrdata(folder / tag / "centoff.txt", ["v-sweep", "i(vout)"])
+    return extract.zero_crossing(wave["v-sweep"], wave["i(vout)"]) - figures["vpre_mid"]
+
+
+def centring(corner, folder, temp=None, noise=True):
+    """gm at vpre_mid, capacitance at vcen and the input noise of qc_cent on qc_bias, the ring's vcen input as
+    its load, and with the noise the swing where the dc gain is at least 100"""
+    where = folder / ("cent" if temp is None else f"cent_t{temp:g}")
+    figures = run("cent", corner, where, temp)
+    for name in ("vpre_mid", "cent_cap"):
+        if name not in figures:
+            raise spice.SimError(f"the cent deck printed no {name}")
+    plus = spice.read_wrdata(where / "cent_plus.txt", ["v-sweep", "i(vout)"])
+    minus = spice.read_wrdata(where / "cent_minus.txt", ["v-sweep", "i(vout)"])
+    if not np.array_equal(plus["v-sweep"], minus["v-sweep"]):
+        raise spice.SimError("the cent deck's two vcen sweeps differ")
+    transfer = extract.integrator_transfer(plus["v-sweep"], plus["i(vout)"], minus["i(vout)"], CENT_STEP,
+                                           figures["vpre_mid"], CENT_LEAST_GAIN if noise else None)
+    result = dict(transfer, c=figures["cent_cap"], vpre_mid=figures["vpre_mid"])
+    if noise:
+        wave = spice.read_wrdata(where / "cent_noise.txt", ["frequency", "inoise_spectrum"])
+        result["noise_white"], result["noise_flicker"] = extract.fit_flicker(wave["frequency"],
+                                                                             wave["inoise_spectrum"] ** 2)
+    return result
+
+
+def cent_measure(corner, folder, params, temps):
+    """the centring figures at the corner, the integrator's rate at every temperature, and the offset over
+    fixed seeds; fills params.cent and the ring's table over vcen at the corner's temperature"""
+    own = centring(corner, folder)
+    rates = {params.temp: own["gm"] / (2 * math.pi * own["c"])}
+    gains = {params.temp: own["gain"]}
+    for temp in temps:
+        if temp != params.temp:
+            other = centring(corner, folder, temp, noise=False)
+            rates[temp] = other["gm"] / (2 * math.pi * own["c"])
+            gains[temp] = other["gain"]
+    nominal = cent_offset(corner, folder / "centoff", "nominal")
+    offsets = [cent_offset(corner, folder / "centoff", f"seed{seed}", cent_cell(seed)) for seed in range(1, CENT_SEEDS + 1)]
+    params.cent = dict(gm=own["gm"], c=own["c"], offset=nominal, offset_sigma=float(np.std(offsets, ddof=1)),
+                       noise_white=own["noise_white"], noise_flicker=own["noise_flicker"],
+                       swing_lo=own["swing_lo"], swing_hi=own["swing_hi"])
+    params.cent_volts = cent_grid(params)
+    params.cent_freq = [cent_band(corner, folder / "ringcen", band, params) for band in range(8)]
+    params.extra["cent"] = dict(own, rates=rates, gains=gains, offsets=offsets)
+    check(params)
 
 
 # pump, pfd, dividers
@@ -207,7 +316,7 @@ def kick_source(times, charge, width=2e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def ring_noise(corner, folder, band, vctrl, freq):
+def ring_noise(corner, folder, band, vctrl, freq, vmid):
     """impulse sensitivity from charge kicks in one transient, node noise from .noise at points of the
     cycle, and the supply sensitivity, all at one lock point; an estimate from device noise"""
     vdd = corner_values(corner)[0]
@@ -221,7 +330,7 @@ def ring_noise(corner, folder, band, vctrl, freq):
     where = folder / "isf"
     run("isf", corner, where, params=dict(band=band, vc=f"{vctrl:.6g}", tmax=f"{period / JITTER_POINTS:.4g}",
                                           tstop=f"{stop:.6g}"),
-        sources=dict(vdd=supply, ikick=kick_source(kicks, KICK_CHARGE)))
+        sources=dict(vdd=supply, ikick=kick_source(kicks, KICK_CHARGE)), vmid=vmid)
     wave = spice.read_wrdata(where / "isf.txt", ["time", "v(xvco.n1)", "v(xvco.n2)", "v(xvco.n3)"])
     t, n1 = wave["time"], wave["v(xvco.n1)"]
     rises = extract.measure.edges(t, n1, vdd / 2, "rise", need=10)
@@ -246,7 +355,7 @@ def ring_noise(corner, folder, band, vctrl, freq):
     levels = [np.interp(times, t, wave[f"v(xvco.n{k})"]) for k in (1, 2, 3)]
     noise_folder = folder / "noise"
     run("ringnoise", corner, noise_folder, params=dict(band=band, vc=f"{vctrl:.6g}"),
-        lists={f"compose level{k} values 0.35": levels[k - 1] for k in (1, 2, 3)})
+        lists={f"compose level{k} values 0.35": levels[k - 1] for k in (1, 2, 3)}, vmid=vmid)
     text = (noise_folder / "ringnoise.txt").read_text().strip().split("frequency")
     blocks = [np.loadtxt(block.split("\n", 1)[1].splitlines(), ndmin=2) for block in text if block.strip()]
     if len(blocks) != KICKS:
@@ -281,8 +390,8 @@ def measure(corner, folder, bands=None, noise=False, ratio=32):
     folder = Path(folder)
     vdd, temp, rscale, cscale = corner_values(corner)
     r1, c1, c2 = filter_values()
-    rows, split = ring_table(corner, folder / "ring", range(8) if bands is None else bands)
     cp = pump(corner, folder / "cp", rscale)
+    rows, split = ring_table(corner, folder / "ring", range(8) if bands is None else bands, cp["vpre"][1])
     t_reset = pfd_reset(corner, folder / "pfd", vdd)
     t_div = divider_delay(corner, folder / "div", vdd, 7.25e9)
     params = Params(corner=corner, run=f"python3 benches/model.py --corner {corner}", source="schematic",
@@ -295,7 +404,7 @@ def measure(corner, folder, bands=None, noise=False, ratio=32):
         curves = [Curve(GRID, row) for row in rows]
         cal = calibration(lambda b: curves[b], params, ratio)
         vlock = curves[cal["band"]].solve(ratio * F_REF)
-        ring = ring_noise(corner, folder / f"noise_n{ratio}", cal["band"], vlock, ratio * F_REF)
+        ring = ring_noise(corner, folder / f"noise_n{ratio}", cal["band"], vlock, ratio * F_REF, params.vpre_mid)
         params.noise = dict(ring_white=ring["ring_white"], ring_flicker=ring["ring_flicker"],
                             pump_white=cp["pump_white"], pump_flicker=cp["pump_flicker"],
                             pump_off_white=cp["pump_off_white"], bias_white=cp["bias_white"],
@@ -312,53 +421,105 @@ def measure(corner, folder, bands=None, noise=False, ratio=32):
 # linear view
 
 class Tables:
-    """ring curves by temperature and band; bands at the temperature ends are measured when first asked for"""
+    """ring curves by temperature and band, over vctrl and over vcen; bands at the temperature ends are
+    measured when first asked for"""
 
     def __init__(self, corner, folder, params):
         self.corner, self.folder, self.params = corner, folder, params
         self.curves = {params.temp: {b: Curve(GRID, row) for b, row in enumerate(params.ring_freq) if row}}
+        self.cent_curves = {params.temp: {b: Curve(params.cent_volts, row) for b, row in enumerate(params.cent_freq) if row}}
 
     def __call__(self, temp, band):
         known = self.curves.setdefault(temp, {})
         if band not in known:
-            row, _, _ = ring_band(self.corner, self.folder / f"ring_t{temp:g}", band, temp=temp)
+            row, _, _ = ring_band(self.corner, self.folder / f"ring_t{temp:g}", band, temp=temp,
+                                  vmid=self.params.vpre_mid)
             known[band] = Curve(GRID, row)
             self.params.ring_other.setdefault(temp, [[] for _ in range(8)])[band] = row
         return known[band]
 
+    def cent(self, temp, band):
+        known = self.cent_curves.setdefault(temp, {})
+        if band not in known:
+            row = cent_band(self.corner, self.folder / f"ringcen_t{temp:g}", band, self.params, temp)
+            known[band] = Curve(self.params.cent_volts, row)
+            self.params.cent_other.setdefault(temp, [[] for _ in range(8)])[band] = row
+        return known[band]
+
+    def rate(self, temp):
+        """the integrator's gm / 2 pi c at the temperature, Hz"""
+        return self.params.extra["cent"]["rates"][temp]
+
+
+def lock_points(params, tables, temps, n, t_cal, band):
+    """where the loop runs after a calibration at t_cal: locked where calibration left vctrl with vcen still at
+    vpre_mid, and at every temperature centred on vpre_mid plus the integrator's offset (nominal and 3 sigma
+    either side) or, where that needs vcen past its swing, with vcen at the end and vctrl wherever the ring
+    then meets the target"""
+    cent = params.cent
+    target = n * F_REF
+    points = [dict(kind="uncentred", t_run=t_cal, k=0, vctrl=tables(t_cal, band).solve(target),
+                   vcen=params.vpre_mid, need=params.vpre_mid)]
+    for t_run in temps:
+        curve, shape = tables(t_run, band), tables.cent(t_run, band)
+        base = float(shape.freq(params.vpre_mid))
+        for k in OFFSETS:
+            v = params.vpre_mid + cent["offset"] + k * cent["offset_sigma"]
+            goal = base + target - float(curve.freq(v))
+            need = shape.solve(goal) if goal > 0 else -math.inf
+            if cent["swing_lo"] <= need <= cent["swing_hi"]:
+                points.append(dict(kind="centred", t_run=t_run, k=k, vctrl=v, vcen=need, need=need))
+                continue
+            end = cent["swing_lo"] if need < cent["swing_lo"] else cent["swing_hi"]
+            v = curve.solve(target - (float(shape.freq(end)) - base))
+            points.append(dict(kind="end", t_run=t_run, k=k, vctrl=v, vcen=end, need=need))
+    return points
+
 
 def sweep(params, tables, temps):
-    """bandwidth and margin over ratio, calibration temperature, drift to every temperature, and R and C
-    apart at 0.8, 1 and 1.2 of the corner's own, with the pump code the logic picks at calibration"""
+    """bandwidth and margin over ratio, calibration temperature, every lock point the loop runs at after it
+    (lock_points), and R and C apart at 0.8, 1 and 1.2 of the corner's own, with the pump code the logic picks
+    at calibration; the relative gain at a lock point is the ring's d f / d vctrl there over the target,
+    because vcen's share adds in parallel and the loop holds the total at the target"""
     spread = params.extra["spread"]
-    cases, outside, failed = [], [], []
+    cases, outside, failed, points = [], [], [], []
     for n in RATIOS:
+        target = n * F_REF
         for t_cal in temps:
             cal = calibration(lambda band: tables(t_cal, band), params, n)
             if cal["cal_error"]:
                 failed.append((n, t_cal))
                 continue
-            for t_run in temps:
-                curve = tables(t_run, cal["band"])
-                vlock = curve.solve(n * F_REF)
-                if not params.vpre_lo <= vlock <= params.vpre_hi:
-                    outside.append(dict(n=n, t_cal=t_cal, t_run=t_run, band=cal["band"], vctrl=vlock))
+            band = cal["band"]
+            for point in lock_points(params, tables, temps, n, t_cal, band):
+                point.update(n=n, t_cal=t_cal, band=band, code=cal["code"], delta=cal["delta"])
+                points.append(point)
+                v, t_run = point["vctrl"], point["t_run"]
+                if not params.vpre_lo <= v <= params.vpre_hi:
+                    outside.append(point)
                     continue
-                gain = float(curve.gain(vlock))
+                curve = tables(t_run, band)
+                slope = float(curve.freq(v) * curve.gain(v))
+                gain = slope / target
+                ugf = 0.0
+                if point["kind"] != "end":
+                    shape = tables.cent(t_run, band)
+                    ugf = tables.rate(t_run) * float(shape.freq(point["vcen"]) * shape.gain(point["vcen"])) / slope
                 for kr in SPREAD:
                     for kc in SPREAD:
                         icp = params.icp[cal["code"]] * spread[kr]
-                        figures = linear.margins(icp, params.r1 * kr, params.c1 * kc, params.c2 * kc, gain, F_REF)
-                        cases.append(dict(n=n, t_cal=t_cal, t_run=t_run, band=cal["band"], code=cal["code"],
-                                          delta=cal["delta"], vctrl=vlock, gain=gain, kr=kr, kc=kc, icp=icp, **figures))
-    return cases, outside, failed
+                        figures = linear.margins(icp, params.r1 * kr, params.c1 * kc, params.c2 * kc, gain, F_REF, ugf)
+                        cases.append(dict(point, gain=gain, cent_ugf=ugf, kr=kr, kc=kc, icp=icp, **figures))
+    return cases, outside, failed, points
 
 
 def jitter(params, rings, tables):
     """random jitter at the corner's temperature, calibrated there, for each ratio and passive spread:
-    ring, pump, bias and r1 parts, each shaped by the closed loop; an estimate from device noise"""
+    ring, pump, bias, r1 and centring parts, each shaped by the closed loop with the centring in it; an
+    estimate from device noise"""
     spread = params.extra["spread"]
     noise = params.noise
+    cent = params.cent
     f = linear.noise_grid()
     rows = []
     for n, ring in rings.items():
@@ -366,23 +527,28 @@ def jitter(params, rings, tables):
         vlock, gain = ring["vctrl"], ring["gain"]
         share = params.icp[cal["code"]] / params.icp[8]
         duty = params.t_reset * F_REF
+        vcen_gain = params.cent_gain(cal["band"])
+        ugf = tables.rate(params.temp) * vcen_gain / (gain * n * F_REF)
         for kr in SPREAD:
             for kc in SPREAD:
                 icp = params.icp[cal["code"]] * spread[kr]
                 r1, c1, c2 = params.r1 * kr, params.c1 * kc, params.c2 * kc
-                loop = linear.open_loop(f, icp, r1, c1, c2, gain, F_REF)
+                loop = linear.open_loop(f, icp, r1, c1, c2, gain, F_REF, ugf)
                 common = dict(icp=icp, f_ref=F_REF, r1=r1, c1=c1, c2=c2, gain=gain, temp_c=params.temp, duty=duty)
                 whole = linear.jitter_parts(f, loop, ring["ring_white"], ring["ring_flicker"],
                                             share * noise["pump_white"], share * noise["pump_flicker"],
                                             noise["pump_off_white"], **common)
                 bias = linear.jitter_parts(f, loop, 0.0, 0.0, share * noise["bias_white"],
                                            share * noise["bias_flicker"], 0.0, **common)
+                centring = linear.cent_jitter(f, loop, cent["noise_white"], cent["noise_flicker"], vcen_gain,
+                                              cent["gm"] / cent["c"], n * F_REF)
                 pump_only = math.sqrt(max(whole["pump"] ** 2 - bias["pump"] ** 2, 0.0))
-                total = math.sqrt(whole["ring"] ** 2 + whole["pump"] ** 2 + whole["r1"] ** 2)
-                at = linear.open_loop(RIPPLE[1], icp, r1, c1, c2, gain, F_REF)
+                total = math.sqrt(whole["ring"] ** 2 + whole["pump"] ** 2 + whole["r1"] ** 2 + centring**2)
+                at = linear.open_loop(RIPPLE[1], icp, r1, c1, c2, gain, F_REF, ugf)
                 ripple = linear.supply_jitter(at, ring["supply_gain"], *RIPPLE)
                 rows.append(dict(n=n, band=cal["band"], code=cal["code"], vctrl=vlock, kr=kr, kc=kc, total=total,
-                                 ring=whole["ring"], pump=pump_only, bias=bias["pump"], r1=whole["r1"], supply=ripple))
+                                 ring=whole["ring"], pump=pump_only, bias=bias["pump"], r1=whole["r1"], cent=centring,
+                                 cent_ugf=ugf, supply=ripple))
     return rows
 
 
@@ -403,10 +569,15 @@ def worst(cases, key, pick):
     return pick(cases, key=lambda c: c[key])
 
 
+KINDS = {"uncentred": "locked where calibration left vctrl, vcen at vpre_mid",
+         "centred": "centred", "end": "vcen at the end of its swing"}
+
+
 def describe(case):
-    return (f"N {case['n']}, calibrated at {case['t_cal']:g} C and run at {case['t_run']:g} C, band {case['band']}, "
-            f"code {case['code']}, vctrl {case['vctrl']:.3f} V, gain {case['gain']:.3f} /V, "
-            f"R x{case['kr']:g} C x{case['kc']:g} of the corner's")
+    where = KINDS[case["kind"]] + (f" with the offset at {case['k']:+d} sigma" if case["kind"] != "uncentred" else "")
+    return (f"N {case['n']}, calibrated at {case['t_cal']:g} C and run at {case['t_run']:g} C, {where}, "
+            f"band {case['band']}, code {case['code']}, vctrl {case['vctrl']:.3f} V, vcen {case['vcen']:.3f} V, "
+            f"gain {case['gain']:.3f} /V, R x{case['kr']:g} C x{case['kc']:g} of the corner's")
 
 
 QUAD_BENCHES = {"mixer": ["--no-glitch"], "qdet": [], "comp": []}
@@ -489,36 +660,79 @@ def main():
     print(f"pfd_reset_ps = {params.t_reset * 1e12:.3f}")
     print(f"divider_delay_ps = {params.t_div * 1e12:.3f}")
 
-    # linear view over the lock points that band choice and drift reach
+    # the centring integrator and the ring over vcen
     temps = sorted({temp, *ENDS})
+    cent_measure(corner, folder, params, temps)
+    cent = params.cent
+    own = params.extra["cent"]
+    print(f"# centring: qc_cent on qc_bias (model_cent.sp), vctrl through 3 kohm, vcen held, the ring's vcen input "
+          f"as its load; offset from {CENT_SEEDS} fixed seeds with every transistor's threshold drawn at "
+          f"{SIGMA * 1e3:g} mV sigma (model_centoff.sp); the ring over vcen at vctrl = vpre_mid (model_ringcen.sp)")
+    print(f"cent_gm_us = {cent['gm'] * 1e6:.5f}")
+    print(f"cent_c_pf = {cent['c'] * 1e12:.4f}")
+    print(f"cent_rate_khz = {own['rates'][temp] / 1e3:.4f}")
+    for t in temps:
+        if t != temp:
+            label = f"m{-t:g}" if t < 0 else f"{t:g}"
+            print(f"cent_rate_t{label}_khz = {own['rates'][t] / 1e3:.4f}")
+    print(f"cent_dc_gain = {own['gain']:.1f}")
+    for t in temps:
+        if t != temp:
+            label = f"m{-t:g}" if t < 0 else f"{t:g}"
+            print(f"cent_dc_gain_t{label} = {own['gains'][t]:.1f}")
+    print(f"cent_gm_span = {own['gm_span']:.4f}")
+    print(f"cent_swing_low_v = {cent['swing_lo']:.4f}")
+    print(f"cent_swing_high_v = {cent['swing_hi']:.4f}")
+    print(f"cent_offset_mv = {cent['offset'] * 1e3:.4f}")
+    print(f"cent_offset_sigma_mv = {cent['offset_sigma'] * 1e3:.4f}")
+    print(f"cent_offset_max_mv = {max(abs(o) for o in own['offsets']) * 1e3:.4f}")
+    print(f"cent_noise_white_nv = {math.sqrt(cent['noise_white']) * 1e9:.3f}")
+    print(f"cent_noise_1k_nv = {math.sqrt(cent['noise_white'] + cent['noise_flicker'] / 1e3) * 1e9:.3f}")
+    for band in range(8):
+        curve = Curve(params.ring_volts, params.ring_freq[band])
+        ratio = params.cent_gain(band) / float(curve.freq(params.vpre_mid) * curve.gain(params.vpre_mid))
+        print(f"# band {band}: d f / d vcen {params.cent_gain(band) / 1e9:.4f} GHz/V at vpre_mid, "
+              f"{ratio:.4f} of d f / d vctrl")
+
+    # linear view over every lock point the loop runs at
     tables = Tables(corner, folder, params)
-    cases, outside, failed = sweep(params, tables, temps)
+    cases, outside, failed, points = sweep(params, tables, temps)
     if not cases:
         raise spice.SimError("no lock point inside the window: the sweep has no case")
-    print(f"# sweep: N {RATIOS}, band and code from the logic's search at each calibration temperature {temps}, "
-          f"lock points in that band at every temperature (the band's ramp measured there), R and C each at "
-          f"{SPREAD} of the corner's own")
+    print(f"# sweep: N {RATIOS}, band and code from the logic's search at each calibration temperature {temps}; "
+          f"lock points where calibration left vctrl (vcen at vpre_mid), and in that band at every temperature "
+          f"centred on vpre_mid plus the offset at {OFFSETS} sigma, or with vcen at the end of its swing where the "
+          f"centring cannot reach; R and C each at {SPREAD} of the corner's own")
     seen = {}
     for c in cases:
-        seen.setdefault((c["n"], c["t_cal"], c["t_run"]), []).append(c)
-    for (n, t_cal, t_run), group in seen.items():
+        seen.setdefault((c["n"], c["t_cal"], c["t_run"], c["kind"], c["k"]), []).append(c)
+    for (n, t_cal, t_run, kind, k), group in seen.items():
         c = group[0]
         low, high = min(g["bandwidth"] for g in group), max(g["bandwidth"] for g in group)
-        print(f"#   N {n} cal {t_cal:g} C run {t_run:g} C: band {c['band']} delta {c['delta']} code {c['code']} "
-              f"vctrl {c['vctrl']:.3f} V gain {c['gain']:.3f} /V: bandwidth {low / 1e6:.2f} to {high / 1e6:.2f} MHz, "
-              f"margin from {min(g['margin'] for g in group):.1f} deg")
+        print(f"#   N {n} cal {t_cal:g} C run {t_run:g} C {kind} {k:+d}: band {c['band']} delta {c['delta']} "
+              f"code {c['code']} vctrl {c['vctrl']:.3f} V vcen {c['vcen']:.3f} V gain {c['gain']:.3f} /V: bandwidth "
+              f"{low / 1e6:.2f} to {high / 1e6:.2f} MHz, margin from {min(g['margin'] for g in group):.1f} deg")
     for o in outside:
-        print(f"#   N {o['n']} cal {o['t_cal']:g} C run {o['t_run']:g} C: band {o['band']} lock point "
-              f"{o['vctrl']:.3f} V outside the presets, lock lost (monitor), left out of the rows")
+        print(f"#   N {o['n']} cal {o['t_cal']:g} C run {o['t_run']:g} C {o['kind']} {o['k']:+d}: band {o['band']} "
+              f"lock point {o['vctrl']:.3f} V (vcen {o['vcen']:.3f} V) outside the presets, lock lost (monitor), "
+              f"left out of the rows")
     for n, t_cal in failed:
         print(f"#   N {n} cal {t_cal:g} C: calibration error, target out of reach")
     gains = [c["gain"] for c in cases]
+    active = [c for c in cases if c["cent_ugf"] > 0]
+    needs = [p["need"] for p in points if p["kind"] != "uncentred"]
     print(f"sweep_cases = {len(cases)}")
     print(f"sweep_outside_window = {len(outside)}")
     print(f"sweep_cal_errors = {len(failed)}")
+    print(f"sweep_vcen_at_end = {sum(p['kind'] == 'end' for p in points)}")
+    print(f"cent_need_low_v = {min(needs):.4f}")
+    print(f"cent_need_high_v = {max(needs):.4f}")
     print(f"gain_min_per_v = {min(gains):.4f}")
     print(f"gain_max_per_v = {max(gains):.4f}")
     print(f"loop_gain_spread = {max(c['icp'] * c['gain'] for c in cases) / min(c['icp'] * c['gain'] for c in cases):.4f}")
+    print(f"cent_ugf_khz_min = {min(c['cent_ugf'] for c in active) / 1e3:.4f}")
+    print(f"cent_ugf_khz_max = {max(c['cent_ugf'] for c in active) / 1e3:.4f}")
+    print(f"cent_crossover_ratio_min = {min(c['crossover'] / c['cent_ugf'] for c in active):.1f}")
     rows = {"bw_min": worst(cases, "bandwidth", min), "bw_max": worst(cases, "bandwidth", max),
             "pm_min": worst(cases, "margin", min)}
     for name, case in rows.items():
@@ -528,6 +742,8 @@ def main():
         print(f"{name}_band = {case['band']}")
         print(f"{name}_code = {case['code']}")
         print(f"{name}_vctrl_v = {case['vctrl']:.4f}")
+        print(f"{name}_vcen_v = {case['vcen']:.4f}")
+        print(f"{name}_offset_sigmas = {case['k']}")
         print(f"{name}_temp_cal_c = {case['t_cal']:g}")
         print(f"{name}_temp_run_c = {case['t_run']:g}")
         print(f"{name}_rscale = {case['kr']:g}")
@@ -547,7 +763,7 @@ def main():
         if n == NOISE_RATIOS[-1]:
             ring = params.extra["ring"]
         else:
-            ring = ring_noise(corner, folder / f"noise_n{n}", cal["band"], vlock, n * F_REF)
+            ring = ring_noise(corner, folder / f"noise_n{n}", cal["band"], vlock, n * F_REF, params.vpre_mid)
         rings[n] = dict(ring, cal=cal, vctrl=vlock, gain=float(curve.gain(vlock)))
         print(f"# ring noise at N {n}: band {cal['band']} vctrl {vlock:.3f} V: jitter rate "
               f"{ring['ring_white']:.3e} s^2/s, flicker {ring['ring_flicker']:.3e} s^2, supply "
@@ -559,7 +775,8 @@ def main():
     print("# random jitter: an estimate from device noise (.noise of the pump, bias and ring at points of its "
           "cycle, the ring's impulse sensitivity from charge kicks), 10 kHz to 100 MHz, shaped by the closed loop, "
           f"at the lock points of N {NOISE_RATIOS} calibrated at {temp:g} C with R and C each at {SPREAD} of the "
-          "corner's; the /2, mixers and buffers are not included")
+          "corner's, the centring in the loop at vcen = vpre_mid; qc_cent's input noise (.noise of model_cent.sp) "
+          "reaches the ring through vcen; the /2, mixers and buffers are not included")
     noise = params.noise
     print(f"pump_noise_on_a2hz = {noise['pump_white']:.4e}")
     print(f"pump_noise_flicker_a2 = {noise['pump_flicker']:.4e}")
@@ -571,6 +788,8 @@ def main():
     print(f"rj_pump_ps = {rj['pump'] * 1e12:.4f}")
     print(f"rj_bias_ps = {rj['bias'] * 1e12:.4f}")
     print(f"rj_r1_ps = {rj['r1'] * 1e12:.4f}")
+    print(f"rj_cent_ps = {rj['cent'] * 1e12:.4f}")
+    print(f"rj_cent_ugf_khz = {rj['cent_ugf'] / 1e3:.4f}")
     print(f"rj_n = {rj['n']}")
     print(f"rj_band = {rj['band']}")
     print(f"rj_code = {rj['code']}")

@@ -1,9 +1,10 @@
 model ring noise: qc_vco with its ring nodes held at points of its cycle, noise current into n1
-.param band=3 vc=0.325
+.param band=3 vc=0.325 vmid=0.325
 
 vdd vdd 0 {vdd}
 vdv vddd 0 {vdd}
 vvc vctrl 0 dc {vc}
+vcn vcen 0 dc {vmid}
 vpd pd 0 0
 
 * band code
@@ -14,7 +15,7 @@ rb1 b1s b1 1k
 vb2 b2s 0 dc {vdd*floor(band/4)}
 rb2 b2s b2 1k
 
-xvco vdd 0 vctrl b0 b1 b2 pd ck qc_vco
+xvco vdd 0 vctrl b0 b1 b2 pd ck vcen qc_vco
 xdiv2 vddd 0 ck pd i q qc_div2
 Nli_n il i 0 0 nmos_lvt l=20n nfin=4
 Nli_p il i vddd vddd pmos_lvt l=20n nfin=4

@@ -1,6 +1,7 @@
 ring: qc_vco into qc_div2, every band at each control voltage
 .csparam vddc={vdd}
 .csparam vhalf={vdd/2}
+.param vc0=0.325 vcen0={0.464*vdd}
 .option method=trap
 
 vdd vdd 0 {vdd}
@@ -8,9 +9,15 @@ vdd vdd 0 {vdd}
 * control voltage: the source stands for c1, c2 is the filter's own
 * r is a tenth of r1, so the kick of the tail gates' charge at start-up is gone within a nanosecond;
 * at the ring's frequency c2 alone sets the ripple, as in the filter
-vvc vcs 0 dc 0.325
+vvc vcs 0 dc {vc0}
 rvc vcs vctrl {300*rscale}
 cvc vctrl 0 {0.76p*cscale}
+
+* centring input: the source stands for qc_cent, at vpre_mid as en low holds it unless the bench sweeps it
+* in place of vctrl; c is qc_cent's own c_cen
+vce vces 0 dc {vcen0}
+rce vces vcen {300*rscale}
+cce vcen 0 {1.2p*cscale}
 
 * band bits, static
 vb0 b0s 0 dc 0
@@ -26,7 +33,7 @@ rpd pds pd 1k
 
 * ring into qc_div2; i carries the input stage of /m, q its twin inside qc_div2
 * the rest of /m is left out: behind that stage it moved the ring's period by under 0.001 ps
-xvco vdd 0 vctrl b0 b1 b2 pd ck qc_vco
+xvco vdd 0 vctrl b0 b1 b2 pd ck vcen qc_vco
 xdiv2 vdd 0 ck pd i q qc_div2
 Nmin mi i 0 0 nmos_lvt l=20n nfin=2
 Nmip mi i vdd vdd pmos_lvt l=20n nfin=2
@@ -36,7 +43,7 @@ Cw_mi mi 0 {cwire}
 * the figures pass between runs in shell variables, because each tran makes a new plot
 set slowest = 0
 
-* bands upwards, voltages upwards: each run is faster than the one before it in its band,
+* bands upwards, voltages (vctrl or vcen) upwards: each run is faster than the one before it in its band,
 * and a band's first run is faster than the first run of the band below
 foreach bb 0 1 2 3 4 5 6 7
   let bit0 = vddc*($bb % 2)

@@ -1,5 +1,5 @@
 vco: qc_vco into qc_div2, waveforms for duty, power and start-up at each band and control voltage
-.param vc=0.3 band=0 pdfall=20p tstop=3.7n
+.param vc=0.3 band=0 pdfall=20p tstop=3.7n vcen={0.464*vdd}
 .csparam tstop={tstop}
 .option method=trap
 
@@ -11,6 +11,11 @@ vdiv vddd 0 {vdd}
 vvc vcs 0 {vc}
 rvc vcs vctrl {1k*rscale}
 cvc vctrl 0 {10p*cscale}
+
+* centring input at vpre_mid, as en low holds it, through qc_cent's c_cen
+vce vces 0 {vcen}
+rce vces vcen {1k*rscale}
+cce vcen 0 {1.2p*cscale}
 
 * band bits, static
 vk0 k0s 0 {vdd*(band - 2*floor(band/2))}
@@ -27,7 +32,7 @@ Nd1n pdn pds 0 0 nmos_lvt l=20n nfin=3
 Nd2p pd pdn vdda vdda pmos_lvt l=20n nfin=3
 Nd2n pd pdn 0 0 nmos_lvt l=20n nfin=3
 
-xvco vdd 0 vctrl b0 b1 b2 pd ck qc_vco
+xvco vdd 0 vctrl b0 b1 b2 pd ck vcen qc_vco
 
 * next stage
 xdiv vddd 0 ck 0 i q qc_div2

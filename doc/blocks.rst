@@ -34,9 +34,10 @@ Ports
      - vctrl vss
      - R1 = 3 kohm in series with C1 = 26.5 pF, C2 = 0.76 pF across
    * - qc_vco
-     - vdd vss vctrl b0 b1 b2 pd ck
+     - vdd vss vctrl b0 b1 b2 pd ck vcen
      - three-stage ring starved on its nmos side, binary band capacitors (band 0 slowest), duty
-       loop on the output buffer; pd=1 parks it with ck low
+       loop on the output buffer; pd=1 parks it with ck low; vcen drives a copy of the vctrl
+       devices in the tail (the centring input), held at vpre_mid until lock
    * - qc_div2
      - vdd vss ck rst i q
      - two TSPC latches on ck and ckb; q lags i by one ck half period; held in reset by the
@@ -46,10 +47,15 @@ Ports
      - twisted TSPC ring, M = 13 + m0 + 2 m1; the first fb edge follows the first input edge
        after rst falls; rst must be released with the input clock running
    * - qc_mixer
-     - vdd vss in t1 ... t15 vctrl b0 b1 b2 out
+     - vdd vss in t1 ... t15 vctrl b0 b1 b2 vcen out
      - 15 equal cells between an early and a late copy of in, each copy two replicas of a ring
        stage (same vctrl and band bits); thermometer code retimed in the cell while in and out are
-       both high; delay grows with the code
+       both high; delay grows with the code; the replica tails carry the ring's vcen copy over 32
+   * - qc_cent
+     - vdd vss ibn vctrl vpre_mid en vcen
+     - gm-C integrator into 2 pF x cscale; vcen rises while vctrl is above vpre_mid; ibn is
+       qc_bias's ibn_mix, degenerated down to a 10 nA tail; en low opens the tail and ties vcen to
+       vpre_mid through a one-fin gate
    * - qc_obuf
      - vdd vss in out
      - two inverters to four DFFHQNx1 clock pins, 10 fF of wire and the detector
@@ -65,8 +71,9 @@ Ports
      - vdd vss clk vctrl vpre_lo vpre_hi lo hi
      - two clocked comparators, lo below vpre_lo and hi above vpre_hi; vctrl sees gates only
    * - qc_top
-     - vdd vss ref rst rstm pd b0 b1 b2 icp0..3 m0 m1 presel0 presel1 ti1..15 tq1..15 swap az os0..3 ck_i ck_q dec lo hi
-     - the IP; rst holds the PFD, rstm resets /M, the comparator and monitor run on ref
+     - vdd vss ref rst rstm pd cen_en b0 b1 b2 icp0..3 m0 m1 presel0 presel1 ti1..15 tq1..15 swap az os0..3 ck_i ck_q dec lo hi
+     - the IP; rst holds the PFD, rstm resets /M, the comparator and monitor run on ref, cen_en
+       enables the centring integrator
 
 Block figures
 -------------
@@ -191,10 +198,32 @@ Block figures
      - 3.88
      - 3.38
      - 4.62
+   * - centring integrator gm / (2 pi C_cen) (kHz) / C_cen (pF)
+     - 14.7 / 2.02
+     - 9.5 / 2.42
+     - 23.6 / 1.63
+   * - centring swing with dc gain of at least 100 (V)
+     - 0.14-0.53
+     - 0.19-0.415
+     - 0.11-0.61
+   * - centring offset sigma, 20 seeds (mV)
+     - 17.0
+     - 16.9
+     - 17.3
+   * - centring reset to 5 mV of vpre_mid after en falls, worst start (ns)
+     - 98.9
+     - 171.7
+     - 52.6
    * - monitor threshold error lo / hi (mV)
      - 0.15 / 0.15
      - 0.15 / 0.15
      - 0.93 / 0.24
+
+The oscillator and mixer rows were measured before the ring's tail was resized for the centring
+input (fixed share 32 fins at 100 nm, vctrl devices 96/128 fins, vcen copy 160/192 fins). With vcen
+at vpre_mid the bands bench gives the resized ring's range and overlap (README), and the vco bench's
+reach and drift figures are in ``doc/failures.rst`` (centring input) and ``doc/design_review.rst``
+(DR-45). The oscillator rows were not run again in full.
 
 The mixer duty change at ss_hot, the buffer rise at ss_hot, the mixer and buffer duty at ff_cold and
 3.25 GHz, and the comparator's residual offset (more than half a trim step at every corner) miss their

@@ -470,7 +470,8 @@ cases, no failure).
      - Drift cases run from the worst-placed switch point among bands 2 to 6 (the bands with
        curves at -40 and 125 C). Hot to cold holds lock (vctrl 0.271 to 0.207 V, band 6). Cold to
        hot does not: vctrl would need 0.567 V at 125 C on band 5, above vpre_hi (0.498 V), so lock
-       is dropped and regained by a new search. Open for the centring path.
+       is dropped and regained by a new search. Open for the centring path, since built (see the
+       review of the centring change, second form, below).
    * - DR-16
      - Built: ti1..ti15 and tq1..tq15 leave flops; the logic bench checks every cycle that both
        are thermometer codes with tq the complement of ti.
@@ -493,9 +494,307 @@ cases, no failure).
      - The ring drifts 17.4-21.3 % at fixed band and vctrl over -40 to 125 C against lock margins of
        0.23-6.75 %, so a lock made at one temperature end leaves the window before the other at
        every corner (vco bench: drift_margin_min_pct -2.13, -7.60, -2.87 % at tt, ss_hot, ff_cold;
-       centring_needed 1; schematic). The centring path is needed and is not built (DR-34 to DR-41).
+       centring_needed 1; schematic). The centring path is needed. It was built in its second form
+       (DR-42 to DR-49, below).
    * - DR-24
      - Built: the bands bench prints every band's switch-point margin from the measured window ends
        and the points at vpre_mid, less one count, at its temperature. margin_min_pct at -40, 25,
        125 C: tt 8.34, 8.99, 4.33 %; ss_hot 0.33, 1.79, 1.16 %; ff_cold 7.89, 11.79, 6.80 %
        (bands, schematic).
+
+Review of the centring change, second form
+------------------------------------------
+
+The first form's findings (DR-34 to DR-41) led to a second form of the change. It keeps the centring
+point at vpre_mid, because with the integrator's offset that point gives the smallest gain spread
+over temperature (the ring's df/dvctrl is free of temperature near 0.25 V but rises steeply there,
+model curves at tt, ss_hot and ff_cold at -40, 25 and 125 C). It adds no count window and keeps the
+pump-code rule as built, so the bandwidth rows stay open with the model's figures. It resets vcen to
+the buffered vpre_mid through a transmission gate while en is low, puts a copy of the vctrl devices
+on vcen in the ring's tail and in both mixer replicas at 1/32, and has the logic raise en (cen_en)
+when lock is first declared and drop it only on reset, power-down and loss of lock. The second form
+was reviewed from the specification, its limits, the architecture and the changed plan alone, with
+hand calculations and no circuit simulation, before anything was built. Status gives what the build
+then did about each finding.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 7 43 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-42
+     - Phase margin with the centring offset. The plan gives a loop-gain spread of 3.9 to 4.2:1 with a
+       ±45 mV centring offset (plan) and lists only the bandwidth rows. If the table factor holds the
+       least bandwidth at 10 MHz, the top of a 4.2:1 spread is 2.77 times nominal gain with a margin
+       of 42.3° and a bandwidth of 56.7 MHz, and 3.9:1 gives 44.5° (hand). Scaled from the plan's own
+       50.0° at 3.58:1, the top gain rises 17 % and the margin falls to about 47° (hand). The
+       centring integrator removes another 0.1° there (hand). The phase margin row (at least 50°,
+       limits) therefore fails at the highest-gain band, N and passive setting, and the plan does
+       not list it.
+     - high
+     - Set the table factor by the margin, so that the highest loop gain stays at or below 2.1 times
+       nominal (hand), and list bandwidth_low as unmet with its figure (7.5 MHz at 4.2:1 and 8.1 MHz
+       at 3.9:1, hand). The rows can only close when the whole spread is under 2.15:1 (hand). With
+       the plan's 1.62:1 gain spread and a 1.19:1 code step, the next gain measurement must then be
+       good to ±5 % (hand).
+     - make model with the centring integrator in the open loop, printing model.pm_min_deg per lock
+       point. signoff run on the models configuration shows phase_margin met and bandwidth_low
+       printed as unmet with its best figure.
+   * - DR-43
+     - Loop at the uncentred lock point. Centring is off until lock (plan), so the loop acquires and
+       is declared locked wherever band choice leaves vctrl, up to half a band step (5 to 15 %,
+       plan) plus one count from vpre_mid. It stays there until the centring settles, which takes
+       27 µs at the plan's 30 kHz bound and longer at slower corners (hand). It also sits away from
+       vpre_mid whenever vcen is at an end of its swing. The pump code is now set for vpre_mid, yet
+       the sweep takes only vpre_mid and ±3σ of the offset. Over every lock point that band choice
+       and drift reach, the plan gives 4.8 to 7.5:1, and with the least bandwidth held at 10 MHz this
+       gives 38° at 4.8:1 and 22° at 7.5:1 (hand). No table factor holds 50° at both ends of a spread
+       above 5.5:1 (hand).
+     - high
+     - Add to the sweep the lock points that band choice leaves (half the largest step plus one
+       count on each side of vpre_mid, centring off) and the lock points with vcen at either end of
+       its swing, and choose the table factor over all of them. If 50° cannot hold there, keep the
+       as-built code for the lock point until the centring has settled, timed by a counter in the
+       sequencer, and then apply the vpre_mid code.
+     - make model prints the margin and bandwidth at each of these lock points. The logic bench cold
+       start case checks the code change after the settling count.
+   * - DR-44
+     - Centring offset and the choice of vpre_mid. Under the specification's mismatch model (10 mV
+       sigma per device, whatever its size) the integrator's offset comes from the input pair and
+       the pmos mirror alike. That is about 20 mV sigma and 60 mV at 3σ (hand, similar gm/I in both
+       pairs), against the plan's ±45 mV. The plan's 1.62:1 is for ±45 mV about 0.31 V, although
+       vpre_mid runs to 0.340 V (plan). A ±60 mV window about 0.31 V reaches down to 0.25 V, the
+       same low end as the plan's 0.29 V case at 2.03:1, so the gain spread is about 2:1
+       (extrapolated from the plan's figures). With the 1.19:1 code step this is 2.4:1, above the
+       2.15:1 that the bandwidth rows allow (hand), so no gain measurement can close them. The
+       offset's share of the reach need also grows from about 8 % to about 11 % (hand, scaled).
+     - high
+     - Chop the integrator's input pair and load at a low division of the reference, or give it an
+       offset trim that the sequencer sets with en low. Budget the offset from the cent bench's
+       fixed seeds, and recompute the gain spread at each corner's own vpre_mid.
+     - cent bench prints the offset over the fixed seeds at each corner. make model sweeps ±3σ of
+       that offset and prints the spread per band. The bands bench prints the reach need with the
+       new offset.
+   * - DR-45
+     - Downward reach at ss_hot (0.665 V, 125 °C) with vpre_mid at 0.306 V. A five-transistor
+       integrator with an nmos pair at that common mode needs about 4kT/q (137 mV at 125 °C) across
+       its tail and across the input device, so vcen stops following below about 0.27 V (hand, pair
+       Vgs of 0.17 V assumed). Pulling the ring down by 36 % needs vcen at 0.19 to 0.25 V (hand, copy
+       share 0.45 to 0.6 of the tail). The vco bench prints the reach over a forced 0.1 to 0.6 V and
+       so overstates it. The need also leaves out the band window's count quantum (1/64, 1.6 %), and
+       nothing flags vcen at an end, so a lost reach shows only as a bandwidth change.
+     - medium
+     - Use an integrator whose output reaches 0.15 V at ss_hot, for example a symmetrical OTA with a
+       push-pull mirror output. Take the reach over the swing in which the cent bench measures a DC
+       gain of at least 100, and add one count to the need. Flag vcen at its ends with a second
+       qc_vmon on vcen, read in the status register.
+     - cent bench at ss_hot and ff_cold prints the usable swing. The vco bench prints reach against
+       need over that swing at every corner, at N = 26 in band 0 and N = 32 in band 7 as well. A
+       logic bench case with vcen held at an end checks the flag.
+   * - DR-46
+     - The model's centring path at the ends of its reach. The model's ring adds S_cen (vcen -
+       vpre_mid) with S_cen measured at vpre_mid (plan). Over a ±36 % reach the copy's current is far
+       from linear. At the lower end S_cen falls to 0.24 to 0.50 of its value at vpre_mid and the
+       needed excursion is 1.4 to 1.7 times the linear figure. At the upper end S_cen is 1.4 to 1.6
+       times higher (hand). The drift cases are the only runs that show lock held from -40 to 125 °C
+       with centring on, and with a linear S_cen they misplace vcen, miss its end of swing and
+       misstate the centring's speed.
+     - medium
+     - Fit the model's ring to a table of frequency over vctrl and vcen for each band and temperature
+       end, taken from the vco bench's reach points, and take the centring gain from that table at
+       the present vcen.
+     - make model prints the model's vcen at the end of both drift ramps beside the vco bench's
+       value for the same frequency, within 10 mV. The logic bench drift cases are run again.
+   * - DR-47
+     - Resetting vcen on relock and at power-up. Reaching 5 mV in 100 ns from 0.6 V with C_cen at
+       12 pF (cscale 1.2) needs a transmission gate under 2.0 kΩ at mid-rail at ss_hot, where each
+       device has only about 0.33 V of gate drive (hand). The buffered vpre_mid must then supply
+       144 µA at the first instant (hand), at the same time as it presets vctrl for the band search.
+       The 32-cycle wait is 128 ns, which leaves 28 ns over the 100 ns only if the buffer does not
+       sag. At power-up vcen starts from 0 V (4.1 time constants, hand) and can only follow once
+       vpre_mid is up, and the plan does not show that the 0.15 µs bias wait (architecture) covers
+       both. A vcen error left at the first band window shifts the count, whose resolution is one
+       count (1.6 %).
+     - medium
+     - Show the settling with qc_bias's buffer and the pump's preset on transistors together, from
+       0 V, 0.1 V and 0.6 V at ss_hot and ff_cold. Set the relock wait and the bias wait from that
+       result with margin. A 64-cycle wait at reset would add 0.13 µs, giving about 2.37 µs against
+       the 3 µs lock row (hand, from the plan's 2.24 µs). Bound the gate's off-state leakage at
+       125 °C so that the centring error it causes stays under 1 mV.
+     - cent bench transient prints vcen and vctrl errors at the first band window for each start
+       value. The logic bench relock case and cold start case print lock time.
+   * - DR-48
+     - Quadrature after trim while the centring moves. Quadrature calibration runs about 0.8 µs after
+       lock (architecture), long before the centring settles, and HOLD then freezes the code while
+       vcen moves the ring current by up to ±36 % (plan). The mixer replica's vcen copy and vctrl
+       device each carry 10 mV sigma, so the replica's current drifts from the ring's by about 7 to
+       11 % of a step at 1σ as vcen moves (hand, 0.36 times a 20 to 30 % copy error at gm/I of
+       15/V). With up to 5.6 counts of trim for a 6° untrimmed error (architecture) the spacing moves
+       0.4 to 0.65° at 1σ and over 1° for the worst of 64 seeds (hand). The residual budget is
+       already 2.6° against the 3° row (architecture, limits). The quad and duty benches hold vcen
+       at a single value.
+     - medium
+     - Start quadrature calibration only after the centring has settled, by a count of eight time
+       constants at the slowest corner or by vctrl entering an inner window about vpre_mid. Run the
+       quad and duty benches with the trimmed code at both vcen reach ends, with the mixers' vctrl
+       moved to hold the frequency.
+     - quad bench (CI seeds, and 64 seeds in make mc) prints quad.trimmed_error_deg at vpre_mid and
+       at both reach ends, the worst being the figure. A logic bench case enters HOLD at ready after
+       a lock at a window end.
+   * - DR-49
+     - Run length of the transistor loop deck. If cen_en rises in the loop deck when the logic
+       declares lock, the run has not settled until the centring has, at least 27 µs at the plan's
+       30 kHz bound (hand). The plan gives no lower bound. The centring gain spreads by about 40 to
+       75 times over corners, temperature and vcen (hand, from gm/I over temperature 1.7, C_cen 1.5,
+       bias current over R and mobility about 5, S_cen over the reach 3 to 6), so the slowest corner
+       may take milliseconds. Within the 40 minutes a corner that the architecture allows, 27 µs on
+       transistors at 8 GHz needs a cost under 1.5 minutes a simulated microsecond (hand).
+     - medium
+     - State the centring's unity-gain range from the cent bench. Hold cen_en low in the transistor
+       deck through its forced-code register and say so in the loop log. Show the centring in closed
+       loop by the specification's two-run form, with the behavioural ring fitted with its vcen
+       input and qc_cent on transistors, run for eight time constants at that corner.
+     - signoff run at each corner prints the loop deck's CPU time and simulated length. The cent
+       bench prints the unity gain at both ends of vcen's swing.
+
+.. list-table:: Answers to the first findings
+   :header-rows: 1
+   :widths: 10 10 80
+
+   * - finding
+     - holds
+     - where it does not
+   * - DR-34
+     - no
+     - The offset is about 60 mV at 3σ rather than 45 mV, and the spread is quoted at 0.31 V although
+       vpre_mid reaches 0.340 V (DR-44). The phase margin row fails as well as the bandwidth rows
+       and is not listed (DR-42).
+   * - DR-35
+     - yes
+     - No band window is added, and centring is off until lock, so lock time from reset is unchanged
+       apart from the reset wait for vcen (DR-47).
+   * - DR-36
+     - in part
+     - The reach is printed, but over a forced swing that the integrator cannot reach at ss_hot, with
+       the smaller offset and without the count quantum, and no flag shows vcen at an end (DR-44,
+       DR-45).
+   * - DR-37
+     - in part
+     - The copy is added to the replica, but replica mismatch makes the step drift as vcen moves,
+       and no bench moves vcen after trim (DR-48).
+   * - DR-38
+     - in part
+     - The 100 ns figure needs a 2.0 kΩ gate and 144 µA from a buffer that also presets vctrl, the
+       wait leaves 28 ns of margin, and the start from 0 V at power-up is not shown (DR-47).
+   * - DR-39
+     - yes
+     - Mode writes never change cen_en, and BYPASS and HOLD act on the mixer codes alone.
+   * - DR-40
+     - yes
+     - The noise sensitivity computed here is below the plan's figure, and the phase lag at crossover
+       is small (see below).
+   * - DR-41
+     - in part
+     - With qc_cent in the loop deck the run length is set by the centring, which is not bounded
+       from below (DR-49).
+
+The following were checked and showed no fault. The sign of the centring loop is right, because vcen
+rises when vctrl is above vpre_mid, adds tail current and lets the PLL bring vctrl down, given nmos
+tail devices as the 0.15 to 0.50 V window implies (architecture). The centring loop itself has about
+90° of margin, because the closed PLL passes its correction with unit gain at 30 kHz. Its phase lag at
+the PLL crossover is 0.1 to 0.3° (hand). The jitter sensitivity to qc_cent's input noise is 0.40 to
+0.68 ps/mV at 100 kHz and 0.12 to 0.21 ps/mV at 30 kHz (hand, relative ring gain 0.50 to 0.86 /V from
+the architecture's Icp·R1), which is below the plan's 1.4 and 0.42 ps/mV, and a sub-microampere pair
+adds well under 0.1 ps of white noise (hand). The reference spur gains no new source, because vcen
+moves slowly and nothing new switches at the reference rate. Power stays far inside the 40 mW row
+(limits) and the 9 mW budget (architecture), although the plan's "under 2 µA" leaves out the 10 µA
+reference branch of ibn_mix (plan), about 7 µW in all (hand). Lock time from reset keeps its 2.24 µs
+(plan), subject to DR-47. Charge injection from the gate onto 10 pF is about 0.2 mV (hand).
+
+The following were not checked. No circuit, bench, model or logic run was made, so every figure
+marked (hand) is an estimate that the named benches must confirm. The ring's f(vctrl) tables were not
+available, so the gain spreads are the plan's, and they come from today's ring rather than the resized
+one with the vcen copy. ASAP7 threshold and leakage figures were assumed rather than read from the kit,
+which leaves the integrator swing (DR-45) and the gate leakage (DR-47) as estimates. The mixer
+replica's scale against a ring stage is not stated in the documents read, so the 1/32 copy could not
+be matched to it. The vpre_mid buffer's drive, the flicker noise of qc_cent and the behaviour of
+register writes to N or band while cen_en is high are not described in those documents and were not
+assessed. The register-transfer logic was not read.
+
+Status of the second form's findings after the build
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second form was built: qc_cent (``spice/qc_cent.sp``, cent bench), the vcen copies in qc_vco
+and both qc_mixer replica tails, cen_en from qc_seq, the centring integrator in the model and its
+sweep. Cent figures are from ``python3 benches/cent.py --corner C`` and model figures from
+``python3 benches/model.py --corner C`` (model on schematic block figures measured in the same run),
+both at tt, ss_hot and ff_cold on the circuits as committed; logic figures from ``make logic`` on the
+regenerated ``model/figures/tt.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - id
+     - status
+   * - DR-42
+     - Shown, not met. pm_min_deg is 39.36, 31.65 and 46.95 deg at tt, ss_hot and ff_cold (43.00 deg
+       worst before centring), bw_min_mhz 8.20, 7.00, 9.05 and bw_max_mhz 60.78, 59.46, 55.43. The
+       margin is printed for every lock point with the centring zero in the open loop. The rows stay
+       in signoff/pending.
+   * - DR-43
+     - Closed in the model. The sweep takes the uncentred lock point at each calibration
+       temperature, the centred points at vpre_mid plus the integrator's nominal offset and 3 sigma
+       either side at every running temperature, and vcen at the end of its swing where the centred
+       point needs more (none did). The logic keeps one pump code; a second code after the centring
+       settles is not built.
+   * - DR-44
+     - Measured, not closed. The integrator's offset is 17.0, 16.9 and 17.3 mV sigma over 20 seeds
+       (cent bench), 3 sigma about 51 mV in the model's sweep. Under that offset the centred lock
+       point moves on the vctrl devices' near-exponential gain, and the ring's gain there runs
+       0.90-2.51 /V. This, with a code chosen at calibration, spreads the loop gain 6.8-9.5:1, more
+       than without centring (4.8-7.5:1). No chopping or trim is built.
+   * - DR-45
+     - Measured, not met at ss_hot. The swing with a dc gain of at least 100 is 0.14-0.53 V at tt,
+       0.19-0.415 V at ss_hot and 0.11-0.61 V at ff_cold. The vco bench's reach against the need
+       (drift, half the band's larger step, one count, 45 mV times the gain) falls short by 0.59,
+       7.02 and 5.75 %, and covers the targets that the band search gives each band by 5.84, 6.85
+       and 8.54 %. No comparator flags vcen at an end of its swing (listed under centring).
+   * - DR-46
+     - Closed in the model. The model takes the ring's frequency over vcen per band and temperature
+       from a ramp deck (``benches/model_ringcen.sp``), within 0.5 % of the vco bench's static
+       points from 0.29 to 0.55 V at tt.
+   * - DR-47
+     - Built and measured. C_cen is 2 pF x cscale and the reset gate one fin, so vcen is within
+       5 mV of vpre_mid 98.9, 171.7 and 52.6 ns after en falls (90.7, 155.8, 48.9 ns from 0 V) and
+       102.3, 170.6, 56.5 ns after qc_bias powers up, inside the 64-cycle (256 ns) wait that the
+       logic now keeps after cen_en falls and at reset. vpre_mid dips by up to 196 mV at ff_cold
+       while the gate conducts and recovers in the same time. The preset of vctrl from the same
+       buffer is not in the cent deck. Lock time is 2.340 us at every corner (2.236 us before).
+   * - DR-48
+     - Open. Quadrature calibration still runs before the centring settles. The mixer bench at tt
+       shows the replica step following the period with vcen moved (-2.8 and -3.3 % at vcen 0.15 V
+       for the same period, -1.5 % at 0.55 V). The quadrature bench, with vcen at both reach ends,
+       is listed under quad.
+   * - DR-49
+     - Met in part. The loop deck holds cen_en low, as the logic does until lock (lock_typical met
+       at tt, model_agreement 7.18 %). With 2 pF the centring's unity gain is 11.3-37.3, 8.4-39.9
+       and 30.3-59.1 kHz at tt, ss_hot and ff_cold, and the PLL's crossover at least 194, 154 and
+       129 times higher (model). The closed centring loop is shown in the logic bench's drift
+       cases on the model, not on transistors.
+   * - DR-14
+     - Closed on the model. With centring, both drift cases (worst-placed switch point, ramp over
+       four centring time constants, hold for two) keep lock and vctrl in the window at every
+       cycle, and vctrl ends within 0.4 mV of vpre_mid plus the offset. Lock at one end of the
+       window is then not lost at the other end. The resized tail alone cuts the ring's drift at
+       fixed vctrl and vpre_mid from 17-21 % to 2.6-4.4 % over -40 to 125 C (vco bench
+       drift_margin_min_pct -0.42, 2.23 and 5.62 % with vcen held at vpre_mid).
+   * - new
+     - The centring's own slew sets a static phase error after lock while vcen moves: -19.4 ps in
+       the logic bench's start_n26 with 1 pF against the case's 20 ps bound. With 2 pF the centring
+       is half as fast, and start_n26 and start_n32 give -11.0 and 10.2 ps (``make logic``, 17
+       cases, no failure).

@@ -458,8 +458,25 @@ that gave it.
        after lock) with the code chosen for the gain at vpre_mid.
      - Reviewed before building, with eight findings (DR-34 to DR-41 in doc/design_review.rst).
        The worst case found by hand calculation still gives 5.5-6.6 MHz and 49 deg.
-     - Not built. Centring at vpre_mid leaves the shape of the curve and the integrator's offset in
-       the loop gain. The change is revised together with attempt 2 before it is built.
+     - Not built in that form. Centring at vpre_mid leaves the shape of the curve and the
+       integrator's offset in the loop gain. The change was revised (attempt 4).
+   * - 4
+     - The centring path built in its second form: qc_cent (gm-C integrator, 2 pF x cscale) on a
+       copy of the vctrl devices in the ring's resized tail and in both mixer replicas, cen_en
+       raised by the logic at lock, the pump code rule as built. Reviewed before building
+       (DR-42 to DR-49).
+     - Lock is held over -40 to 125 C (logic bench drift cases), but the loop figures are worse:
+       bandwidth 8.20-60.78 MHz at tt, 7.00-59.46 MHz at ss_hot, 9.05-55.43 MHz at ff_cold; phase
+       margin 39.36, 31.65 and 46.95 deg; loop gain spread 8.1, 9.5 and 6.8:1 (model bench, model on
+       schematic block figures, sweep over N, calibration and running temperature, uncentred and
+       centred lock points with the integrator's offset at 0 and +-3 sigma, R and C at 0.8 to 1.2).
+     - The centred lock point is vpre_mid plus the integrator's offset (17 mV sigma). There the
+       vctrl devices sit near threshold, so their gain follows the offset nearly exponentially
+       (0.90-2.51 /V over the worst cases), and the code set at calibration on an uncentred secant
+       swings from 0 to 13 between calibration temperatures. Next: an offset trim or chopping in
+       qc_cent, and a pump code set after the centring settles from a gain measured at the centred
+       point. The resized tail alone cuts the drift at fixed vctrl from 17-21 % to 2.6-4.4 %, which
+       may let the centring act only near the window's ends (a further change, to be reviewed).
 
 Detector, comparator, mixers and buffers (qc_qdet, qc_comp, qc_mixer, qc_obuf)
 ------------------------------------------------------------------------------
@@ -611,3 +628,216 @@ Loop benches, after the first loop
        driver's output moved it to another cycle but did not remove it.
      - The ten cycles and the ring and dividers runs stay at 2 ps. Every bench driver in the loop
        decks carries cwire on its inner node and its output.
+
+Centring integrator (qc_cent)
+-----------------------------
+
+Every figure is from ``python3 benches/cent.py --corner CORNER`` (schematic, ngspice 45), the first
+forms on scratch copies of the same decks in build/cent/.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - DC gain read as 49 at tt where the devices give over 130, and the output current offset by
+       about 1 nA
+     - The decks' ``.option rshunt=1e9`` puts 1 nS from every node to ground, internal device nodes
+       included, so vcen saw several nS against a 0.4 nS output conductance and 5 nA branches lost
+       several percent.
+     - The cent decks set ``rshunt=5e10``. The gain they print still includes those shunts and is a
+       lower bound. Other decks that hold qc_cent at the default 1 gohm (the model deck, the loop
+       deck) will read its gain and offset short in the same way.
+   * - DC sweeps and the power-up run stopped with too small a step (node xbias.pdb) at -40 C,
+       for some mismatch seeds at 1e11 and 1e12 ohm shunts
+     - With femtoampere currents in qc_bias's power-down nodes at -40 C, Newton does not converge
+       from the previous sweep point within the default iteration limits.
+     - ``rshunt=5e10`` with ``itl1=400`` and ``itl2=500``. All 20 seeds converge at ff_cold and at
+       tt -40 C.
+   * - Power-up transient stopped with too small a step at the release of qc_bias's pd
+     - Same as the bias bench's start-up: the time step collapses at the release edge.
+     - The bias bench's 1 ps breakpoint source around the release edge.
+   * - vpre_mid jumped by 196 to 234 mV when en fell (tt, 2 pF with an 8-fin 20 nm gate)
+     - The gate shared C_cen's charge with vpre_mid at once, and the buffer's class-A sink (about
+       20 uA) then slewed it back at 10 mV/ns.
+     - C_cen cut to 1 pF with the tail scaled to it, and a one-fin 40 nm gate that saturates near
+       10 uA. The move is now 61 mV at ss_hot and 97 mV at tt, and 195 mV at ff_cold, where the gate
+       is strongest (listed, see the review notes).
+   * - DC gain under 100 at ss_hot over most of the swing with a symmetrical OTA and a 43 % bleed
+       (122 at mid-range, 65 at 0.15 V, 42 at 0.515 V)
+     - In weak inversion at 125 C the output conductance at 0.15 V from a rail is
+       exp(-Vds/Vt)/Vt, 0.44 /V of the current for the nmos and 0.64 /V for the pmos (measured),
+       while the pair gives at most 1/Vt = 29 /V. With a 1:1 mirror the gain at 0.15 V cannot
+       exceed about 45 to 65, and the pmos devices' channel-length modulation (0.24 /V at 0.3 V,
+       whatever the length) held mid-range near 120.
+     - Self-cascoded mirrors (long bottom device, top device 4x and 12x its width over length).
+       Mid-range gain is now 183 at ss_hot with the ring's copies as load (a lower bound), but the
+       ends are still short of 100 (open, see the review notes).
+   * - The integrator sourced no current for any positive input on ff_cold seed 14 (a pmos bleed
+       taking 43 % of each side), and a seed's gm fell to 0.006 uS with 30 %
+     - The bleed current is a difference of two weak-inversion copies, and 10 mV moves such a copy
+       by about 45 % at -40 C, so the bleed can take the whole of a side's current and starve its
+       mirror.
+     - Bleed removed. With 20 % no seed of 20 failed, but a 2.5 sigma seed would, so the gain
+       comes from the self-cascodes instead.
+   * - Transconductance spread 14:1 over 20 mismatch seeds at ff_cold and tt -40 C
+     - The 11 nA tail was a weak-inversion copy of ibn's diode, so one device's 10 mV moved it by
+       about 45 % at -40 C.
+     - Both the ibn diode and the tail degenerated by 0.1 V (10 kohm and 10.5 Mohm, each x
+       rscale). The spread is now 2.6:1 at ff_cold and 1.6:1 at ss_hot, what is left coming from
+       the weak-inversion mirrors.
+   * - The centring loop's unity gain reached 74 kHz at tt and 118 kHz at ff_cold with 1 pF, only
+       65 times below the PLL's crossover (model bench), and the logic bench's start_n26 kept a
+       static phase error of -19.4 ps against 20 ps while vcen moved after lock
+     - The ring's vcen copy carries 1.4-1.7 times the gain of the vctrl devices, where the plan
+       took 0.3-0.5, so the centring loop ran several times faster than gm / (2 pi C) alone.
+     - C_cen raised to 2 pF x cscale: unity gain 11-37, 8-40 and 30-59 kHz at tt, ss_hot and
+       ff_cold, at least 129 times below the crossover; the reset stays inside the 64-cycle wait
+       (171.7 ns at ss_hot) and start_n26 keeps -11.0 ps.
+   * - The offset run counted two zero crossings on a curve with one
+     - The crossing test took the sign product of neighbouring samples, so a sample that sat
+       exactly at zero was counted on both sides.
+     - A crossing is counted where the current's being above zero changes between neighbouring
+       samples, and a falling crossing is an error (swapped sign). tests/test_cent.py holds the
+       cases.
+
+Centring input (qc_vco and qc_mixer, vcen)
+------------------------------------------
+
+These entries come from sizing the ring's centring copy. All runs are schematic simulations in
+ngspice 45 of the ring deck (benches/ring.sp, ring into its /2) with qc_vco's tail devices varied by
+a scratch script (build/ring2/scan.py and cand.py), at ss_hot at 125 C and -40 C, bands 0, 6 and 7.
+Reach is the frequency change at vctrl = vpre_mid as vcen goes from vpre_mid to 0.15 V or to
+vdd - 0.15 V. Fin counts are given as fixed share, then vctrl devices (slvt/rvt), then copy
+(slvt/rvt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - The copy placed beside the old tail gave too little reach: 13.2-17.9 % at 125 C with
+       32 fins fixed at l=40n, vctrl 160/192 and copy 160/192 (cand.py D, ss_hot)
+     - The ring is lightly starved. Its rise and the stage devices take most of the period, so
+       a large tail current moves the period little, and a copy that only adds to the old fixed
+       share works in that flat region.
+     - The tail at vpre_mid was made smaller and most of it was given to the copy, so that the
+       starved fall takes more of the period: 32 fins fixed at l=100n, vctrl 96/128, copy
+       160/192.
+   * - With no fixed device (vctrl 160/192, copy 160/192) the ring at vpre_mid ran 18 % faster at
+       125 C than at -40 C, and at -40 C at the window's bottom it ran so slowly that the ring
+       deck's 2.5 ns first run found no second edge (cand.py F, ss_hot)
+     - The slvt and rvt devices near their threshold gain current with heat, while the fixed
+       lvt device, driven to vdd, loses it. Without it nothing offsets that gain or sets a
+       floor to the tail current.
+     - A fixed device of 32 fins stays in. At l=100n it is weak enough to leave the copy most of
+       the tail, and its loss with heat still offsets part of the others' gain (drift of
+       f(vpre_mid) 4.9 % at ss_hot in band 7).
+   * - Moving more of the control share into the copy (vctrl 64/96, copy 160/192) raised the
+       reach to 28-30 %, but band 7's bottom at the window's low end lay 3.4 % above the 6/7
+       switch point less one count at 125 C, so a target just above the switch would not lock
+       (cand.py J2, ss_hot)
+     - vctrl and vcen share one tail. The share that vcen gains in reach, vctrl loses in span
+       below vpre_mid, and at ss_hot 125 C the 6/7 step (29 %) needs about 12.5 % of span below
+       vpre_mid.
+     - vctrl 96/128 was kept. With it the bands bench keeps every switch-point margin positive
+       (least 0.35 % over band 7's bottom at ss_hot 125 C).
+   * - The reach measured against the need of every band, in either direction (drift from any
+       other temperature, half the band's larger step, one count and 45 mV times the relative
+       gain at vpre_mid), falls short by 7.0 % at ss_hot (band 6, down, 125 C), 0.6 % at tt
+       (band 7, up, 125 C) and 5.8 % at ff_cold (band 7, up, 125 C) (vco bench at each corner,
+       swing 0.15 V to vdd - 0.15 V, schematic)
+     - The same shared tail: within the switch-point margins above, no sizing tried gave more
+       than about 25 % down and 22-26 % up at 125 C in bands 6 and 7, while that need reaches
+       32 % at ss_hot. The offset term alone is 45 mV times 1.9 /V at 125 C.
+     - Not fixed. Over the targets that the band search gives each band at each calibration
+       temperature, which is what the loop meets, the reach exceeds the need by 5.84 % at tt,
+       6.85 % at ss_hot and 8.54 % at ff_cold (cent_plan_margin_min_pct, same runs). The generic
+       figure stays printed as unmet (cent_margin_min_pct).
+   * - vctrl's own gain at vpre_mid depends on vcen: 1/f df/dvctrl is 3.25-4.09 /V with vcen at
+       0.15 V, 1.28-1.76 /V at vpre_mid and 0.14-0.22 /V at vdd - 0.15 V over the bands and
+       corners (vco bench, cent_vctrl_gain_b*, corner's own temperature), 18:1 to 26:1 in all.
+       At tt 25 C with vcen at 0.55 V band 3 spans only 7.00-7.40 GHz over vctrl 0.18-0.49 V,
+       so the bands stop overlapping and the mixer bench found no band for 6.5 or 8 GHz
+       (mixer_ring.sp ramps, tt)
+     - The copy shares the tail node vs with the vctrl devices. More copy current pulls vs down
+       and the vctrl devices into triode, where their gm is small, while the ring's frequency
+       saturates with tail current.
+     - Not fixed; it is the shared tail that the change asks for. The bench prints the gain at
+       both swing ends so that the loop's sweep can take it. The mixer bench now stops with an
+       error when no band holds the target, where it used to bias the replica at the nearest
+       band's end.
+
+Logic, centring enable
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - ``yosys -p "read_verilog -sv rtl/*.sv; synth -top qc_logic"`` stopped with a syntax error in
+       ``qc_fbcount.sv``, ``qc_qcal.sv`` and ``qc_seq.sv`` before any centring change was read
+     - Yosys's own Verilog front end does not take a ``return`` statement in a function. Icarus
+       does, so the logic bench and the reset test never showed it.
+     - Each of the five functions assigns its result to its own name. Synthesis then passes with no
+       latch, and the logic bench gives the same figures as before apart from the longer bias wait.
+   * - The first ``register_writes`` with centring failed with ``cen_en`` low in lock
+     - The bench read ``cen_en`` on the cycle where the lock flag rose. ``cen_en`` is set by the
+       sequencer's next edge, so it follows the lock flag one cycle late by design.
+     - The case waits two cycles after lock before it checks ``cen_en`` and writes M. The harness
+       checks the one-cycle relation on every cycle of every case.
+   * - With the regenerated tt figures the drift cases chose lock points on the wrong side
+     - The case took the ring to run slower when hot, as the ring without the vcen copy did. The
+       resized ring runs 2.6 to 4.4 % faster at 125 C than at -40 C at vpre_mid in bands 4 to 6
+       (model curves), so the worst-placed point was placed against the drift.
+     - The direction is read from each band pair's curves at the two temperature ends, and the
+       point furthest from vpre_mid at the far end is kept.
+   * - ``relock_from_reach_end`` lost lock with vcen at 0.522 V, short of the top of its swing
+       (0.558 V), on the tt figures
+     - The ring was slowed past the reach in one ramp over four centring time constants. Near the
+       top of the swing vcen's gain falls to 0.17 to 0.4 of its value at vpre_mid (model curves,
+       DR-46), so the centring there is several times slower, and vctrl reached vpre_hi first.
+     - The ring is first slowed to a point that needs vcen at the top with vctrl 50 mV above
+       vpre_mid, the case waits in lock for vcen to reach the top, and only then slows it until
+       vctrl leaves the window.
+
+Model: the centring path
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - qc_cent's DC gain read as 29 in the model's cent deck, against about 100 in the cent bench
+     - The composed deck puts a 1 Gohm shunt on every node, and qc_cent's mirror branches run at a few
+       nanoamps, so the shunts carried a visible share of their current.
+     - ``model_cent.sp`` and ``model_centoff.sp`` set the shunt to 100 Gohm, as the cent bench does.
+   * - The ring's ramp over vcen failed with a sweep that did not cover the grid, then with a curve that
+       did not rise
+     - The ramp was first narrowed to 50 mV either side of the integrator's swing. At the bottom of the
+       ramp the ring runs slowest, so the last cycle of the down sweep fell after the ramp's end, and
+       cycle by cycle the frequency was flat where the vcen devices are off.
+     - vcen is ramped over 0 V to vdd as vctrl is, and a ramp twice as long is tried when a sweep has
+       too few cycles to cover the grid or to rise.
+   * - The model bench stopped at the 125 C end of tt on the integrator's swing
+     - The swing (DC gain at least 100) was taken at every temperature, and at 125 C the gain at
+       vpre_mid is about 90.
+     - The swing is taken at the corner's own temperature, where Loop and the sweep use it. At the ends
+       only the integrator's rate is needed, and its DC gain is printed there.
+   * - The ring's table over vcen read up to 3.4 % fast at vcen = 0.15 V against the vco bench's static
+       points at tt (50 mV of vcen in band 0)
+     - At the bottom of the swing the ring is slowest and its vcen devices are turning on, so over a
+       2 ns ramp the frequency of a cycle lags the cycle's mean vcen by more than the up and down
+       average cancels.
+     - vcen is ramped over 4 ns, half the rate of vctrl's ramp: band 0 then reads 0.9 % fast at 0.15 V
+       and within 0.3 % from 0.29 to 0.55 V, for 1.5 times the cost of each ramp.

@@ -37,6 +37,26 @@ the leakage added throughout.
 The logic releases the PFD just after a reference edge, so the model's PFD misses that edge, and
 /M gives its first fb edge a full count after its release.
 
+The ring's second input, vcen, is driven by the centring integrator qc_cent. With cen_en set,
+
+.. math::
+
+   \frac{dv_{cen}}{dt} = \frac{g_m}{C_{cen}} \left(\bar v_{ctrl} - v_{pre,mid} - v_{os}\right)
+
+with :math:`\bar v_{ctrl}` the mean of vctrl over the last reference cycle. vcen is updated once a
+reference cycle, which is exact enough because the centring loop's unity gain (at most 120 kHz over
+the sweep) is thousands of reference cycles long. vcen is clipped to the integrator's measured swing. With cen_en clear it is back at vpre_mid at
+the next reference edge. The ring's frequency is
+
+.. math::
+
+   f = \left(f_b(v_{ctrl}) + F_b(v_{cen}) - F_b(v_{pre,mid})\right) k_T
+
+where :math:`F_b` is the band's frequency over vcen with vctrl at vpre_mid (a monotone cubic in
+:math:`\ln f`, like :math:`f_b`) and :math:`k_T` is freq_scale. Over the reach the vcen share is far
+from linear, so the table is used rather than its slope at vpre_mid. With ``noise=True`` the
+integrator's input noise (white and flicker, as for the ring) is added to the cycle's mean error.
+
 With ``noise=True`` the ring's white jitter is drawn for every ring cycle (variance
 :math:`c/f` a cycle) and its flicker enters as a fractional frequency built from one first-order
 process a decade from 1 kHz to 100 MHz. Each pump pulse adds a charge with variance
@@ -69,6 +89,12 @@ comes from ``numpy.random.default_rng(seed)``.
    * - freq_scale
      - control
      - multiplies the ring frequency (temperature drift)
+   * - cen_en
+     - control
+     - centring on; clear at construction
+   * - cent_offset
+     - argument
+     - the integrator's input offset for this instance (V), 0 by default
    * - step(t_ref)
      - call
      - takes the reference edge at t_ref and runs to t_ref + 1/f_ref; returns the fb edges made since
@@ -76,6 +102,9 @@ comes from ``numpy.random.default_rng(seed)``.
    * - vctrl, lo, hi
      - reading
      - control voltage; below vpre_lo and above vpre_hi at the last reference edge
+   * - vcen
+     - reading
+     - the centring integrator's output, vpre_mid at construction
    * - phase_error
      - reading
      - fb edge less the reference edge of the same PFD pulse, positive when fb is late
@@ -136,6 +165,27 @@ Parameters
    * - noise: supply_gain
      - :math:`d\ln f/dV_{DD}` of the ring at the lock point, ±10 mV steps
      - ``model_isf.sp``
+   * - cent: gm, c
+     - qc_cent's transconductance with vcen held at vpre_mid and vctrl 5 mV either side of it, and the
+       capacitance at vcen from its admittance at 1 MHz
+     - ``model_cent.sp``: qc_bias and qc_cent, vctrl through 3 kohm from a DC level, the ring's vcen
+       input as the load
+   * - cent: swing_lo, swing_hi
+     - the span of vcen about vpre_mid in which the DC gain :math:`g_m/g_o` is at least 100
+     - ``model_cent.sp``, vcen swept with vctrl 5 mV either side of vpre_mid
+   * - cent: offset, offset_sigma
+     - vctrl less vpre_mid where the output current into vcen held at vpre_mid is zero, for the
+       nominal block and its standard deviation over 20 fixed seeds with every transistor's threshold
+       drawn at 10 mV sigma
+     - ``model_centoff.sp``
+   * - cent: noise_white, noise_flicker
+     - input-referred noise of qc_cent on qc_bias, :math:`W + K/f` (V²/Hz)
+     - ``model_cent.sp``, ``.noise`` to vctrl
+   * - cent_volts, cent_freq, cent_other
+     - ring frequency per band over vcen with vctrl at vpre_mid, at the swing's ends, vpre_mid and two
+       points between on each side, at the corner's temperature (every band) and at the ends (the bands
+       the sweep reaches); the centring gain :math:`dF_b/dv_{cen}` at vpre_mid is read from it
+     - ``model_ringcen.sp``: qc_vco into qc_div2, vcen ramped up and down
    * - quad
      - step per count at 3.25 and 4 GHz, untrimmed error at code 8, detector gain and offset, comparator
        trim step and offset sigma
@@ -183,16 +233,43 @@ Linear view and rows
    L(s) = I_{cp}\, Z(s)\, \frac{g f_{ref}}{s}\, e^{-s/(2 f_{ref})}, \qquad
    Z(s) = \frac{1 + s R_1 C_1}{s (C_1 + C_2)(1 + s R_1 C_1 C_2/(C_1 + C_2))}
 
-with :math:`g = d\ln f/dv` at the lock point. The bandwidth is where :math:`|L/(1+L)|` last falls
-through :math:`1/\sqrt 2`, and the margin is :math:`180° + \arg L` where :math:`|L| = 1`.
+with :math:`g = (df_b/dv_{ctrl})/f_{target}` at the lock point. The vcen share adds in parallel, so
+the loop holds the total at the target, and the gain is that of the vctrl devices alone at that
+point. The centring path puts :math:`v_{cen} = (g_m/C_{cen} s)\, v_{ctrl}` beside vctrl at the
+ring, which multiplies :math:`L` by :math:`1 + \omega_u/s` with
+
+.. math::
+
+   \frac{\omega_u}{2\pi} = \frac{g_m}{2\pi C_{cen}} \, \frac{dF_b/dv_{cen}}{df_b/dv_{ctrl}}
+
+the centring loop's unity gain (cent_ugf). It is zero where vcen is at the end of its swing. The
+bandwidth is where :math:`|L/(1+L)|` last falls through :math:`1/\sqrt 2`, and the margin is
+:math:`180° + \arg L` where :math:`|L| = 1`.
 
 The sweep takes N = 26, 28, 30 and 32. At each calibration temperature (the corner's own and the
 ends, -40 and 125 C) the logic's search and code rule run on the ring measured there: band search at
-vpre_mid, then the far preset and the code. That band's curve, measured at every one of those
-temperatures, gives the lock points that drift reaches with the code held. A lock point outside
-vpre_lo to vpre_hi loses lock at the monitor and is listed, not swept. R and C are each set to 0.8,
-1.0 and 1.2 of the corner's own, and the pump current follows R as measured (code 8 at rscale 0.8
-and 1.2 of the corner's).
+vpre_mid, then the far preset and the code. With that band and code the loop runs at these lock
+points:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - kind
+     - lock point
+   * - uncentred
+     - where calibration left vctrl, vcen still at vpre_mid, at the calibration temperature (the
+       loop sits there until the centring has settled)
+   * - centred
+     - at every temperature, vctrl at vpre_mid plus the integrator's offset (nominal and
+       :math:`\pm 3\sigma`), vcen where the ring meets the target
+   * - end
+     - where that needs vcen beyond its swing: vcen at the end, vctrl where the ring then meets the
+       target
+
+A lock point outside vpre_lo to vpre_hi loses lock at the monitor and is listed, not swept. R and C
+are each set to 0.8, 1.0 and 1.2 of the corner's own, and the pump current follows R as measured
+(code 8 at rscale 0.8 and 1.2 of the corner's).
 
 .. list-table::
    :header-rows: 1
@@ -210,10 +287,17 @@ and 1.2 of the corner's).
    * - rj_ps
      - random jitter at the I/Q edges, 10 kHz to 100 MHz, worst over the lock points of N = 26 and 32
        calibrated at the corner's temperature and the passive spread; an estimate from device noise
-   * - rj_ring_ps, rj_pump_ps, rj_bias_ps, rj_r1_ps
+   * - rj_ring_ps, rj_pump_ps, rj_bias_ps, rj_r1_ps, rj_cent_ps
      - its parts: ring times :math:`|1/(1+L)|^2`; pump and bias current noise over the on-time
        (:math:`t_{reset} f_{ref}`), referred as :math:`T_{ref}/I_{cp}` and times
-       :math:`|L/(1+L)|^2`; R1's thermal noise through :math:`C_1/(C_1 + C_2 + sR_1C_1C_2)` to vctrl
+       :math:`|L/(1+L)|^2`; R1's thermal noise through :math:`C_1/(C_1 + C_2 + sR_1C_1C_2)` to vctrl;
+       qc_cent's input noise :math:`v_n` through
+       :math:`x = (dF_b/dv_{cen})(g_m/C_{cen})\, v_n / (f\, s^2 (1 + L))`, flat between the centring
+       unity gain and the loop's zero; :math:`L` holds the centring at vcen = vpre_mid
+   * - cent_ugf_khz_min, cent_ugf_khz_max
+     - the centring loop's unity gain over the sweep's uncentred and centred lock points, with the
+       integrator's rate measured at the run temperature; cent_crossover_ratio_min is the least ratio
+       of the loop's crossover to it
    * - supply_jitter_ps
      - rms time deviation for 10 mV at 1 MHz on the ring's supply, through supply_gain and
        :math:`|1/(1+L)|`; supply_jitter_pp_ps is its peak-to-peak
@@ -224,12 +308,14 @@ case.
 Results
 -------
 
-Model figures, from ``python3 benches/model.py --corner X`` with block figures measured on the
-schematic in the same run.
+Model figures, from ``python3 benches/model.py --corner X`` (tt with ``--write-figures
+model/figures/tt.toml``, the quadrature figures taken from the mixer, qdet and comp benches' output of
+an earlier run of this tree), with block figures measured on the schematic in the same run, after
+qc_cent and the ring's vcen input were in place.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 16 16 16 26
+   :widths: 30 16 16 16 22
 
    * - figure
      - tt
@@ -237,74 +323,161 @@ schematic in the same run.
      - ff_cold
      - limit
    * - lock_time_us
-     - 2.236
-     - 2.236
-     - 2.236
+     - 2.340
+     - 2.340
+     - 2.340
      - at most 3.0
    * - bw_min_mhz
-     - 7.37
-     - 9.54
-     - 7.07
-     - at least 10 (missed)
+     - 8.22
+     - 7.02
+     - 9.08
+     - at least 10
    * - bw_max_mhz
-     - 36.27
-     - 41.95
-     - 45.21
-     - at most 25 (missed)
+     - 60.78
+     - 59.46
+     - 55.45
+     - at most 25
    * - pm_min_deg
-     - 52.86
-     - 43.22
-     - 43.00
-     - at least 50 (missed at ss_hot, ff_cold)
+     - 39.33
+     - 31.63
+     - 46.67
+     - at least 50
    * - rj_ps (estimate from device noise)
-     - 0.91
-     - 1.14
-     - 0.74
+     - 0.83
+     - 1.13
+     - 0.87
      - at most 4.0 (stretch 3.0)
-   * - rj_ring_ps / rj_pump_ps / rj_bias_ps / rj_r1_ps
-     - 0.38 / 0.42 / 0.0004 / 0.71
-     - 0.64 / 0.51 / 0.0013 / 0.79
-     - 0.25 / 0.35 / 0.0002 / 0.61
+   * - rj_ring_ps / rj_pump_ps / rj_r1_ps / rj_cent_ps
+     - 0.40 / 0.38 / 0.60 / 0.14
+     - 0.97 / 0.31 / 0.43 / 0.24
+     - 0.34 / 0.35 / 0.71 / 0.10
+     -
+   * - rj_bias_ps
+     - 0.0004
+     - 0.0008
+     - 0.0002
      -
    * - supply_jitter_ps (rms), pp
-     - 88.1, 249
-     - 124.2, 351
-     - 70.7, 200
+     - 60.0 / 169.6
+     - 181.4 / 513.1
+     - 51.4 / 145.4
      - reported
-   * - ring supply gain (1/V)
-     - 2.05-2.10
-     - 1.93-2.08
-     - 1.82-1.95
-     -
    * - loop gain spread over the sweep
-     - 5.60
-     - 4.83
-     - 7.50
+     - 8.08
+     - 9.54
+     - 6.77
+     -
+   * - gain_min_per_v / gain_max_per_v
+     - 0.95 / 2.66
+     - 0.53 / 2.70
+     - 0.90 / 2.05
+     -
+   * - cent_ugf_khz_min / max
+     - 22.4 / 74.3
+     - 16.8 / 79.6
+     - 60.4 / 117.7
+     - at most 30 (plan)
+   * - cent_crossover_ratio_min
+     - 97.3
+     - 77.3
+     - 64.7
+     - at least 300 (plan)
+   * - sweep_vcen_at_end / sweep_outside_window
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
      -
    * - cpu_min
-     - 5.16
-     - 4.42
-     - 5.64
+     - 8.15
+     - 5.51
+     - 9.26
      -
 
-The bandwidth rows miss at every corner and the margin at ss_hot and ff_cold. The code rule reads the
-ring's gain as the secant from vpre_mid to the far preset, while the gain at lock points near
-mid-window is 1.5 to 1.9 times that, and drift at a fixed code moves the gain up to 3.4:1; the case
-of each extreme is printed by the bench and kept in the design review (DR-28). At ss_hot two
-calibrations (N 30, one temperature end to the other) drift out of the presets' window and are left
-out.
+The bandwidth rows and the margin miss at every corner. With the centring the loop no longer drifts
+away from vpre_mid, but it runs at vpre_mid plus the integrator's offset, and 3 sigma of that (51 to
+52 mV) spans about 0.25 to 0.39 V over the corners, where the ring's gain runs from 0.5 to 2.7 /V.
+The pump code is set at calibration from the count secant, so the loop gain spreads 6.8 to 9.5:1
+over the lock points, against 2.14:1 that the rows allow. The least margin is at the highest gain
+(offset at +3 sigma, calibrated hot and run cold) at tt and ss_hot, and at the lowest gain (offset
+at -3 sigma, calibrated cold and run hot) at ff_cold. No lock point leaves the presets' window, and
+no centred point needs vcen beyond the integrator's swing.
+
+The centring loop's unity gain is 17 to 118 kHz over the sweep, above the plan's 30 kHz, because the
+ring's vcen gain at vpre_mid is 1.4 to 1.7 times its vctrl gain. It stays 65 to 97 times below the
+loop's crossover rather than 300 times, and its zero is in every printed margin (at most about
+0.9 deg).
+
+The centring figures of qc_cent, measured by the model decks in the same runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 16 22
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - note
+   * - cent_gm_us
+     - 0.1867
+     - 0.1436
+     - 0.2413
+     -
+   * - cent_c_pf
+     - 1.006
+     - 1.205
+     - 0.806
+     -
+   * - cent_rate_khz (gm / 2 pi C)
+     - 29.6
+     - 19.0
+     - 47.6
+     -
+   * - cent_dc_gain
+     - 371
+     - 230
+     - 468
+     -
+   * - cent_swing_low_v / high
+     - 0.139 / 0.558
+     - 0.197 / 0.461
+     - 0.110 / 0.626
+     -
+   * - cent_need_low_v / high
+     - 0.226 / 0.410
+     - 0.211 / 0.393
+     - 0.292 / 0.404
+     -
+   * - cent_offset_mv / sigma / max
+     - 0.1 / 17.0 / 36.1
+     - 0.1 / 16.9 / 35.7
+     - 0.1 / 17.2 / 36.4
+     -
+   * - cent_noise_white_nv / 1k
+     - 148 / 283
+     - 181 / 375
+     - 86 / 205
+     -
+
+The ring's table over vcen in ``model/figures/tt.toml`` agrees with the vco bench's static points at
+tt (``python3 benches/vco.py --corner tt``, every band, vctrl at vpre_mid) within 0.5 % of frequency
+and 3 mV of vcen from 0.29 to 0.55 V. At 0.15 V, near the bottom of the swing where the curve is
+flat, it reads up to 0.7 % fast, which is up to 16 mV of vcen in bands 0 to 4.
 
 Not included or not run: the random jitter leaves out the /2, the mixers and the buffers; the ring's
-noise is measured at the lock points of N = 26 and 32 only; the pump noise is measured at code 8 and
-scaled with the code's current; the pump current and presets at the temperature ends are taken as the
-corner's own. The quadrature figures come from the mixer, qdet and comp benches at tt only, without
-mismatch.
+noise is measured at the lock points of N = 26 and 32 only, with vcen at vpre_mid; the pump noise is
+measured at code 8 and scaled with the code's current; the pump current, the presets and the
+integrator's swing and offset at the temperature ends are taken as the corner's own. The quadrature
+figures come from the mixer, qdet and comp benches at tt only, without mismatch. The model's vcen at
+the end of the logic bench's drift ramps was not compared with the vco bench.
 
 The fault ``tests/faults/lpf_c2_tenfold.patch`` enters C2 as 7.6 pF, which puts the filter's pole
-under the crossover. Applied to a copy of the tree, the bench at tt gave pm_min_deg = 19.85 deg
-(model), against 52.86 deg without it.
+under the crossover. Before the centring it gave pm_min_deg = 19.85 deg at tt (model), against
+52.86 deg without it. It was not run again with the centring, where the margin misses at every
+corner without the fault.
 
-The bench costs 4.4 to 6.0 CPU minutes a corner over the runs made (tt 4.42, 5.88 and 5.16; ss_hot
-5.37 and 4.42; ff_cold 5.44 and 5.64), about half of it in the ring ramps (2.4 to 3.4 minutes) and a
-fifth in the two kick runs (1.0 to 1.1 minutes). The rows were the same in every repeated run. ``measure(corner, folder, bands, noise)`` in
-``benches/model.py`` gives the loop bench the same parameters for one band.
+The bench costs 5.5 to 9.3 CPU minutes a corner in the runs above. The ring's ramps over vctrl take
+1.9 to 4.1 minutes of it, those over vcen 1.4 to 2.7, the two kick runs about 1, and the
+centring decks (``model_cent.sp``, 20 seeds of ``model_centoff.sp``) 0.2 to 0.3.
+``measure(corner, folder, bands, noise)`` in ``benches/model.py`` gives the loop bench the same
+parameters for one band, without the centring.

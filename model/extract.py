@@ -151,3 +151,62 @@ def ring_noise(phases, shifts, charge, node_phases, white, flicker, period, node
     variance = nodes * float(np.sum(at**2 * white / 2) * step)
     mean = float(np.mean(at * np.sqrt(flicker)))
     return variance / period, nodes * mean**2 / (4 * math.pi**2), at
+
+
+def integrator_transfer(vcen, i_plus, i_minus, step, at, least_gain=100.0):
+    """gm of the centring integrator at vcen = at, from its output current into a held vcen with its input
+    step / 2 either side of the reference; and the span of vcen about at where the dc gain gm / go stays at
+    least least_gain, go being the output conductance"""
+    vcen, i_plus, i_minus = (np.asarray(a, float) for a in (vcen, i_plus, i_minus))
+    if vcen.ndim != 1 or vcen.size < 5 or i_plus.shape != vcen.shape or i_minus.shape != vcen.shape:
+        raise MeasureError("the integrator's sweeps need 5 points each, on one vcen grid")
+    if not (np.all(np.isfinite(vcen)) and np.all(np.isfinite(i_plus)) and np.all(np.isfinite(i_minus))):
+        raise MeasureError("the integrator's sweeps hold a value that is not finite")
+    if np.any(np.diff(vcen) <= 0) or not vcen[0] < at < vcen[-1]:
+        raise MeasureError("the vcen sweep does not rise through the reference")
+    gm = (i_plus - i_minus) / step
+    go = -np.gradient(0.5 * (i_plus + i_minus), vcen)
+    gain = np.where(go > 0, gm / np.where(go > 0, go, 1.0), np.inf)
+    gm_at = float(np.interp(at, vcen, gm))
+    if not gm_at > 0:
+        raise MeasureError(f"the integrator's gm at {at:.3f} V is {gm_at:.3g} S: its output falls as its input rises")
+    gain_at = float(np.interp(at, vcen, np.minimum(gain, 1e12)))
+    if least_gain is None:
+        return dict(gm=gm_at, gain=gain_at)
+    good = (gain >= least_gain) & (gm > 0)
+    k = int(np.argmin(np.abs(vcen - at)))
+    if not good[k]:
+        raise MeasureError(f"the integrator's dc gain at {at:.3f} V is under {least_gain:g}")
+
+    def edge(direction):
+        j = k
+        while 0 <= j + direction < vcen.size and good[j + direction]:
+            j += direction
+        if not 0 <= j + direction < vcen.size:
+            return float(vcen[j])
+        a, b = j, j + direction
+        # gain at the last good point and the first short one, in log
+        ga, gb = math.log(gain[a]), math.log(max(gain[b], 1e-30)) if gm[b] > 0 else -math.inf
+        if not math.isfinite(gb) or not math.isfinite(ga):
+            return float(vcen[a])
+        fraction = (ga - math.log(least_gain)) / (ga - gb)
+        return float(vcen[a] + fraction * (vcen[b] - vcen[a]))
+
+    low, high = edge(-1), edge(+1)
+    inside = (vcen >= low) & (vcen <= high)
+    return dict(gm=gm_at, swing_lo=low, swing_hi=high, gain=gain_at, gm_span=float(gm[inside].max() / gm[inside].min()))
+
+
+def zero_crossing(x, y):
+    """x where y crosses zero going up; exactly one crossing"""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if x.ndim != 1 or x.size < 2 or y.shape != x.shape or not np.all(np.isfinite(y)):
+        raise MeasureError("a crossing needs two finite sweeps of one length")
+    above = y > 0
+    changes = np.flatnonzero(above[1:] != above[:-1])
+    if changes.size != 1:
+        raise MeasureError(f"{changes.size} zero crossings, one expected")
+    k = int(changes[0])
+    if y[k + 1] < y[k]:
+        raise MeasureError(f"the sweep falls through zero at {x[k]:.4g}")
+    return float(x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k]))

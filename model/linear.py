@@ -5,19 +5,25 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 
 
-def open_loop(f, icp, r1, c1, c2, gain, f_ref):
-    """loop gain icp z(s) g f_ref / s with the pfd's half-period sampling delay; g = dlnf/dv"""
-    s = 2j * math.pi * np.asarray(f, float)
+def open_loop(f, icp, r1, c1, c2, gain, f_ref, cent_ugf=0.0):
+    """loop gain icp z(s) g f_ref / s with the pfd's half-period sampling delay; g = dlnf/dv
+
+    the centring path adds vcen = (gm / c) / s vctrl in parallel with vctrl at the ring, so the ring's gain
+    becomes g (1 + w_u / s), with w_u / 2 pi = cent_ugf the centring loop's unity gain (0 when it is off)"""
+    f = np.asarray(f, float)
+    s = 2j * math.pi * f
     series = r1 * c1 * c2 / (c1 + c2)
     z = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * series))
-    return icp * z * gain * f_ref / s * np.exp(-s / (2 * f_ref))
+    return icp * z * gain * f_ref / s * np.exp(-s / (2 * f_ref)) * (1 + cent_ugf / (1j * f))
 
 
-def phase_deg(f, r1, c1, c2, f_ref):
-    """phase of the loop gain, unwrapped: two integrators, the zero, the pole and the delay"""
-    w = 2 * math.pi * np.asarray(f, float)
+def phase_deg(f, r1, c1, c2, f_ref, cent_ugf=0.0):
+    """phase of the loop gain, unwrapped: two integrators, the zero, the pole, the delay and the centring zero"""
+    f = np.asarray(f, float)
+    w = 2 * math.pi * f
     series = r1 * c1 * c2 / (c1 + c2)
-    return np.degrees(-math.pi + np.arctan(w * r1 * c1) - np.arctan(w * series) - w / (2 * f_ref))
+    return np.degrees(-math.pi + np.arctan(w * r1 * c1) - np.arctan(w * series) - w / (2 * f_ref)
+                      - np.arctan(cent_ugf / f))
 
 
 def _bisect(function, low, high, iterations=80):
@@ -33,9 +39,9 @@ def _bisect(function, low, high, iterations=80):
     return math.sqrt(low * high)
 
 
-def margins(icp, r1, c1, c2, gain, f_ref):
+def margins(icp, r1, c1, c2, gain, f_ref, cent_ugf=0.0):
     """crossover, phase margin (deg), closed-loop -3 dB bandwidth and peaking (dB)"""
-    args = (icp, r1, c1, c2, gain, f_ref)
+    args = (icp, r1, c1, c2, gain, f_ref, cent_ugf)
     grid = np.logspace(3, math.log10(f_ref / 2), 1500)
     magnitude = np.abs(open_loop(grid, *args))
     above = np.flatnonzero(magnitude >= 1)
@@ -43,7 +49,7 @@ def margins(icp, r1, c1, c2, gain, f_ref):
         raise ValueError("the loop gain has no crossover below half the reference")
     k = above[-1]
     crossover = _bisect(lambda f: abs(open_loop(f, *args)) - 1, grid[k], grid[k + 1])
-    margin = 180 + float(phase_deg(crossover, r1, c1, c2, f_ref))
+    margin = 180 + float(phase_deg(crossover, r1, c1, c2, f_ref, cent_ugf))
 
     closed = np.abs(open_loop(grid, *args) / (1 + open_loop(grid, *args)))
     low = np.flatnonzero(closed >= 1 / math.sqrt(2))
@@ -86,6 +92,17 @@ def jitter_parts(f, loop, ring_white, ring_flicker, pump_white, pump_flicker, pu
     kelvin = temp_c + 273.15
     resistor = 4 * BOLTZMANN * kelvin * r1 * to_vctrl * (gain / (2 * math.pi * f)) ** 2 * high
     return {"ring": integrate(f, ring), "pump": integrate(f, pump), "r1": integrate(f, resistor)}
+
+
+def cent_jitter(f, loop, noise_white, noise_flicker, cent_gain, rate, freq):
+    """rms time jitter (s) at the ring's edges from the centring integrator's input noise
+
+    vcen = -(gm / c) v_n / (s + w_u t) and the ring's phase error (cent_gain vcen / s) / (1 + l) together give
+    x = cent_gain (gm / c) v_n / (freq s^2 (1 + l (1 + w_u / s))); loop is that whole loop gain, centring in it;
+    flat between the centring unity gain and the pll's zero"""
+    s = 2j * math.pi * f
+    transfer = np.abs(cent_gain * rate / (freq * s**2 * (1 + loop))) ** 2
+    return integrate(f, (noise_white + noise_flicker / f) * transfer)
 
 
 def supply_jitter(loop_at, supply_gain, amplitude, rate):

@@ -57,13 +57,19 @@ class Span:
     def vz(self, t):
         return self.az + self.bz * t + sum(c * math.exp(r * t) for c, r in self.terms_z)
 
+    def integral(self, t):
+        """integral of v from 0 to t"""
+        return self.a * t + 0.5 * self.b * t * t + sum(c * math.expm1(r * t) / r for c, r in self.terms)
+
 
 class Loop:
-    """the pll edge by edge: pfd with its reset delay, pump, exact filter, ring phase, /2 and /m"""
+    """the pll edge by edge: pfd with its reset delay, pump, exact filter, ring phase, /2 and /m, and the
+    centring integrator on the ring's vcen input"""
 
-    def __init__(self, params, m, band, code, vctrl, seed=0, noise=False):
+    def __init__(self, params, m, band, code, vctrl, seed=0, noise=False, cent_offset=0.0):
         self.params = params
         self.curves = [Curve(params.ring_volts, row) if row else None for row in params.ring_freq]
+        self.cent_curves = [Curve(params.cent_volts, row) if row else None for row in params.cent_freq or [[]] * 8]
         self.filter = Filter(params.r1, params.c1, params.c2)
         if noise and params.noise is None:
             raise ParamError(f"noise figures are missing from the {params.corner} parameters")
@@ -77,6 +83,14 @@ class Loop:
         self.pd = False
         self.freq_scale = 1.0
         self.ripple = None
+        self.cen_en = False
+
+        self.cent_offset = float(cent_offset)
+        self._vcen = params.vpre_mid
+        self._shift = 0.0
+        self._area = 0.0
+        self._span_time = 0.0
+        self.cent_flicker = np.zeros(FLICKER_CORNERS.size)
 
         self._v = float(vctrl)
         self._vz = float(vctrl)
@@ -105,6 +119,10 @@ class Loop:
     def vctrl(self):
         return self._v
 
+    @property
+    def vcen(self):
+        return self._vcen
+
     def _check_controls(self):
         if self.m not in (13, 14, 15, 16):
             raise ValueError(f"m must be 13 to 16, not {self.m}")
@@ -116,6 +134,8 @@ class Loop:
             raise ValueError(f"preset must be None, lo, mid or hi, not {self.preset!r}")
         if not self.freq_scale > 0:
             raise ValueError(f"freq_scale must be positive, not {self.freq_scale}")
+        if self.cen_en and self.cent_curves[int(self.band)] is None:
+            self.params.cent_row(int(self.band))
 
     def _controls(self):
         for name in ("m", "band", "code"):
@@ -124,7 +144,7 @@ class Loop:
                 raise ValueError(f"{name} must be a whole number, not {value!r}")
         return dict(m=int(self.m), band=int(self.band), code=int(self.code), pfd_reset=bool(self.pfd_reset),
                     div_reset=bool(self.div_reset), preset=self.preset, pd=bool(self.pd),
-                    freq_scale=float(self.freq_scale), ripple=self.ripple)
+                    freq_scale=float(self.freq_scale), ripple=self.ripple, cen_en=bool(self.cen_en))
 
     # ring
 
@@ -133,7 +153,7 @@ class Loop:
         if on["pd"]:
             return np.zeros_like(np.asarray(v, float))
         v = np.clip(v, 0.0, self.params.vdd)
-        f = self.curves[on["band"]].freq(v) * on["freq_scale"]
+        f = (self.curves[on["band"]].freq(v) + self._shift) * on["freq_scale"]
         if on["ripple"] is not None:
             if self.params.noise is None:
                 raise ParamError(f"supply sensitivity is missing from the {self.params.corner} parameters")
@@ -233,6 +253,8 @@ class Loop:
                 at, cycles = None, self._integral(span, self.t, 0.0, duration)
             if at is not None:
                 duration = at
+            self._area += span.integral(duration)
+            self._span_time += duration
             self._v, self._vz = float(span.v(duration)), span.vz(duration)
             self._v = min(max(self._v, 0.0), p.vdd)
             self._vz = min(max(self._vz, 0.0), p.vdd)
@@ -258,8 +280,41 @@ class Loop:
                     self.phase_error = edge - min(self.refs, key=lambda r: abs(edge - r))
                 self._pfd_edge(edge, "fb")
 
+    def _centre(self, was, controls):
+        """vcen over the cycle just ended; the centring is far slower than the pll (its unity gain 65 times
+        or more below the crossover), so one update a reference cycle from the cycle's mean vctrl is enough"""
+        p = self.params
+        if not controls["cen_en"]:
+            self._vcen = p.vpre_mid
+        elif was["cen_en"] and self._span_time > 0:
+            c = p.cent
+            error = self._area / self._span_time - p.vpre_mid - self.cent_offset
+            if self.noise:
+                error += self._cent_noise(self._span_time)
+            self._vcen += c["gm"] / c["c"] * error * self._span_time
+            self._vcen = min(max(self._vcen, c["swing_lo"]), c["swing_hi"])
+        self._area = self._span_time = 0.0
+        band = controls["band"]
+        if self._vcen == p.vpre_mid:
+            self._shift = 0.0
+        else:
+            curve = self.cent_curves[band]
+            if curve is None:
+                p.cent_row(band)
+            self._shift = float(curve.freq(self._vcen) - curve.freq(p.vpre_mid))
+
+    def _cent_noise(self, span):
+        """the integrator's input noise averaged over the span: white, and flicker as one process a decade"""
+        c = self.params.cent
+        variance = c["noise_flicker"] * math.log(10.0) * np.ones(FLICKER_CORNERS.size)
+        decay = np.exp(-2 * math.pi * FLICKER_CORNERS * span)
+        self.cent_flicker = (self.cent_flicker * decay
+                             + self.rng.normal(0.0, 1.0, FLICKER_CORNERS.size) * np.sqrt(variance * (1 - decay**2)))
+        return float(self.cent_flicker.sum()) + self.rng.normal(0.0, math.sqrt(c["noise_white"] / (2 * span)))
+
     def _apply(self, controls):
         was, self._on = self._on, controls
+        self._centre(was, controls)
         # the logic releases the pfd just after a reference edge, so the pfd misses that edge
         self.missed = self.t_start or (was["pfd_reset"] and not controls["pfd_reset"])
         self.t_start = False
@@ -304,7 +359,8 @@ class Loop:
             raise ValueError(f"reference edge at {t_ref} before the model's time {self.t}")
 
         self.edges = []
-        keep = {k: v for k, v in self.__dict__.items() if k not in ("params", "curves", "filter", "rng", "_snapshot")}
+        keep = {k: v for k, v in self.__dict__.items()
+                if k not in ("params", "curves", "cent_curves", "filter", "rng", "_snapshot")}
         self._snapshot = (copy.deepcopy(keep), copy.deepcopy(self.rng.bit_generator.state),
                           dict(controls=controls, t_ref=t_ref))
         self._advance(t_ref)

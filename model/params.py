@@ -54,6 +54,17 @@ NOISE_RANGES = {
     "noise_vctrl": (0.0, 1.0, "V"),
 }
 
+CENT_RANGES = {
+    "gm": (1e-10, 1e-4, "S"),
+    "c": (1e-14, 1e-9, "F"),
+    "offset": (-0.2, 0.2, "V"),
+    "offset_sigma": (0.0, 0.2, "V"),
+    "noise_white": (0.0, 1e-10, "V^2/Hz"),
+    "noise_flicker": (0.0, 1e-6, "V^2"),
+    "swing_lo": (0.0, 1.0, "V"),
+    "swing_hi": (0.0, 1.0, "V"),
+}
+
 
 @dataclass
 class Params:
@@ -83,6 +94,10 @@ class Params:
     ring_other: dict = field(default_factory=dict)
     quad: dict | None = None
     noise: dict | None = None
+    cent: dict | None = None
+    cent_volts: list = field(default_factory=list)
+    cent_freq: list = field(default_factory=list)
+    cent_other: dict = field(default_factory=dict)
 
     def preset_volts(self, name):
         return {"lo": self.vpre_lo, "mid": self.vpre_mid, "hi": self.vpre_hi}[name]
@@ -93,6 +108,22 @@ class Params:
 
     def measured_bands(self):
         return [band for band, row in enumerate(self.ring_freq) if row]
+
+    def cent_row(self, band, temp=None):
+        """ring frequency over vcen at vctrl = vpre_mid, at the corner's temperature or a measured end"""
+        if self.cent is None:
+            raise ParamError(f"centring figures are missing from the {self.corner} parameters")
+        rows = self.cent_freq if temp is None or temp == self.temp else self.cent_other.get(float(temp))
+        if rows is None or not rows[band]:
+            raise ParamError(f"cent_ring band {band} at {self.temp if temp is None else temp:g} C was not measured "
+                             f"in the {self.corner} parameters")
+        return rows[band]
+
+    def cent_gain(self, band, temp=None):
+        """d f / d vcen at vctrl = vcen = vpre_mid, Hz/V"""
+        from model.tuning import Curve
+        curve = Curve(self.cent_volts, self.cent_row(band, temp))
+        return float(curve.freq(self.vpre_mid) * curve.gain(self.vpre_mid))
 
 
 def _number(table, name, ranges, where):
@@ -177,6 +208,16 @@ def check(params):
     if params.noise is not None:
         for name in NOISE_RANGES:
             _number(params.noise, name, NOISE_RANGES, "noise.")
+    if params.cent is not None:
+        for name in CENT_RANGES:
+            _number(params.cent, name, CENT_RANGES, "cent.")
+        if not params.cent["swing_lo"] < params.vpre_mid < params.cent["swing_hi"] <= params.vdd:
+            raise ParamError("cent.swing_lo, vpre_mid, cent.swing_hi are not ordered below vdd")
+        _table(params.cent_volts, params.cent_freq, "cent_ring")
+        for temp, rows in params.cent_other.items():
+            _table(params.cent_volts, rows, f"cent_ring_other.{temp}")
+    elif params.cent_freq or params.cent_other:
+        raise ParamError("cent_ring is given without the cent figures")
     return params
 
 
@@ -211,7 +252,23 @@ def load(path):
         other[temp] = _table(values["ring_volts"], rows, f"ring_other.{key}")[1]
     values["ring_other"] = other
 
-    for group, ranges in (("quad", QUAD_RANGES), ("noise", NOISE_RANGES)):
+    cent_ring = data.get("cent_ring")
+    if cent_ring is not None:
+        if not isinstance(cent_ring, dict):
+            raise ParamError("cent_ring is not a table")
+        values["cent_volts"], values["cent_freq"] = _table(cent_ring.get("volts"), cent_ring.get("freq"), "cent_ring")
+        other = {}
+        for key, rows in data.get("cent_ring_other", {}).items():
+            try:
+                temp = float(key)
+            except ValueError:
+                raise ParamError(f"cent_ring_other.{key} is not a temperature") from None
+            other[temp] = _table(values["cent_volts"], rows, f"cent_ring_other.{key}")[1]
+        values["cent_other"] = other
+    elif "cent_ring_other" in data:
+        raise ParamError("cent_ring_other is given without cent_ring")
+
+    for group, ranges in (("quad", QUAD_RANGES), ("noise", NOISE_RANGES), ("cent", CENT_RANGES)):
         if group in data:
             if not isinstance(data[group], dict):
                 raise ParamError(f"{group} is not a table")
@@ -237,12 +294,12 @@ def dump(params, path, comment=""):
     for name, (low, high, unit) in RANGES.items():
         lines.append(f"{name} = {_toml_value(getattr(params, name))}" + (f"  # {unit}" if unit else ""))
     lines.append(f"icp = {_toml_value(params.icp)}  # A, codes 0 to 15")
-    for group in ("quad", "noise"):
+    for group, ranges in (("quad", QUAD_RANGES), ("noise", NOISE_RANGES), ("cent", CENT_RANGES)):
         values = getattr(params, group)
         if values is not None:
             lines += ["", f"[{group}]"]
-            ranges = QUAD_RANGES if group == "quad" else NOISE_RANGES
-            lines += [f"{name} = {_toml_value(values[name])}" for name in ranges]
+            lines += [f"{name} = {_toml_value(values[name])}" + (f"  # {ranges[name][2]}" if ranges[name][2] else "")
+                      for name in ranges]
     lines += ["", "[ring]", f"volts = {_toml_value(params.ring_volts)}", "freq = ["]
     lines += [f"  {_toml_value(row)}," for row in params.ring_freq]
     lines.append("]")
@@ -252,4 +309,14 @@ def dump(params, path, comment=""):
             lines.append(f'"{temp:g}" = [')
             lines += [f"  {_toml_value(row)}," for row in rows]
             lines.append("]")
+    if params.cent is not None:
+        lines += ["", "[cent_ring]", f"volts = {_toml_value(params.cent_volts)}", "freq = ["]
+        lines += [f"  {_toml_value(row)}," for row in params.cent_freq]
+        lines.append("]")
+        if params.cent_other:
+            lines += ["", "[cent_ring_other]"]
+            for temp, rows in sorted(params.cent_other.items()):
+                lines.append(f'"{temp:g}" = [')
+                lines += [f"  {_toml_value(row)}," for row in rows]
+                lines.append("]")
     Path(path).write_text("\n".join(lines) + "\n")

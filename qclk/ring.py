@@ -8,23 +8,38 @@ from qclk import bench, spice
 DECK = spice.ROOT / "benches" / "ring.sp"
 
 
-def deck_text(bands, millivolts):
-    """the ring deck with its band and voltage lists; both must rise, as the deck sizes each run from the last"""
+def deck_text(bands, millivolts, sweep="vctrl", vctrl=None, vcen=None):
+    """the ring deck with its band and voltage lists; both must rise, as the deck sizes each run from the last.
+    The voltages are vctrl's, or vcen's with sweep="vcen"; the other input is held at the level given (vcen at
+    the deck's vpre_mid and vctrl at 0.325 V when none is)"""
     bands = sorted({int(b) for b in bands})
     millivolts = sorted({int(v) for v in millivolts})
     if not bands or not millivolts or bands[0] < 0 or bands[-1] > 7:
         raise ValueError(f"bands {bands} and millivolts {millivolts}: bands 0 to 7 and at least one voltage wanted")
+    if sweep not in ("vctrl", "vcen"):
+        raise ValueError(f"sweep {sweep!r}: vctrl or vcen")
     text = DECK.read_text()
     text, count_b = re.subn(r"(?m)^(\s*foreach bb)( \d+)+$", lambda m: m.group(1) + "".join(f" {b}" for b in bands), text)
     text, count_v = re.subn(r"(?m)^(\s*foreach mv)( \d+)+$", lambda m: m.group(1) + "".join(f" {v}" for v in millivolts), text)
     if count_b != 1 or count_v != 1:
         raise spice.SimError(f"{DECK.name} must hold one band loop and one voltage loop")
+    if sweep == "vcen":
+        text, count = re.subn(r"(?m)^(\s*alter )vvc( dc = \$&vv)$", r"\1vce\2", text)
+        if count != 1:
+            raise spice.SimError(f"{DECK.name} must set vvc once in its voltage loop")
+    held = {}
+    if vctrl is not None:
+        held["vc0"] = f"{float(vctrl):.5g}"
+    if vcen is not None:
+        held["vcen0"] = f"{float(vcen):.5g}"
+    if held:
+        text = bench.set_params(text, **held)
     return text, bands, millivolts
 
 
-def points(corner, folder, bands, millivolts, temp=None, tag="ring"):
-    """ring frequency in hz for each band and control voltage, from the ring deck"""
-    text, bands, millivolts = deck_text(bands, millivolts)
+def points(corner, folder, bands, millivolts, temp=None, tag="ring", sweep="vctrl", vctrl=None, vcen=None):
+    """ring frequency in hz for each band and voltage (vctrl's, or vcen's with sweep="vcen"), from the ring deck"""
+    text, bands, millivolts = deck_text(bands, millivolts, sweep, vctrl, vcen)
     figures = spice.run(bench.compose_text(text, corner, temp), Path(folder), tag)
     table = {}
     for band in bands:

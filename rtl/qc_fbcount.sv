@@ -18,7 +18,7 @@ module qc_fbcount #(
     logic [WIDTH-1:0] value;
     value[WIDTH-1] = g[WIDTH-1];
     for (int i = WIDTH - 2; i >= 0; i--) value[i] = value[i+1] ^ g[i];
-    return value;
+    gray_to_binary = value;
   endfunction
 
   assign binary_next = binary + 1'b1;

@@ -23,7 +23,8 @@ module qc_logic (
   output logic [15:1] tq,
   output logic        swap,
   output logic        az,
-  output logic [3:0]  os
+  output logic [3:0]  os,
+  output logic        cen_en
 );
 
   localparam int WIDTH = 10;
@@ -87,7 +88,7 @@ module qc_logic (
   qc_seq #(.WIDTH(WIDTH)) seq (
     .refclk, .rst_n(rst_sync_n), .count, .locked, .restart,
     .force_band_en, .force_band, .force_pump_en, .force_pump, .cal_done,
-    .pd, .rst, .rstm, .b, .icp, .presel, .lock_en, .lock, .lock_lost, .cal_start, .cal_abort,
+    .pd, .rst, .rstm, .b, .icp, .presel, .lock_en, .lock, .lock_lost, .cen_en, .cal_start, .cal_abort,
     .track_en, .ready, .cal_error, .retried, .state_code, .band, .pump_code, .far_delta,
     .count_mid, .count_far
   );
@@ -101,7 +102,7 @@ module qc_logic (
 
   qc_regs regs (
     .refclk, .rst_n(rst_sync_n), .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
-    .lock, .cal_error, .trim_error, .ready, .lock_lost, .retried, .state_code, .band,
+    .lock, .cal_error, .trim_error, .ready, .lock_lost, .retried, .cen_en, .state_code, .band,
     .count_mid, .count_far, .pump_code, .far_delta, .code, .os_track, .code_normal, .code_swapped,
     .os_zero, .mode_applied, .mode, .hysteresis, .m, .restart, .force_band_en, .force_band,
     .force_pump_en, .force_pump, .force_trim_en, .force_trim

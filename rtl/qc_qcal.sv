@@ -45,17 +45,17 @@ module qc_qcal (
   function automatic logic [15:1] thermometer(input logic [3:0] value);
     logic [15:1] bits;
     for (int k = 1; k <= 15; k++) bits[k] = value >= 4'(k);
-    return bits;
+    thermometer = bits;
   endfunction
 
   function automatic logic [3:0] midpoint(input logic [3:0] low, input logic [3:0] high);
     logic [4:0] half;
     half = 5'((6'(low) + 6'(high) + 6'd2) >> 1);
-    return half > 5'd15 ? 4'd15 : 4'(half);
+    midpoint = half > 5'd15 ? 4'd15 : 4'(half);
   endfunction
 
   function automatic logic at_end(input logic [3:0] value);
-    return value == 4'd0 || value == 4'd15;
+    at_end = value == 4'd0 || value == 4'd15;
   endfunction
 
   state_t             state, state_n;

@@ -14,6 +14,7 @@ module qc_regs (
   input  logic        ready,
   input  logic        lock_lost,
   input  logic        retried,
+  input  logic        cen_en,
   input  logic [3:0]  state_code,
   input  logic [2:0]  band,
   input  logic [7:0]  count_mid,
@@ -58,7 +59,7 @@ module qc_regs (
     case (paddr)
       CONTROL: read_value = {18'd0, mode_applied, 6'd0, hysteresis, 2'd0, mode};
       DIVIDER: read_value = {27'd0, 5'd13 + 5'(m)};
-      STATUS:  read_value = {20'd0, state_code, 1'b0, retried, lost, bad_write, ready, trim_error, cal_error, lock};
+      STATUS:  read_value = {20'd0, state_code, cen_en, retried, lost, bad_write, ready, trim_error, cal_error, lock};
       BAND:    read_value = {8'd0, count_far, count_mid, 5'd0, band};
       PUMP:    read_value = {18'd0, far_delta, 4'd0, pump_code};
       TRIM:    read_value = {12'd0, os_zero, code_swapped, code_normal, os_track, code};

@@ -20,6 +20,7 @@ module qc_seq #(
   output logic             lock_en,
   output logic             lock,
   output logic             lock_lost,
+  output logic             cen_en,
   output logic             cal_start,
   output logic             cal_abort,
   output logic             track_en,
@@ -35,12 +36,14 @@ module qc_seq #(
 );
 
   // cycles of the 250 MHz reference
-  localparam int BIAS_CYCLES = 38;
+  localparam int BIAS_CYCLES = 64;    // vpre_mid up, and vcen behind it from 0 V
   localparam int BAND_SETTLE = 6;     // output flop, ring and three cycles of synchroniser
   localparam int PRESET_SETTLE = 32;  // the mid preset takes up to 123 ns at ss_hot
   localparam int WINDOW = 64;
   localparam int LOCK_TIMEOUT = 256;
   localparam int RELOCK_TIMEOUT = 256;
+  // vcen is tied back to vpre_mid once cen_en falls; no band window opens before it is there
+  localparam int CEN_SETTLE = 64;
 
   localparam logic [1:0] PRESET_NONE = 2'b00;
   localparam logic [1:0] PRESET_LO = 2'b01;
@@ -64,11 +67,11 @@ module qc_seq #(
 `include "qc_pump_table.svh"
 
   function automatic logic [WIDTH-1:0] distance(input logic [WIDTH-1:0] c);
-    return c >= WIDTH'(WINDOW) ? c - WIDTH'(WINDOW) : WIDTH'(WINDOW) - c;
+    distance = c >= WIDTH'(WINDOW) ? c - WIDTH'(WINDOW) : WIDTH'(WINDOW) - c;
   endfunction
 
   function automatic logic [7:0] saturate(input logic [WIDTH-1:0] c);
-    return c > WIDTH'(255) ? 8'd255 : c[7:0];
+    saturate = c > WIDTH'(255) ? 8'd255 : c[7:0];
   endfunction
 
   state_t           state;
@@ -88,6 +91,7 @@ module qc_seq #(
   logic             keep_neighbour;
   logic [WIDTH-1:0] chosen_count;
   logic             calibrated;
+  logic [6:0]       cen_wait;
 
   assign edges = count - start;
 
@@ -133,12 +137,15 @@ module qc_seq #(
       cal_error <= 1'b0;
       retried <= 1'b0;
       lock_lost <= 1'b0;
+      cen_en <= 1'b0;
+      cen_wait <= 7'(CEN_SETTLE - 1);
     end else begin
       cal_start <= 1'b0;
       cal_abort <= 1'b0;
       lock_lost <= 1'b0;
       if (timer != 9'd0) timer <= timer - 1'b1;
       if (timer == 9'(WINDOW)) start <= count;
+      if (cen_wait != 7'd0) cen_wait <= cen_wait - 1'b1;
 
       // a new M or a restart runs the search again from the mid preset
       if (restart && state != BIAS) begin
@@ -151,6 +158,8 @@ module qc_seq #(
         retried <= 1'b0;
         calibrated <= 1'b0;
         cal_abort <= 1'b1;
+        cen_en <= 1'b0;
+        if (cen_en) cen_wait <= 7'(CEN_SETTLE - 1);
       end else begin
         case (state)
 
@@ -165,7 +174,7 @@ module qc_seq #(
           end
 
           CENTRE: begin
-            if (timer == 9'd0) begin
+            if (timer == 9'd0 && cen_wait == 7'd0) begin
               step <= '0;
               result <= '0;
               if (force_band_en) begin
@@ -255,6 +264,7 @@ module qc_seq #(
             if (locked) begin
               state <= CALIBRATE;
               cal_start <= 1'b1;
+              cen_en <= 1'b1;
             end else if (timer == 9'd0) begin
               rst <= 1'b1;
               rstm <= 1'b1;
@@ -276,6 +286,8 @@ module qc_seq #(
             if (!locked) begin
               cal_abort <= 1'b1;
               lock_lost <= 1'b1;
+              cen_en <= 1'b0;
+              cen_wait <= 7'(CEN_SETTLE - 1);
               state <= RELOCK;
               timer <= 9'(RELOCK_TIMEOUT - 1);
             end else if (cal_done) begin
@@ -287,6 +299,8 @@ module qc_seq #(
           READY: begin
             if (!locked) begin
               lock_lost <= 1'b1;
+              cen_en <= 1'b0;
+              cen_wait <= 7'(CEN_SETTLE - 1);
               state <= RELOCK;
               timer <= 9'(RELOCK_TIMEOUT - 1);
             end
@@ -296,9 +310,11 @@ module qc_seq #(
           RELOCK: begin
             if (locked && calibrated) begin
               state <= READY;
+              cen_en <= 1'b1;
             end else if (locked) begin
               state <= CALIBRATE;
               cal_start <= 1'b1;
+              cen_en <= 1'b1;
             end else if (timer == 9'd0) begin
               state <= CENTRE;
               timer <= 9'(PRESET_SETTLE - 1);
@@ -311,6 +327,7 @@ module qc_seq #(
 
           // no lock is claimed until a restart
           FAILED: begin
+            cen_en <= 1'b0;
             rst <= 1'b1;
             rstm <= 1'b1;
             presel <= PRESET_MID;

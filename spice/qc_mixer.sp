@@ -1,4 +1,4 @@
-.subckt qc_mixer vdd vss in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vctrl b0 b1 b2 out
+.subckt qc_mixer vdd vss in t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 vctrl b0 b1 b2 vcen out
 * band bits
 Nb0p b0n b0 vdd vdd pmos_lvt l=20n nfin=1 $ static band bit
 Nb0n b0n b0 vss vss nmos_lvt l=20n nfin=1 $ static band bit
@@ -37,9 +37,11 @@ Cw_a a vss {cwire}
 Cw_e2s0 e2s0 vss {cwire}
 Cw_e2s1 e2s1 vss {cwire}
 Cw_e2s2 e2s2 vss {cwire}
-Nefix es vdd vss vss nmos_lvt l=40n nfin=2 $ ring tail over 32
-Neslvt es vctrl ec vss nmos_slvt l=40n nfin=5 $ ring tail over 32
-Nervt es vctrl ec vss nmos_rvt l=40n nfin=6 $ ring tail over 32
+Nefix es vdd vss vss nmos_lvt l=100n nfin=1 $ ring tail over 32
+Neslvt es vctrl ec vss nmos_slvt l=40n nfin=3 $ ring tail over 32
+Nervt es vctrl ec vss nmos_rvt l=40n nfin=4 $ ring tail over 32
+Necslvt es vcen ec vss nmos_slvt l=40n nfin=5 $ ring centring copy over 32, so the step follows the period
+Necrvt es vcen ec vss nmos_rvt l=40n nfin=6 $ ring centring copy over 32
 Neoff ec vdd vss vss nmos_lvt l=20n nfin=15 $ ring tail over 32
 Cw_es es vss {cwire}
 Cw_ec ec vss {cwire}
@@ -71,9 +73,11 @@ Cw_b b vss {cwire}
 Cw_l2s0 l2s0 vss {cwire}
 Cw_l2s1 l2s1 vss {cwire}
 Cw_l2s2 l2s2 vss {cwire}
-Nlfix ls vdd vss vss nmos_lvt l=40n nfin=2 $ ring tail over 32
-Nlslvt ls vctrl lc vss nmos_slvt l=40n nfin=5 $ ring tail over 32
-Nlrvt ls vctrl lc vss nmos_rvt l=40n nfin=6 $ ring tail over 32
+Nlfix ls vdd vss vss nmos_lvt l=100n nfin=1 $ ring tail over 32
+Nlslvt ls vctrl lc vss nmos_slvt l=40n nfin=3 $ ring tail over 32
+Nlrvt ls vctrl lc vss nmos_rvt l=40n nfin=4 $ ring tail over 32
+Nlcslvt ls vcen lc vss nmos_slvt l=40n nfin=5 $ ring centring copy over 32, so the step follows the period
+Nlcrvt ls vcen lc vss nmos_rvt l=40n nfin=6 $ ring centring copy over 32
 Nloff lc vdd vss vss nmos_lvt l=20n nfin=15 $ ring tail over 32
 Cw_ls ls vss {cwire}
 Cw_lc lc vss {cwire}

@@ -1,4 +1,4 @@
-.subckt qc_vco vdd vss vctrl b0 b1 b2 pd ck
+.subckt qc_vco vdd vss vctrl b0 b1 b2 pd ck vcen
 
 * power-down and band inversions
 Nen_p en pd vdd vdd pmos_lvt l=20n nfin=8 $ tail gates load it, sized for a quick start
@@ -20,10 +20,13 @@ Nn3 n1 n3 vs vss nmos_lvt l=40n nfin=256 $ as stage one
 Nstop n1 en vdd vdd pmos_lvt l=20n nfin=2 $ parks the ring high in power-down, where the open tail leaves no path to vss
 
 * tail
-Nfix vs en vss vss nmos_lvt l=40n nfin=72 $ fixed share of the tail, light starving
-Nslvt vs vctrl cs vss nmos_slvt l=40n nfin=160 $ low threshold, gain at the bottom of the window
-Nrvt vs vctrl cs vss nmos_rvt l=40n nfin=192 $ high threshold, gain at the top of the window
-Noff cs en vss vss nmos_lvt l=20n nfin=480 $ opens the control path in power-down, wide for a small drop
+* every tail device is a multiple of 32 fins, because qc_mixer's replica tails are these over 32
+Nfix vs en vss vss nmos_lvt l=100n nfin=32 $ small fixed share, long so its fall with heat offsets the rise of the others
+Nslvt vs vctrl cs vss nmos_slvt l=40n nfin=96 $ low threshold, gain at the bottom of the window
+Nrvt vs vctrl cs vss nmos_rvt l=40n nfin=128 $ high threshold, gain at the top of the window
+Ncslvt vs vcen cs vss nmos_slvt l=40n nfin=160 $ centring copy, most of the tail at vpre_mid so vcen reaches far both ways
+Ncrvt vs vcen cs vss nmos_rvt l=40n nfin=192 $ centring copy of nrvt, same share
+Noff cs en vss vss nmos_lvt l=20n nfin=480 $ opens the control and centring paths in power-down, wide for a small drop
 
 * load and bands
 * a band cap is switched in when its bit is low, so band 7 carries only the fixed load

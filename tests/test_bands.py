@@ -141,3 +141,13 @@ def test_ring_deck_without_loops(tmp_path, monkeypatch):
     monkeypatch.setattr(ring, "DECK", deck)
     with pytest.raises(Exception, match="band loop"):
         ring.deck_text([0], [150])
+
+
+def test_ring_deck_sweeps_vcen_with_vctrl_held():
+    text, _, _ = ring.deck_text([3], [190, 310], sweep="vcen", vctrl=0.3065, vcen=0.31)
+    assert "    alter vce dc = $&vv\n" in text and "alter vvc" not in text
+    assert ".param vc0=0.3065 vcen0=0.31\n" in text
+    text, _, _ = ring.deck_text([3], [190, 310], vcen=0.3065)
+    assert "    alter vvc dc = $&vv\n" in text and ".param vc0=0.325 vcen0=0.3065\n" in text
+    with pytest.raises(ValueError):
+        ring.deck_text([3], [190], sweep="vdd")

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path[:0] = [str(ROOT), str(ROOT / "benches" / "logic")]
 
-from expect import CaseError, counts, nearest_bands, thermometer  # noqa: E402
+from expect import CaseError, centring_tau, counts, nearest_bands, thermometer  # noqa: E402
+from model.params import ParamError  # noqa: E402
 
 
 def module(name):
@@ -65,6 +66,33 @@ def test_nearest_band_either_side():
 def test_nearest_band_slack_keeps_both_at_a_switch_point():
     switch = 2 / (1 + 1.12)
     assert nearest_bands(params(), 16, scale=switch, slack=0.5) == [3, 4]
+
+
+# centring time constant
+
+def centred(ratio):
+    """params() with a centring path whose gain is ratio times the ring's own at vpre_mid"""
+    found = params()
+    found.vpre_mid = 0.325
+    found.cent = dict(gm=2e-6, c=10e-12)
+    found.cent_gain = lambda band: ratio * 1.1 * 8e9 * 1.12 ** (band - 3)
+    return found
+
+
+def test_centring_tau_known_answer():
+    # C / (gm 0.4) for a gain 0.4 of the ring's, the same in every band
+    assert centring_tau(centred(0.4), 3) == pytest.approx(12.5e-6, rel=0.01)
+    assert centring_tau(centred(0.4), 6) == pytest.approx(12.5e-6, rel=0.01)
+    assert centring_tau(centred(0.8), 3) == pytest.approx(6.25e-6, rel=0.01)
+
+
+def test_centring_tau_refuses_missing_or_wrong_sign():
+    missing = params()
+    missing.cent, missing.corner = None, "tt"
+    with pytest.raises(ParamError):
+        centring_tau(missing, 3)
+    with pytest.raises(CaseError):
+        centring_tau(centred(-0.4), 3)
 
 
 # bench results

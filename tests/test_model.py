@@ -27,6 +27,16 @@ def synthetic(**changes):
     return Params(**values)
 
 
+def centred(**changes):
+    """synthetic, with a centring path whose gain at vpre_mid is 0.4 of the control's"""
+    cent_freq = [[7e9 * 1.12 ** (b - 3) * (0.6 + 0.4 * math.exp(1.1 * (v - 0.325))) for v in VOLTS] for b in range(8)]
+    values = dict(cent=dict(gm=50e-6, c=10e-12, offset=2e-3, offset_sigma=15e-3, noise_white=1e-14, noise_flicker=1e-12,
+                            swing_lo=0.1, swing_hi=0.6),
+                  cent_volts=list(VOLTS), cent_freq=cent_freq)
+    values.update(changes)
+    return synthetic(**values)
+
+
 # filter
 
 def test_filter_matches_closed_form():
@@ -154,6 +164,80 @@ def test_noise_draws_repeat_with_the_seed():
     assert 0 < np.std(a[1:] - quiet[1:]) < 5e-12
 
 
+@pytest.mark.parametrize("scale", [1.02, 0.98])
+def test_centring_returns_vctrl_to_mid(scale):
+    # locked at vpre_mid; the ring steps by scale, the pll moves vctrl at once, and the centring brings it
+    # back with tau = kv / (gm / c kc) = 1.1 / (5e6 * 0.44) = 0.5 us
+    p = centred()
+    assert p.cent_gain(3) == pytest.approx(0.44 * 7e9, rel=0.01)
+    loop = Loop(p, 14, 3, 8, 0.325)
+    loop.cen_en = True
+    assert loop.vcen == 0.325
+    volts = []
+    for k in range(560):
+        if k == 60:
+            loop.freq_scale = scale
+        loop.step(1e-9 + k * PERIOD)
+        volts.append((loop.vctrl, loop.vcen))
+    volts = np.array(volts)
+    t = (np.arange(volts.shape[0]) - 60) * PERIOD
+    # the pll moves vctrl against the step, then vcen takes the step over
+    moved = volts[60:110, 0] - 0.325
+    jump = moved[np.argmax(np.abs(moved))]
+    assert math.copysign(1, jump) == -math.copysign(1, scale - 1) and abs(jump) > 0.01
+    late = (t > 0.3e-6) & (t < 1.8e-6)
+    tau = -1 / np.polyfit(t[late], np.log(np.abs(volts[late, 0] - 0.325)), 1)[0]
+    assert tau == pytest.approx(0.5e-6, rel=0.2)
+    assert abs(volts[-1, 0] - 0.325) < 0.05 * abs(jump)
+    assert volts[-1, 1] - 0.325 == pytest.approx(-math.log(scale) / 0.44, rel=0.1)
+
+
+def test_centring_offset_and_release():
+    loop = Loop(centred(), 14, 3, 8, 0.325, cent_offset=0.02)
+    loop.cen_en = True
+    run(loop, 500)
+    # vctrl settles at vpre_mid plus the offset, vcen below mid to hold the frequency
+    assert loop.vctrl == pytest.approx(0.345, abs=2e-3)
+    assert loop.vcen < 0.325 - 0.03
+    loop.cen_en = False
+    loop.step(1e-9 + 500 * PERIOD)
+    assert loop.vcen == 0.325
+
+
+def test_centring_clips_at_its_swing():
+    loop = Loop(centred(cent=dict(centred().cent, swing_lo=0.3)), 14, 3, 8, 0.325)
+    loop.cen_en = True
+    loop.freq_scale = 1.05
+    run(loop, 400)
+    assert loop.vcen == 0.3
+    assert loop.vctrl < 0.31
+
+
+def test_centring_noise_repeats_with_the_seed():
+    noise = dict(ring_white=0.0, ring_flicker=0.0, pump_white=0.0, pump_flicker=0.0, pump_off_white=0.0,
+                 bias_white=0.0, bias_flicker=0.0, supply_gain=0.5, noise_band=3, noise_vctrl=0.325)
+    p = centred(noise=noise)
+    runs = []
+    for seed in (4, 4, 5):
+        loop = Loop(p, 14, 3, 8, 0.325, seed=seed, noise=True)
+        loop.cen_en = True
+        run(loop, 80)
+        runs.append(loop.vcen)
+    quiet = Loop(p, 14, 3, 8, 0.325)
+    quiet.cen_en = True
+    run(quiet, 80)
+    assert runs[0] == runs[1] and runs[0] != runs[2]
+    # white 1e-14 V^2/Hz over 80 cycles moves vcen by about (gm / c) sqrt(w t / 2) = 0.17 mV rms
+    assert 1e-6 < abs(runs[0] - quiet.vcen) < 2e-3
+
+
+def test_centring_without_figures_fails():
+    loop = Loop(synthetic(), 16, 3, 8, 0.3)
+    loop.cen_en = True
+    with pytest.raises(ParamError, match="centring"):
+        loop.step(1e-9)
+
+
 def test_noise_without_figures_fails():
     with pytest.raises(ParamError, match="noise"):
         Loop(synthetic(), 16, 3, 8, 0.3, noise=True)
@@ -216,6 +300,35 @@ def test_params_bad_figure_named(tmp_path, edit, name):
         load(path)
 
 
+def test_params_cent_round_trip(tmp_path):
+    path = tmp_path / "p.toml"
+    dump(centred(cent_other={125.0: centred().cent_freq}), path)
+    p = load(path)
+    assert p.cent["gm"] == 50e-6 and p.cent_volts == VOLTS and 125.0 in p.cent_other
+    assert p.cent_gain(3, 125.0) == pytest.approx(p.cent_gain(3))
+    with pytest.raises(ParamError, match="band 3 at -40"):
+        p.cent_row(3, -40.0)
+
+
+@pytest.mark.parametrize("edit, name", [
+    (lambda s: s.replace("gm = 5e-05", "g_m = 5e-05"), "cent.gm"),
+    (lambda s: s.replace("c = 1e-11", 'c = "ten"'), "cent.c"),
+    (lambda s: s.replace("offset_sigma = 0.015", "offset_sigma = -0.015"), "cent.offset_sigma"),
+    (lambda s: s.replace("noise_flicker = 1e-12", "noise_flicker = inf"), "cent.noise_flicker"),
+    (lambda s: s.replace("swing_hi = 0.6", "swing_hi = 0.3"), "swing"),
+    (lambda s: s.split("[cent_ring]")[0], "cent_ring"),
+    (lambda s: s.replace("[cent]", "[cent_figures]"), "cent"),
+])
+def test_params_bad_cent_figure_named(tmp_path, edit, name):
+    path = tmp_path / "p.toml"
+    dump(centred(), path)
+    text = path.read_text()
+    assert edit(text) != text
+    path.write_text(edit(text))
+    with pytest.raises(ParamError, match=name):
+        load(path)
+
+
 def test_params_garbled_or_missing(tmp_path):
     path = tmp_path / "p.toml"
     path.write_text("corner = tt\n[[[")
@@ -262,3 +375,5 @@ def test_committed_figures_load():
     assert p.corner == "tt" and p.measured_bands() == list(range(8))
     assert p.quad is not None and p.noise is not None
     assert 50e-6 < p.pump_current(8) < 150e-6
+    assert p.cent is not None and all(p.cent_freq) and p.cent["swing_lo"] < p.vpre_mid < p.cent["swing_hi"]
+    assert p.cent_gain(3) > 0

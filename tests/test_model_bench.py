@@ -310,3 +310,152 @@ def test_kick_shifts_bad_input():
         extract.kick_shifts(rises, np.array([2e-9, 2.1e-9]), 1.5e-9, period)
     with pytest.raises(MeasureError, match="no settled edge"):
         extract.kick_shifts(rises, np.array([2e-9, 2.5e-9, 9e-9]), 1.5e-9, period)
+
+
+# the centring integrator
+
+def integrator_sweeps(gm=400e-9, go=2e-9, sign=1.0):
+    """output current into vcen held, input 5 mV either side; go rises tenfold towards 0.1 V and 0.6 V"""
+    vcen = np.arange(0.05, 0.6501, 0.005)
+    conductance = go * (1 + np.exp((vcen - 0.6) / 0.02) + np.exp((0.1 - vcen) / 0.02))
+    mean = -np.concatenate([[0.0], np.cumsum(0.5 * (conductance[1:] + conductance[:-1]) * np.diff(vcen))])
+    return vcen, mean + sign * gm * 0.005, mean - sign * gm * 0.005
+
+
+def test_integrator_transfer_known():
+    vcen, plus, minus = integrator_sweeps()
+    got = extract.integrator_transfer(vcen, plus, minus, 0.01, 0.33)
+    assert got["gm"] == pytest.approx(400e-9, rel=1e-9)
+    assert got["gain"] == pytest.approx(200, rel=0.01)
+    # gain 100 where the added conductance equals go: 0.1 V and 0.6 V
+    assert got["swing_lo"] == pytest.approx(0.1, abs=0.004)
+    assert got["swing_hi"] == pytest.approx(0.6, abs=0.004)
+    assert got["gm_span"] == pytest.approx(1.0)
+    wider = extract.integrator_transfer(vcen, plus, minus, 0.01, 0.33, least_gain=50)
+    assert wider["swing_lo"] < got["swing_lo"] - 0.01 and wider["swing_hi"] > got["swing_hi"] + 0.01
+
+
+def test_integrator_transfer_bad_input():
+    vcen, plus, minus = integrator_sweeps(sign=-1.0)
+    with pytest.raises(MeasureError, match="falls"):
+        extract.integrator_transfer(vcen, plus, minus, 0.01, 0.33)
+    vcen, plus, minus = integrator_sweeps(go=10e-9)
+    with pytest.raises(MeasureError, match="under 100"):
+        extract.integrator_transfer(vcen, plus, minus, 0.01, 0.33)
+    vcen, plus, minus = integrator_sweeps()
+    plus[40] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        extract.integrator_transfer(vcen, plus, minus, 0.01, 0.33)
+    vcen, plus, minus = integrator_sweeps()
+    with pytest.raises(MeasureError):
+        extract.integrator_transfer(vcen[:3], plus[:3], minus[:3], 0.01, 0.06)
+    with pytest.raises(MeasureError, match="reference"):
+        extract.integrator_transfer(vcen, plus, minus, 0.01, 0.7)
+
+
+def test_zero_crossing():
+    x = np.linspace(0.2, 0.45, 251)
+    assert extract.zero_crossing(x, 3e-7 * (x - 0.3312)) == pytest.approx(0.3312, abs=1e-9)
+    with pytest.raises(MeasureError, match="falls"):
+        extract.zero_crossing(x, -3e-7 * (x - 0.3312))
+    with pytest.raises(MeasureError, match="0 zero"):
+        extract.zero_crossing(x, 3e-7 * (x + 0.1))
+    with pytest.raises(MeasureError, match="2 zero"):
+        extract.zero_crossing(x, (x - 0.25) * (x - 0.4))
+    with pytest.raises(MeasureError):
+        extract.zero_crossing(x, np.full(x.size, np.nan))
+
+
+def test_cent_jitter_flat_between_the_unity_gain_and_the_zero():
+    # open loop well above one: x = k_c (gm / c) v_n / (f_ring w^2 l), with l = a / s^2 flat in w^2 l
+    f = linear.noise_grid(1e4, 1e6, 2001)
+    s = 2j * math.pi * f
+    a = (2 * math.pi * 10e6) ** 2
+    loop = a / s**2
+    got = linear.cent_jitter(f, loop, 1e-14, 0.0, 2e9, 2e5, 8e9)
+    level = 2e9 * 2e5 / (8e9 * a)
+    assert got == pytest.approx(level * math.sqrt(1e-14 * (1e6 - 1e4)), rel=1e-3)
+    assert linear.cent_jitter(f, loop, 1e-14, 0.0, 4e9, 2e5, 8e9) == pytest.approx(2 * got, rel=1e-9)
+
+
+def test_centring_zero_in_the_margin():
+    icp = icp_for(10e6, 1.1)
+    bare = linear.margins(icp, R1, C1, C2, 1.1, F_REF)
+    with_cent = linear.margins(icp, R1, C1, C2, 1.1, F_REF, cent_ugf=30e3)
+    # a zero 300 times below the crossover costs atan(1/300) of the margin
+    assert bare["margin"] - with_cent["margin"] == pytest.approx(math.degrees(math.atan(30e3 / bare["crossover"])), rel=0.02)
+    assert with_cent["crossover"] == pytest.approx(bare["crossover"], rel=1e-3)
+
+
+# the sweep's lock points and gain
+
+class Stub:
+    """ring curves by temperature: 125 C runs 10 % slow at every control and vcen"""
+
+    def __init__(self, params):
+        from model.tuning import Curve
+        self.curves = {t: {b: Curve(params.ring_volts, [f * k for f in row]) for b, row in enumerate(params.ring_freq)}
+                       for t, k in ((25.0, 1.0), (125.0, 0.9))}
+        self.cents = {t: {b: Curve(params.cent_volts, [f * k for f in row]) for b, row in enumerate(params.cent_freq)}
+                      for t, k in ((25.0, 1.0), (125.0, 0.9))}
+
+    def __call__(self, temp, band):
+        return self.curves[temp][band]
+
+    def cent(self, temp, band):
+        return self.cents[temp][band]
+
+    def rate(self, temp):
+        return 20e3
+
+
+def centred_params(**cent):
+    from test_model import centred
+    p = centred()
+    p.cent.update(cent)
+    p.extra = dict(spread={0.8: 1.0, 1.0: 1.0, 1.2: 1.0})
+    return p
+
+
+def test_lock_points_known():
+    bench = bench_module()
+    p = centred_params()
+    points = bench.lock_points(p, Stub(p), [25.0, 125.0], 28, 25.0, 3)
+    first = points[0]
+    # band 3 is 7 GHz at vpre_mid: calibration leaves vctrl there
+    assert (first["kind"], first["vctrl"]) == ("uncentred", pytest.approx(0.325, abs=1e-6))
+    hot = [q for q in points if q["t_run"] == 125.0 and q["k"] == 0][0]
+    assert hot["kind"] == "centred" and hot["vctrl"] == pytest.approx(0.327)
+    # vcen makes up 10 %: 0.4 (exp(1.1 (vcen - 0.325)) - 1) 0.9 = 1 - 0.9 exp(1.1 * 0.002)
+    need = 0.325 + math.log(1 + (1 - 0.9 * math.exp(1.1 * 0.002)) / 0.36) / 1.1
+    assert hot["vcen"] == pytest.approx(need, abs=2e-3)
+    cold = [q for q in points if q["t_run"] == 25.0 and q["k"] == 3][0]
+    assert cold["vctrl"] == pytest.approx(0.325 + 0.002 + 0.045) and cold["vcen"] < 0.325
+
+
+def test_lock_points_at_the_end_of_the_swing():
+    bench = bench_module()
+    p = centred_params(swing_hi=0.35)
+    hot = [q for q in bench.lock_points(p, Stub(p), [25.0, 125.0], 28, 25.0, 3) if q["t_run"] == 125.0]
+    assert all(q["kind"] == "end" and q["vcen"] == 0.35 and q["need"] > 0.35 for q in hot)
+    # the ring meets the target with vctrl above vpre_mid: 0.9 (exp(1.1 (v - 0.325)) + 0.4 (exp(1.1 * 0.025) - 1)) = 1
+    volts = 0.325 + math.log(1 / 0.9 - 0.4 * (math.exp(1.1 * 0.025) - 1)) / 1.1
+    assert hot[0]["vctrl"] == pytest.approx(volts, abs=1e-3)
+
+
+def test_sweep_gain_on_a_known_curve():
+    bench = bench_module()
+    p = centred_params()
+    cases, outside, failed, points = bench.sweep(p, Stub(p), [25.0, 125.0])
+    assert cases and not failed
+    for case in cases:
+        target = case["n"] * 250e6
+        scale = 0.9 if case["t_run"] == 125.0 else 1.0
+        band_freq = 7e9 * 1.12 ** (case["band"] - 3) * scale * math.exp(1.1 * (case["vctrl"] - 0.325))
+        # d f / d vctrl over the target, not the relative slope of the band's own curve
+        assert case["gain"] == pytest.approx(1.1 * band_freq / target, rel=2e-3)
+        if case["kind"] == "end":
+            assert case["cent_ugf"] == 0.0
+        else:
+            slope = 0.4 * 1.1 * 7e9 * 1.12 ** (case["band"] - 3) * scale * math.exp(1.1 * (case["vcen"] - 0.325))
+            assert case["cent_ugf"] == pytest.approx(20e3 * slope / (1.1 * band_freq), rel=0.02)

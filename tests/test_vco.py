@@ -185,3 +185,59 @@ def test_leave_out_error():
     shelf[0, 300] *= 1.02
     _, error = vco.curves_at(shelf, grid, nbands=1)
     assert 0.015 < error < 0.03
+
+
+def test_reach_known():
+    up, down = vco.reach([6e9, 3e9], [8e9, 4e9], [10e9, 4.4e9])
+    assert up == pytest.approx([25.0, 10.0])
+    assert down == pytest.approx([25.0, 25.0])
+
+
+@pytest.mark.parametrize("low, mid, high", [([8e9], [8e9], [9e9]), ([7e9], [8e9], [7.9e9]), ([7e9], [8e9], [np.nan]),
+                                            ([7e9, 1e9], [8e9], [9e9]), ([], [], [])])
+def test_reach_bad_input(low, mid, high):
+    with pytest.raises(ValueError):
+        vco.reach(low, mid, high)
+
+
+def test_half_steps_take_the_larger_side():
+    # steps of 10 % and 30 %: the middle band takes half the larger, the ends their only one
+    assert vco.half_steps([10.0, 11.0, 14.3]) == pytest.approx([5.0, 15.0, 15.0])
+    assert vco.half_steps([10.0, 13.0, 14.3]) == pytest.approx([15.0, 15.0, 5.0])
+
+
+@pytest.mark.parametrize("mid", [[10.0], [10.0, 10.0], [11.0, 10.0], [10.0, np.inf]])
+def test_half_steps_bad_input(mid):
+    with pytest.raises(ValueError):
+        vco.half_steps(mid)
+
+
+@pytest.mark.parametrize("cold, hot", [(11.0, 10.0), (10.0, 11.0)])
+def test_centring_need_drift_direction(cold, hot):
+    # one band pair, ring 10 % slower at one end: the up need carries the drift at the slower end, the down
+    # need at the faster end, each on top of half the 20 % step, one count and the offset times the gain
+    mids = {-40: [cold, 1.2 * cold], 125: [hot, 1.2 * hot]}
+    gains = {-40: [1.0, 1.0], 125: [2.0, 2.0]}
+    need = vco.centring_need(mids, gains, offset=0.05, count=0.01)
+    slow, fast = (125, -40) if cold > hot else (-40, 125)
+    rest = {-40: 10 + 1 + 5, 125: 10 + 1 + 10}
+    assert need[slow][0] == pytest.approx([10 + rest[slow]] * 2)
+    assert need[slow][1] == pytest.approx([rest[slow]] * 2)
+    assert need[fast][0] == pytest.approx([rest[fast]] * 2)
+    assert need[fast][1] == pytest.approx([100 / 11 + rest[fast]] * 2)
+
+
+def test_centring_need_bad_input():
+    with pytest.raises(ValueError):
+        vco.centring_need({25: [1.0, 2.0]}, {125: [1.0, 1.0]})
+    with pytest.raises(ValueError):
+        vco.centring_need({25: [1.0, 2.0]}, {25: [1.0, 0.0]})
+    with pytest.raises(ValueError):
+        vco.centring_need({25: [1.0, 2.0]}, {25: [1.0]})
+
+
+def test_target_need_both_sides():
+    assert vco.target_need(8e9, 1.0, 8.8e9, offset=0.04) == pytest.approx((14.0, 4.0))
+    assert vco.target_need(8e9, 1.0, 6e9, offset=0.04) == pytest.approx((4.0, 29.0))
+    with pytest.raises(ValueError):
+        vco.target_need(0.0, 1.0, 6e9)

@@ -5,7 +5,7 @@ import traceback
 import cocotb
 import numpy as np
 
-from expect import WINDOW, CaseError, check, counts, nearest_bands
+from expect import WINDOW, CaseError, centring_tau, check, counts, nearest_bands
 from harness import (BAND, BYPASS, CONTROL, DIVIDER, FORCE, HOLD, LOCK_LIMIT_S, PUMP, STATES, STATUS, TRACK, TRIM,
                      Harness, record)
 from model.params import load
@@ -14,6 +14,15 @@ from model.tuning import Curve
 
 READY_LIMIT = 400
 TRACK_CYCLES = 240
+# temperature ramps run over this many centring time constants, then hold at the far end
+RAMP_TAUS = 4
+HOLD_TAUS = 2
+# one band-window count (1.6 %) at the ring's gain about vpre_mid
+NEAR_MID = 0.010
+# vctrl above vpre_mid once the ring needs more than vcen's reach
+PAST_REACH = 0.05
+# reference cycles from cen_en falling to the next band window, for vcen to return to vpre_mid
+CEN_WAIT = 64
 FAILED = STATES.index("failed")
 CALIBRATE = STATES.index("calibrate")
 SEARCH = STATES.index("search")
@@ -345,12 +354,18 @@ async def register_writes(tb, figures):
     row = await h.until(lambda r: r["lock"], lock_cycles(h), "lock")
     check(row["b"] in nearest_bands(params, 16), f"band {row['b']} after bad writes")
 
-    # a good write of M runs the search again
+    # a good write of M runs the search again, its first window after vcen's wait
+    await h.cycles(2)
+    check(h.row["cen_en"], "cen_en low in lock")
     await h.write(DIVIDER, 13)
+    release = h.now_ps
+    await h.until(lambda r: not r["cen_en"], 20, "restart")
+    fall = h.cen_falls[-1]
     check(await h.read(DIVIDER) == 13, "M not written")
     h.m = 13
-    release = h.now_ps
-    await h.until(lambda r: not r["lock"], 20, "restart")
+    row = await h.until(lambda r: r["window"], 200, "band window after the restart")
+    figures["wait_cycles"] = row["cycle"] - fall
+    check(row["cycle"] - fall >= CEN_WAIT, f"band window {row['cycle'] - fall} cycles after cen_en fell")
     row = await h.until(lambda r: r["lock"], lock_cycles(h), "lock at the new M")
     figures.update(relock_us=round((h.now_ps - release) * 1e-6, 3), band=row["b"])
     check(row["m"] == 0, "m code not 0 for M = 13")
@@ -379,54 +394,81 @@ class Drift:
         return self.extra * float(np.interp(temp, self.temps, ratios))
 
 
+def ramp_cycles(h, band, taus):
+    """reference cycles for a span of centring time constants"""
+    tau = centring_tau(h.params, band)
+    return round(taus * tau * h.params.f_ref), tau
+
+
+def watch(h):
+    """cycles that lose lock, leave the window or drop cen_en from here on"""
+    seen = dict(drops=[], outside=[], cen_low=[])
+    h.hooks.append(lambda h, r: seen["drops"].append(r["cycle"]) if not r["lock"] else None)
+    h.hooks.append(lambda h, r: seen["outside"].append(r["cycle"]) if r["lo"] or r["hi"] else None)
+    h.hooks.append(lambda h, r: seen["cen_low"].append(r["cycle"]) if not r["cen_en"] else None)
+    return seen
+
+
+def held(seen, what):
+    for name, text in (("drops", "lock dropped"), ("outside", "vctrl left the window"),
+                       ("cen_low", "cen_en low")):
+        check(not seen[name], f"{what}: {text} at cycles {seen[name][:3]} ({len(seen[name])} cycles)")
+
+
 async def drift(tb, figures, start, end):
     params = parameters()
     check(len(params.ring_other) >= 2, "ring curves at the temperature ends are missing from the parameters")
     m = 16
     start, end = (min(params.ring_other), max(params.ring_other))[::1 if start == "cold" else -1]
     mids = counts(params, m, params.vpre_mid)
-    slower = end > start
-    cycles = 1500
 
     # worst-placed lock point: the target at a switch point, on the side the drift pushes, at the
-    # pair of bands whose curves take it furthest at the far end
+    # pair of bands whose curves take it furthest from vpre_mid at the far end without centring
     placements = []
     for band in range(7):
         if not all(params.ring_other[t][b] for t in (start, end) for b in (band, band + 1)):
             continue
-        ratio = [Curve(params.ring_volts, params.ring_other[start][b]).freq(params.vpre_mid)
-                 / Curve(params.ring_volts, params.ring_freq[b]).freq(params.vpre_mid) for b in (band, band + 1)]
-        low, high = mids[band] * ratio[0], mids[band + 1] * ratio[1]
+        at = {t: [Curve(params.ring_volts, params.ring_other[t][b]).freq(params.vpre_mid)
+                  / Curve(params.ring_volts, params.ring_freq[b]).freq(params.vpre_mid) for b in (band, band + 1)]
+              for t in (start, end)}
+        slower = at[end][0] < at[start][0]
+        low, high = mids[band] * at[start][0], mids[band + 1] * at[start][1]
         chosen = band if slower else band + 1
         extra = (2 * WINDOW + (2.5 if slower else -2.5)) / (low + high)
-        scale = Drift(params, chosen, start, end, cycles, extra)
+        scale = Drift(params, chosen, start, end, 1, extra)
         target = 2 * m * params.f_ref / extra
         placements.append((scale.curves[end].solve(target), scale.curves[start].solve(target), chosen, scale))
     check(placements, "no pair of bands has curves at both temperature ends")
-    volts_end, volts_start, chosen, scale = (max if slower else min)(placements, key=lambda p: p[0])
-    inside = params.vpre_lo < volts_end < params.vpre_hi
+    volts_end, volts_start, chosen, scale = max(placements, key=lambda p: abs(p[0] - params.vpre_mid))
     figures.update(band=chosen, start_c=start, end_c=end, vctrl_start=round(volts_start, 3),
-                   vctrl_end=round(volts_end, 3), inside=inside)
+                   vctrl_end_uncentred=round(volts_end, 3))
 
     h = Harness(tb, params, m)
     h.scale = scale
+    scale.cycles, tau = ramp_cycles(h, chosen, RAMP_TAUS)
+    figures.update(tau_us=round(tau * 1e6, 2), ramp_us=round(scale.cycles / params.f_ref * 1e6, 1))
     await h.start()
     row = await h.until(lambda r: r["lock"], lock_cycles(h), "lock")
     check(row["b"] == chosen, f"locked on band {row['b']}, the worst-placed point is on {chosen}")
     await h.until(lambda r: r["ready"], READY_LIMIT, "ready")
+    figures["vctrl_at_ready"] = round(h.row["vctrl"], 3)
 
-    # ramp, then hold at the far end
+    # ramp, then hold at the far end while the centring settles
     scale.begin = h.cycle
-    drops, claims = [], []
-    h.hooks.append(lambda h, r: drops.append(r["cycle"]) if not r["lock"] else None)
-    h.hooks.append(lambda h, r: claims.append(r["cycle"]) if r["lock"] and (r["lo"] or r["hi"]) else None)
-    await h.cycles(cycles + 300)
-    figures.update(lock_drops=len(drops), vctrl_final=round(h.row["vctrl"], 3))
-    if inside:
-        check(not drops, f"lock dropped at cycles {drops[:3]} with vctrl staying inside the window")
-    check(len(claims) <= 12, f"lock claimed for {len(claims)} cycles with vctrl outside the window")
-    await h.until(lambda r: r["ready"], 3 * lock_cycles(h), "ready at the far end")
-    await h.during(60, lambda r: r["lock"] and not r["lo"] and not r["hi"], "lock in the window")
+    seen = watch(h)
+    hold, _ = ramp_cycles(h, chosen, HOLD_TAUS)
+    furthest = []
+    h.hooks.append(lambda h, r: furthest.append(abs(r["vctrl"] - params.vpre_mid)))
+    await h.cycles(scale.cycles + hold)
+    figures.update(vctrl_worst_off_mid=round(max(furthest), 3), vctrl_final=round(h.row["vctrl"], 4),
+                   vcen_final=round(h.row["vcen"], 4), vpre_mid=round(params.vpre_mid, 4),
+                   cent_offset_mv=round(h.loop.cent_offset * 1e3, 2))
+    held(seen, "ramp")
+
+    # the integrator centres vctrl on vpre_mid plus its own offset
+    off = h.row["vctrl"] - params.vpre_mid - h.loop.cent_offset
+    check(abs(off) <= NEAR_MID, f"vctrl {off * 1e3:+.1f} mV from its centring point after {HOLD_TAUS} time "
+          f"constants at the far end")
 
 
 @case
@@ -437,6 +479,120 @@ async def drift_cold_to_hot(tb, figures):
 @case
 async def drift_hot_to_cold(tb, figures):
     await drift(tb, figures, "hot", "cold")
+
+
+def slew_limit(params):
+    """the most vcen can move in one reference cycle: the integrator's gm into C with the whole supply
+    across its input"""
+    return params.cent["gm"] / params.cent["c"] * params.vdd / params.f_ref
+
+
+@case
+async def modes_after_drift(tb, figures):
+    """lock at -40 C, ramp to 125 C, then TRACK, BYPASS, HOLD and TRACK by register writes while the
+    centring is still moving vcen"""
+    params = parameters()
+    check(len(params.ring_other) >= 2, "ring curves at the temperature ends are missing from the parameters")
+    m = 16
+    cold, hot = min(params.ring_other), max(params.ring_other)
+    mids = counts(params, m, params.vpre_mid)
+    measured = [b for b in range(8) if params.ring_other[cold][b] and params.ring_other[hot][b]]
+    at_cold = {b: mids[b] * Curve(params.ring_volts, params.ring_other[cold][b]).freq(params.vpre_mid)
+               / Curve(params.ring_volts, params.ring_freq[b]).freq(params.vpre_mid) for b in measured}
+    band = min(measured, key=lambda b: abs(at_cold[b] - WINDOW))
+    scale = Drift(params, band, cold, hot, 1, 1.0)
+    h = Harness(tb, params, m)
+    h.scale = scale
+    scale.cycles, tau = ramp_cycles(h, band, RAMP_TAUS)
+    figures.update(tau_us=round(tau * 1e6, 2), ramp_us=round(scale.cycles / params.f_ref * 1e6, 1))
+    await h.start()
+    status = await h.read(STATUS)
+    check(not status >> 7 & 1, f"status {status:#x}: cen_en before lock")
+    row = await h.until(lambda r: r["lock"], lock_cycles(h), "lock")
+    figures["band"] = row["b"]
+    await h.until(lambda r: r["ready"], READY_LIMIT, "ready")
+
+    limit = slew_limit(params)
+    steps = []
+    h.hooks.append(lambda h, r: steps.append(abs(r["vcen"] - h.previous["vcen"])))
+    seen = watch(h)
+    scale.begin = h.cycle
+    await h.cycles(scale.cycles)
+    figures["vcen_at_hot"] = round(h.row["vcen"], 4)
+    check(abs(h.row["vcen"] - params.vpre_mid) > 4 * limit, f"vcen {h.row['vcen']:.4f} V still at vpre_mid after the "
+          f"ramp, so a reset of it would not show")
+
+    # every mode in turn, each long enough for its codes to settle
+    codes = {}
+    for mode, name in ((TRACK, "track"), (BYPASS, "bypass"), (HOLD, "hold"), (TRACK, "track_again")):
+        await h.write(CONTROL, mode | 1 << 4)
+        await h.cycles(4)
+        check(h.row["mode_applied"] == mode, f"mode {name} not applied")
+        codes[name] = h.row["di"]
+        await h.cycles(TRACK_CYCLES // 2)
+        figures[f"vcen_{name}"] = round(h.row["vcen"], 4)
+    check(codes["bypass"] == 8, f"bypass drives code {codes['bypass']}")
+    status = await h.read(STATUS)
+    figures.update(vcen_step_max_mv=round(max(steps) * 1e3, 4), vcen_step_limit_mv=round(limit * 1e3, 4))
+    check(status >> 7 & 1 and status & 1, f"status {status:#x}: lock and cen_en expected")
+    check(max(steps) <= limit, f"vcen stepped {max(steps) * 1e3:.2f} mV in one cycle, over {limit * 1e3:.3f} mV")
+    held(seen, "modes after the ramp")
+
+
+@case
+async def relock_from_reach_end(tb, figures):
+    """the ring slows past the centring's reach: vcen rests at the top of its swing with vctrl still in
+    the window, then vctrl leaves it; the search must wait for vcen to return and choose the band for
+    the new speed"""
+    params = parameters()
+    m = 15
+    h = Harness(tb, params, m)
+    row = await locked_start(h, figures)
+    await h.until(lambda r: r["ready"], READY_LIMIT, "ready")
+    band = row["b"]
+    top = params.cent["swing_hi"]
+    cent = Curve(params.cent_volts, params.cent_row(band))
+    ring = Curve(params.ring_volts, params.ring_freq[band])
+    reach = float(cent.freq(top) - cent.freq(params.vpre_mid))
+    target = 2 * m * params.f_ref
+    beyond = target / (float(ring.freq(params.vpre_mid + PAST_REACH)) + reach)
+    end = 0.95 * target / (float(ring.freq(params.vpre_hi)) + reach)
+    cycles, tau = ramp_cycles(h, band, RAMP_TAUS)
+    figures.update(tau_us=round(tau * 1e6, 2), scale_beyond=round(beyond, 4), scale_end=round(end, 4),
+                   reach_pct=round(100 * reach / target, 1))
+    ramp = dict(begin=h.cycle, cycles=cycles, start=1.0, end=beyond)
+
+    def scale(h):
+        done = min((h.cycle - ramp["begin"]) / ramp["cycles"], 1.0)
+        return ramp["start"] + (ramp["end"] - ramp["start"]) * done
+
+    h.scale = scale
+
+    # just past the reach: vcen goes to the top of its swing and stays there in lock
+    seen = watch(h)
+    await h.until(lambda r: r["vcen"] >= top - 1e-3, cycles + 2 * ramp_cycles(h, band, HOLD_TAUS)[0],
+                  "vcen at the top of its swing")
+    await h.cycles(60)
+    figures.update(top_us=round((h.cycle - ramp["begin"]) / params.f_ref * 1e6, 2),
+                   vctrl_at_top=round(h.row["vctrl"], 4))
+    held(seen, "vcen at the top of its swing")
+
+    # further on, vctrl leaves the window and lock is lost
+    ramp.update(begin=h.cycle, cycles=ramp_cycles(h, band, 1)[0], start=beyond, end=end)
+    await h.until(lambda r: not r["cen_en"], 3 * ramp["cycles"], "loss of lock")
+    fall = h.cen_falls[-1]
+    figures["vcen_at_loss"] = round(h.previous["vcen"], 4)
+    check(h.previous["vcen"] >= top - 1e-3, f"vcen {h.previous['vcen']:.4f} V off the top of its swing at the loss")
+    row = await h.until(lambda r: r["window"], 3 * lock_cycles(h), "band window after the loss")
+    figures["wait_cycles"] = row["cycle"] - fall
+    check(row["cycle"] - fall >= CEN_WAIT, f"band window {row['cycle'] - fall} cycles after cen_en fell")
+    check(abs(row["vcen"] - params.vpre_mid) <= 0.005, f"vcen {row['vcen']:.4f} V at the first band window")
+    row = await h.until(lambda r: r["lock"], 3 * lock_cycles(h), "relock")
+    figures.update(relock_us=round((row["cycle"] - fall) / params.f_ref * 1e6, 3), band=row["b"], first_band=band)
+    expected = nearest_bands(params, m, end)
+    check(row["b"] in expected, f"relocked on band {row['b']}, nearest at vpre_mid: {expected}")
+    await h.until(lambda r: r["ready"], READY_LIMIT, "ready")
+    await h.during(60, lambda r: r["lock"] and r["cen_en"] and not r["lo"] and not r["hi"], "lock in the window")
 
 
 @cocotb.test(timeout_time=100, timeout_unit="us")

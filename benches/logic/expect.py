@@ -1,3 +1,4 @@
+from model.params import ParamError
 from model.tuning import Curve
 
 WINDOW = 64
@@ -31,3 +32,15 @@ def nearest_bands(params, m, scale=1.0, slack=2.0):
     """bands whose count at vpre_mid lies within slack counts of the best one's distance from the target"""
     distance = [abs(c - WINDOW) for c in counts(params, m, params.vpre_mid, scale)]
     return [b for b, d in enumerate(distance) if d <= min(distance) + slack]
+
+
+def centring_tau(params, band):
+    """time constant of the centring loop in one band: the pll holds the ring at its target, so vcen
+    moves vctrl by its gain over the ring's own, and C over gm times that ratio is left"""
+    if params.cent is None:
+        raise ParamError(f"centring figures are missing from the {params.corner} parameters")
+    curve = Curve(params.ring_volts, params.ring_freq[band])
+    slope = float(curve.freq(params.vpre_mid) * curve.gain(params.vpre_mid))
+    ratio = params.cent_gain(band) / slope
+    check(ratio > 0, f"centring gain {ratio:.3g} of the ring's in band {band} is not positive")
+    return params.cent["c"] / (params.cent["gm"] * ratio)

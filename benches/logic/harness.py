@@ -7,7 +7,7 @@ import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, ReadOnly, RisingEdge, Timer
 
-from expect import CaseError, check, thermometer
+from expect import WINDOW, CaseError, check, thermometer
 from model.loop import Loop
 from model.quad import Quad
 
@@ -22,6 +22,7 @@ CONTROL, DIVIDER, STATUS, BAND, PUMP, TRIM, FORCE = 0x00, 0x04, 0x08, 0x0C, 0x10
 TRACK, HOLD, BYPASS = 0, 1, 2
 STATES = ["bias", "centre", "search", "neighbour", "far", "park", "acquire", "calibrate", "ready",
           "relock", "failed"]
+SEARCH, NEIGHBOUR, FAR = (STATES.index(name) for name in ("search", "neighbour", "far"))
 
 
 def known(signal, name):
@@ -41,7 +42,9 @@ class Harness:
         self.params = params
         self.m = m
         self.period_ps = round(1e12 / params.f_ref)
-        self.loop = Loop(params, m, band=4, code=8, vctrl=params.vpre_mid, seed=seed)
+        # the integrator's own offset at the corner, no mismatch
+        offset = params.cent["offset"] if params.cent is not None else 0.0
+        self.loop = Loop(params, m, band=4, code=8, vctrl=params.vpre_mid, seed=seed, cent_offset=offset)
         self.quad = Quad(params, m, seed=seed, untrimmed_deg=untrimmed_deg, offset_mv=offset_mv) if quadrature else None
         self.rng = np.random.default_rng(seed + 7)
         self.scale = None
@@ -57,6 +60,8 @@ class Harness:
         self.tick = Event()
         self.failure = None
         self.row = {}
+        self.previous = {}
+        self.cen_falls = []
 
     # per reference cycle
 
@@ -93,7 +98,7 @@ class Harness:
 
     def _outputs(self):
         rtl = self.rtl
-        names = ("pd", "rst", "rstm", "b", "icp", "m", "presel", "ti", "tq", "swap", "az", "os")
+        names = ("pd", "rst", "rstm", "b", "icp", "m", "presel", "ti", "tq", "swap", "az", "os", "cen_en")
         out = {name: known(getattr(rtl, name), name) for name in names}
         out["di"] = thermometer(out["ti"], "ti")
         check(thermometer(out["tq"], "tq") == 15 - out["di"], f"tq {out['tq']:015b} is not the complement of ti")
@@ -109,6 +114,7 @@ class Harness:
         loop.code = out["icp"]
         loop.m = 13 + out["m"]
         loop.preset = PRESETS[out["presel"]]
+        loop.cen_en = bool(out["cen_en"])
         if self.scale is not None:
             loop.freq_scale = float(self.scale(self))
         edges = loop.step(now_ps * 1e-12)
@@ -140,14 +146,27 @@ class Harness:
                    lock=known(rtl.lock, "lock"), ready=known(rtl.ready, "ready"),
                    cal_error=known(rtl.cal_error, "cal_error"), trim_error=known(rtl.trim_error, "trim_error"),
                    code=known(rtl.code, "code"), mode_applied=known(rtl.mode_applied, "mode_applied"),
-                   vctrl=loop.vctrl, lo=loop.lo, hi=loop.hi, phase_error=loop.phase_error,
-                   freq_scale=loop.freq_scale)
+                   vctrl=loop.vctrl, vcen=loop.vcen, lo=loop.lo, hi=loop.hi, phase_error=loop.phase_error,
+                   freq_scale=loop.freq_scale, window=self._window_opens())
+
+        # cen_en follows the lock flag one cycle late; only a restart drops both on one edge
+        previous = self.row.get("lock", 0)
+        check(row["cen_en"] == previous or (not row["cen_en"] and not row["lock"]),
+              f"cen_en {row['cen_en']} at cycle {self.cycle} after lock {previous}, now lock {row['lock']}")
         if row["lock"] and self.lock_ps is None and self.release_ps is not None:
             self.lock_ps = now_ps
-        self.row = row
+        if self.row.get("cen_en") and not row["cen_en"]:
+            self.cen_falls.append(self.cycle)
+        self.previous, self.row = self.row, row
         for hook in list(self.hooks):
             hook(self, row)
         self.cycle += 1
+
+    def _window_opens(self):
+        """a band window's first count is taken on the next edge"""
+        seq = self.rtl.seq
+        return (known(seq.state, "state") in (SEARCH, NEIGHBOUR, FAR)
+                and known(seq.timer, "timer") == WINDOW)
 
     # case steps
 

@@ -27,6 +27,7 @@ module tb_qc_logic;
   wire         swap;
   wire         az;
   wire  [3:0]  os;
+  wire         cen_en;
   real         half_ns;
 
   // reference from the parameters' f_ref, no default

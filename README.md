@@ -44,7 +44,7 @@ Other targets:
 | target | what it runs |
 |---|---|
 | `make loop CORNER=ss_hot` | the loop bench at a corner (tt, ss_hot, ff_cold) |
-| `make bench BLOCK=vco CORNER=ff_cold` | one block bench: bias, cp, pfd, div2, divm, vco, mixer, obuf, qdet, comp, vmon, bands, power, loop |
+| `make bench BLOCK=vco CORNER=ff_cold` | one block bench: bias, cp, pfd, div2, divm, vco, cent, mixer, obuf, qdet, comp, vmon, bands, power, loop |
 | `make bench BLOCK=pfd CORNER=ss_hot AT=temp=-40,rscale=0.8,cscale=0.8` | a block bench at a crossing of the corners' ranges (doc/crossings.rst) |
 | `make model CORNER=tt` | the model bench: block figures measured at the corner, the model's rows |
 | `make logic` | the logic bench (cocotb on Icarus around the model) and the Icarus reset test |
