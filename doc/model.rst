@@ -44,9 +44,9 @@ The ring's second input, vcen, is driven by the centring integrator qc_cent. Wit
    \frac{dv_{cen}}{dt} = \frac{g_m}{C_{cen}} \left(\bar v_{ctrl} - v_{pre,mid} - v_{os}\right)
 
 with :math:`\bar v_{ctrl}` the mean of vctrl over the last reference cycle. vcen is updated once a
-reference cycle, which is exact enough because the centring loop's unity gain (at most 120 kHz over
-the sweep) is thousands of reference cycles long. vcen is clipped to the integrator's measured swing. With cen_en clear it is back at vpre_mid at
-the next reference edge. The ring's frequency is
+reference cycle, which is exact enough because the centring loop's unity gain (at most 60 kHz over
+the sweep) is thousands of reference cycles long. vcen is clipped to the integrator's measured
+swing. With cen_en clear it is back at vpre_mid at the next reference edge. The ring's frequency is
 
 .. math::
 
@@ -308,10 +308,12 @@ case.
 Results
 -------
 
-Model figures, from ``python3 benches/model.py --corner X`` (tt with ``--write-figures
-model/figures/tt.toml``, the quadrature figures taken from the mixer, qdet and comp benches' output of
-an earlier run of this tree), with block figures measured on the schematic in the same run, after
-qc_cent and the ring's vcen input were in place.
+Model figures, from the model bench of the CI run of commit ca813b8 (``signoff run
+signoff/qclk.toml``, which runs ``python3 benches/model.py`` at each corner), with block figures
+measured on the schematic in the same run, with qc_cent (C_cen 2 pF) and the ring's vcen input in
+place. ``model/figures/tt.toml`` was written by ``python3 benches/model.py --corner tt
+--write-figures model/figures/tt.toml`` on the same circuits, the quadrature figures taken from the
+mixer, qdet and comp benches' output of an earlier run of this tree.
 
 .. list-table::
    :header-rows: 1
@@ -328,39 +330,39 @@ qc_cent and the ring's vcen input were in place.
      - 2.340
      - at most 3.0
    * - bw_min_mhz
-     - 8.22
-     - 7.02
-     - 9.08
+     - 8.20
+     - 7.00
+     - 9.05
      - at least 10
    * - bw_max_mhz
      - 60.78
      - 59.46
-     - 55.45
+     - 55.43
      - at most 25
    * - pm_min_deg
-     - 39.33
-     - 31.63
-     - 46.67
+     - 39.36
+     - 31.65
+     - 46.95
      - at least 50
    * - rj_ps (estimate from device noise)
-     - 0.83
-     - 1.13
-     - 0.87
+     - 0.82
+     - 1.11
+     - 0.86
      - at most 4.0 (stretch 3.0)
    * - rj_ring_ps / rj_pump_ps / rj_r1_ps / rj_cent_ps
-     - 0.40 / 0.38 / 0.60 / 0.14
-     - 0.97 / 0.31 / 0.43 / 0.24
-     - 0.34 / 0.35 / 0.71 / 0.10
+     - 0.40 / 0.38 / 0.60 / 0.07
+     - 0.97 / 0.31 / 0.43 / 0.12
+     - 0.34 / 0.35 / 0.71 / 0.05
      -
    * - rj_bias_ps
-     - 0.0004
+     - 0.0003
      - 0.0008
      - 0.0002
      -
    * - supply_jitter_ps (rms), pp
-     - 60.0 / 169.6
-     - 181.4 / 513.1
-     - 51.4 / 145.4
+     - 60.0 / 169.8
+     - 181.3 / 512.7
+     - 51.5 / 145.6
      - reported
    * - loop gain spread over the sweep
      - 8.08
@@ -373,14 +375,14 @@ qc_cent and the ring's vcen input were in place.
      - 0.90 / 2.05
      -
    * - cent_ugf_khz_min / max
-     - 22.4 / 74.3
-     - 16.8 / 79.6
-     - 60.4 / 117.7
+     - 11.3 / 37.3
+     - 8.4 / 39.9
+     - 30.3 / 59.1
      - at most 30 (plan)
    * - cent_crossover_ratio_min
-     - 97.3
-     - 77.3
-     - 64.7
+     - 194.1
+     - 154.2
+     - 128.9
      - at least 300 (plan)
    * - sweep_vcen_at_end / sweep_outside_window
      - 0 / 0
@@ -388,9 +390,9 @@ qc_cent and the ring's vcen input were in place.
      - 0 / 0
      -
    * - cpu_min
-     - 8.15
-     - 5.51
-     - 9.26
+     - 9.72
+     - 7.13
+     - 10.52
      -
 
 The bandwidth rows and the margin miss at every corner. With the centring the loop no longer drifts
@@ -402,10 +404,11 @@ over the lock points, against 2.14:1 that the rows allow. The least margin is at
 at -3 sigma, calibrated cold and run hot) at ff_cold. No lock point leaves the presets' window, and
 no centred point needs vcen beyond the integrator's swing.
 
-The centring loop's unity gain is 17 to 118 kHz over the sweep, above the plan's 30 kHz, because the
-ring's vcen gain at vpre_mid is 1.4 to 1.7 times its vctrl gain. It stays 65 to 97 times below the
-loop's crossover rather than 300 times, and its zero is in every printed margin (at most about
-0.9 deg).
+The ring's vcen gain at vpre_mid is 1.4 to 1.7 times its vctrl gain, so the centring loop runs
+faster than gm / (2 pi C) alone. With C_cen at 1 pF its unity gain was 17 to 118 kHz, only 65 times
+below the crossover at ff_cold (model bench at each corner on that circuit). With 2 pF it is 8.4 to
+59.1 kHz over the sweep, above the plan's 30 kHz at ff_cold but at least 129 times below the loop's
+crossover, and its zero is in every printed margin (at most about 0.9 deg).
 
 The centring figures of qc_cent, measured by the model decks in the same runs:
 
@@ -424,14 +427,14 @@ The centring figures of qc_cent, measured by the model decks in the same runs:
      - 0.2413
      -
    * - cent_c_pf
-     - 1.006
-     - 1.205
-     - 0.806
+     - 2.006
+     - 2.405
+     - 1.606
      -
    * - cent_rate_khz (gm / 2 pi C)
-     - 29.6
-     - 19.0
-     - 47.6
+     - 14.8
+     - 9.5
+     - 23.9
      -
    * - cent_dc_gain
      - 371

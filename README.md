@@ -59,33 +59,33 @@ design review is in `doc/design_review.rst` and the failures met on the way in `
 
 ## Results
 
-Every row's figure from one `signoff run signoff/qclk.toml` of this tree (CI run of commit 9567756 in a fresh clone, empty HOME), schematic
-block figures in ngspice 45; the model rows are model figures on block figures measured in the same
-run at the same corner. The worst corner is given. Rows not met stand in `signoff/pending` with
-their best figures and reasons.
+Every row's figure from one `signoff run signoff/qclk.toml` of this tree (CI run of commit ca813b8
+in a fresh clone, empty HOME), schematic block figures in ngspice 45; the model rows are model
+figures on block figures measured in the same run at the same corner. The worst corner is given.
+Rows not met stand in `signoff/pending` with their figures and reasons.
 
 | row | limit | figure | corner | source | bench | status |
 |---|---|---|---|---|---|---|
-| range_low | at most 3.25 GHz | 2.994 GHz | ff_cold, -40 C | schematic | bands | met |
-| range_high | at least 4.0 GHz | 4.631 GHz | ss_hot, 125 C | schematic | bands | met |
-| band_overlap | at least 1.0 % | 8.30 % | ss_hot, 125 C | schematic | bands | met |
-| lock_time | at most 3.0 us | 2.236 us | every corner | model, the logic's sequence in Icarus | model | met |
-| bandwidth_low | at least 10 MHz | 7.07 MHz | ff_cold | model | model | pending (DR-28) |
-| bandwidth_high | at most 25 MHz | 45.21 MHz | ff_cold | model | model | pending (DR-28) |
-| phase_margin | at least 50 deg | 43.00 deg | ff_cold | model | model | pending (DR-28); met at tt |
-| random_jitter | at most 4.0 ps rms | 1.14 ps rms | ss_hot | model, estimate from device noise | model | met |
+| range_low | at most 3.25 GHz | 2.714 GHz | ff_cold, 125 C | schematic | bands | met |
+| range_high | at least 4.0 GHz | 4.311 GHz | ss_hot, 125 C | schematic | bands | met |
+| band_overlap | at least 1.0 % | 6.63 % | tt, 125 C | schematic | bands | met |
+| lock_time | at most 3.0 us | 2.340 us | every corner | model, the logic's sequence in Icarus | model | met |
+| bandwidth_low | at least 10 MHz | 7.00 MHz | ss_hot | model | model | pending (DR-28, DR-42) |
+| bandwidth_high | at most 25 MHz | 60.78 MHz | tt | model | model | pending (DR-28, DR-42) |
+| phase_margin | at least 50 deg | 31.65 deg | ss_hot | model | model | pending (DR-28, DR-42) |
+| random_jitter | at most 4.0 ps rms | 1.11 ps rms | ss_hot | model, estimate from device noise | model | met |
 | quadrature_error | at most 3.0 deg | none | | schematic | quad | pending: bench not built |
 | duty_cycle | at most 3.0 % | none | | schematic | duty | pending: bench not built |
 | reference_spur | at most -35 dBc | none | | schematic | spur | pending: bench not built |
-| power | at most 40 mW | 2.065 mW | tt | schematic | power | met |
+| power | at most 40 mW | 1.737 mW | tt | schematic | power | met |
 | lock_typical | lock_ok at least 1 | 1 | tt | schematic, two-run form | loop | met |
 | lock_every_corner | lock_ok at least 1 | 1 at each corner | tt, ss_hot, ff_cold | schematic, two-run form | loop | met |
-| model_agreement | at most 20 % | 3.14 % | ss_hot | model against schematic | loop | met |
-| logic_bench, logic_cases | 0 failures, at least 8 cases | 0 failures, 15 cases | | model, RTL in Icarus | logic | met |
+| model_agreement | at most 20 % | 6.51 % | ss_hot | model against schematic | loop | met |
+| logic_bench, logic_cases | 0 failures, at least 8 cases | 0 failures, 17 cases | | model, RTL in Icarus | logic | met |
 | reset_unknowns | 0 | 0 | | RTL in Icarus | reset | met |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | | flow | pending: flow not run |
-| random_jitter_stretch (stretch) | at most 3.0 ps rms | 1.14 ps rms | ss_hot | model, estimate from device noise | model | met, printed only |
-| model.supply_jitter_ps (goal) | reported | 124.2 ps rms | ss_hot | model | model | printed only |
+| random_jitter_stretch (stretch) | at most 3.0 ps rms | 1.11 ps rms | ss_hot | model, estimate from device noise | model | met, printed only |
+| model.supply_jitter_ps (goal) | reported | 181.3 ps rms | ss_hot | model | model | printed only |
 
 The loop runs in the specification's two-run form. The settling run (PFD, pump, filter and bias on
 transistors, a sine oscillator on the ring curve measured at that corner for the ring and dividers)
@@ -95,24 +95,27 @@ full count later. The second run puts every block on transistors for ten referen
 same release, with a reference step of fixed size halfway that turns fb from late to early; it
 checks 16 I and Q edges in every fb cycle and a correction of the right sign both ways. The model
 runs from the same two starts, and model_agreement is its largest gap to the transistors as a share
-of the step (doc/loop.rst).
+of the step (doc/loop.rst). The centring integrator is held off in both runs, as the logic holds it
+until lock.
 
-The bandwidth and phase-margin rows miss because the ring's relative gain moves 5:1 and more across
-the lock points that band choice and temperature drift reach (DR-28). A converter-fed ring tail
-(`spice/candidates/qc_vco_vi.sp`) holds it within 1.22:1 on its own scratch runs but is not in
-place, and the centring path that DR-14 needs was reviewed (DR-34 to DR-41) and not built. The
-supply-induced jitter goal, 70.7-124.2 ps rms for 10 mV at 1 MHz, shows that the unregulated ring
-needs a regulated supply or a ripple limit. Both are listed in `signoff/pending`.
+The ring has a slow second tuning input, vcen, driven by a gm-C integrator (qc_cent) that the logic
+enables once lock is declared, so that a lock made at one temperature end holds at the other
+(DR-14: both drift cases of the logic bench keep lock and end with vctrl at vpre_mid). The same
+change makes the loop's gain spread wider. The centred lock point sits at vpre_mid plus the
+integrator's offset (17 mV sigma), where the near-threshold vctrl devices' gain follows the offset
+almost exponentially, and the pump code set at calibration does not follow it. That is why the
+bandwidth and phase-margin figures are worse than before the change (7.07-45.21 MHz and 43.00 deg).
+The next steps, an offset trim or chopping in qc_cent and a pump code set from the gain at the
+centred point, are in `doc/failures.rst`. The supply-induced jitter goal, 51.5-181.3 ps rms for
+10 mV at 1 MHz, shows that the unregulated ring needs a regulated supply or a ripple limit. These
+are listed in `signoff/pending`.
 
-That whole run ended SIGNOFF FAIL on two items that were not yet in `signoff/pending`: the goals
-check finds no figure model.supply_jitter_ps although the model bench prints it at every corner (a
-limit of the tool, now a row whose reason starts with 'tool:'), and the model's fault cannot be
-caught while phase_margin, its row, misses at ss_hot and ff_cold without it (now listed until that
-row is met). With both rows added, the goals and faults checks were run again alone
-(`signoff run signoff/qclk.toml --only goals,faults`). Goals then read OPEN. The faults check
-first reruns every bench on a clean copy, which did not fit in the time left, so it was stopped
-before its verdict, and the whole run was not repeated.
-No run has ended SIGNOFF PASS, and none can while rows stand in `signoff/pending`.
+That whole run ended SIGNOFF OPEN (exit 0): spec 12 of 21 items passed, goals and the model's
+fault open as listed, the lock check and the logic fault passed. No run has ended SIGNOFF PASS, and
+none can while rows stand in `signoff/pending`.
 
-CI prints every bench's CPU minutes and their sum. The last whole run (CI run of commit 9567756 in a fresh clone, empty HOME) took 104.9 CPU
-minutes in all, fault reruns included, and about 35 minutes of wall time on 8 cores.
+CI prints every bench's CPU minutes and their sum. The last whole run (CI run of commit ca813b8 in a
+fresh clone, empty HOME, 8 cores) took 156.8 CPU minutes in all, fault reruns included (loop 22.6,
+30.3 and 25.6 at ff_cold, ss_hot and tt, the largest a corner), and about 44 minutes of wall time.
+The cent bench has no row, so signoff does not run it; `make bench BLOCK=cent` takes 1.4 CPU minutes
+a corner.
