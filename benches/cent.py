@@ -34,16 +34,6 @@ def check_time(time):
         raise ValueError("time does not increase")
 
 
-def parse(log, word):
-    """values printed as 'WORD TAG VALUE' in the log"""
-    found = {}
-    for line in log.splitlines():
-        m = re.match(rf"^{word} (\S+) ([-+0-9.eE]+)\s*$", line.strip())
-        if m:
-            found[m.group(1)] = float(m.group(2))
-    return found
-
-
 def transconductance(i_plus, i_minus, vin_plus, vin_minus):
     """gm from two output-current sweeps at input differences either side of zero"""
     i_plus, i_minus, vin_plus, vin_minus = (np.asarray(a, float) for a in (i_plus, i_minus, vin_plus, vin_minus))
@@ -188,20 +178,6 @@ def offset_figures(offsets):
     return float(np.std(offsets, ddof=1)), float(np.max(np.abs(offsets)))
 
 
-def mismatch_cell(seed):
-    """a copy of qc_cent with delvtrand drawn at 10 mV sigma on every transistor"""
-    text = (spice.ROOT / "spice" / "qc_cent.sp").read_text()
-    name = f"mc_cent_{seed}"
-    text = re.sub(r"\bqc_cent\b", name, text)
-    lines = text.splitlines()
-    devices = [i for i, line in enumerate(lines) if line[:1] == "N"]
-    shifts = np.random.default_rng(seed).normal(0.0, SIGMA, len(devices))
-    for i, shift in zip(devices, shifts):
-        device, _, reason = lines[i].partition(" $ ")
-        lines[i] = f"{device} delvtrand={shift:.6f} $ {reason}"
-    return name, "\n".join(lines)
-
-
 def run(corner, tag, cell=None, **params):
     """one deck with its parameters set; a mismatch copy of the block stands in when cell is given"""
     folder = bench.folder("cent", corner, tag)
@@ -219,7 +195,7 @@ def run(corner, tag, cell=None, **params):
 
 def characterise(corner, vdd):
     figures, log, folder = run(corner, "dc", mode=1)
-    values = {**parse(log, "supply"), **parse(log, "level")}
+    values = {**spice.tagged(log, "supply"), **spice.tagged(log, "level")}
     missing = {"on", "off", "cap", "vpre_mid"} - set(values)
     if missing:
         raise spice.SimError(f"dc run printed no {sorted(missing)}")
@@ -310,7 +286,7 @@ def main():
     cpu += seconds
     offsets, slopes = [], []
     for seed in range(1, args.seeds + 1):
-        found, slope, seconds = offset(corner, f"seed{seed}", cell=mismatch_cell(seed))
+        found, slope, seconds = offset(corner, f"seed{seed}", cell=spice.mismatch_copy("qc_cent", seed, SIGMA))
         cpu += seconds
         offsets.append(found)
         slopes.append(slope)

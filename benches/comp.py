@@ -15,16 +15,6 @@ SEEDS = 20
 TRANSFER_MV = [2.0, -2.0, 0.5, -0.5, 0.2, -0.2]
 
 
-def parse(log, word):
-    """values printed as 'WORD TAG VALUE' in the log"""
-    found = {}
-    for line in log.splitlines():
-        m = re.match(rf"^{word} (\S+) ([-+0-9.eE]+)\s*$", line.strip())
-        if m:
-            found[m.group(1)] = float(m.group(2))
-    return found
-
-
 def check_trip(value, low, high, steps):
     """a trip within one final interval of its bracket's edge lies outside the bracket"""
     if not np.isfinite(value):
@@ -33,20 +23,6 @@ def check_trip(value, low, high, steps):
     if value < low + margin or value > high - margin:
         raise spice.SimError(f"trip point {value * 1e3:.2f} mV at the edge of its bracket")
     return value
-
-
-def mismatch_cell(seed):
-    """a copy of qc_comp with delvtrand drawn at 10 mV sigma on every transistor"""
-    text = (spice.ROOT / "spice" / "qc_comp.sp").read_text()
-    name = f"mc_comp_{seed}"
-    text = re.sub(r"\bqc_comp\b", name, text)
-    lines = text.splitlines()
-    devices = [i for i, line in enumerate(lines) if line[:1] == "N"]
-    shifts = np.random.default_rng(seed).normal(0.0, SIGMA, len(devices))
-    for i, shift in zip(devices, shifts):
-        device, _, reason = lines[i].partition(" $ ")
-        lines[i] = f"{device} delvtrand={shift:.6f} $ {reason}"
-    return name, "\n".join(lines)
 
 
 def run(corner, tag, deck="comp.sp", cell=None, sources=None, **params):
@@ -113,14 +89,14 @@ def selftest():
     assert abs(crossings(time, time, 5e-9, True)[0] - 5e-9) < 1e-12
     assert len(crossings(time, time, 5e-9, False)) == 0
     log = "trip c0 -1.5e-02\ntrip c15 2.0e-02\nnoise = 3\ntrip bad x\n"
-    assert parse(log, "trip") == {"c0": -0.015, "c15": 0.02}
+    assert spice.tagged(log, "trip") == {"c0": -0.015, "c15": 0.02}
     for value in (0.0799, float("nan")):
         try:
             check_trip(value, -0.08, 0.08, 10)
         except spice.SimError:
             continue
         raise AssertionError("bracket edge accepted")
-    name, text = mismatch_cell(3)
+    name, text = spice.mismatch_copy("qc_comp", 3, SIGMA)
     assert f".subckt {name}" in text and text.count("delvtrand=") == sum(l[:1] == "N" for l in text.splitlines())
     print("selftest passed")
 
@@ -156,14 +132,14 @@ def main():
     figures, log = run(corner, "trim_ends", mode=2, tdec=tdec, codelo=0, codehi=15, codestep=15, tripa=0.0,
                        tripb=0.0, span=0.08, steps=10)
     cpu += figures["_cpu_s"]
-    ends = parse(log, "trip")
+    ends = spice.tagged(log, "trip")
     low, high = (check_trip(ends.get(k, np.nan), -0.08, 0.08, 10) for k in ("c0", "c15"))
     guess = {code: low + (high - low) * code / 15 for code in range(1, 15)}
     span = max(0.004, abs(high - low) / 15)
     figures, log = run(corner, "trim", mode=2, tdec=tdec, codelo=1, codehi=14, codestep=1, tripa=low, tripb=high,
                        span=span, steps=6)
     cpu += figures["_cpu_s"]
-    trips = parse(log, "trip")
+    trips = spice.tagged(log, "trip")
     trip = np.array([low] + [check_trip(trips.get(f"c{code}", np.nan), guess[code] - span, guess[code] + span, 6)
                              for code in range(1, 15)] + [high])
     steps = np.diff(trip)
@@ -198,7 +174,7 @@ def main():
     # mismatch seeds: untrimmed offset, trim by successive approximation with az, residual
     offsets, residuals, codes = [], [], []
     for seed in range(1, args.seeds + 1):
-        figures, log = run(corner, f"seed{seed}", mode=3, tdec=tdec, cell=mismatch_cell(seed))
+        figures, log = run(corner, f"seed{seed}", mode=3, tdec=tdec, cell=spice.mismatch_copy("qc_comp", seed, SIGMA))
         cpu += figures["_cpu_s"]
         raw = check_trip(parse(log, "trip").get("raw", np.nan), -0.064, 0.064, 8)
         left = check_trip(parse(log, "trip").get("left", np.nan), -0.008, 0.008, 6)

@@ -148,19 +148,7 @@ def cent_band(corner, folder, band, params, temp=None):
 # centring integrator
 
 def cent_cell(seed):
-    """a copy of qc_cent with delvtrand drawn at 10 mV sigma on every transistor"""
-    text = (spice.ROOT / "spice" / "qc_cent.sp").read_text()
-    name = f"mc_cent_{seed}"
-    text = re.sub(r"\bqc_cent\b", name, text)
-    lines = text.splitlines()
-    devices = [i for i, line in enumerate(lines) if line[:1] == "N"]
-    if not devices:
-        raise spice.SimError("spice/qc_cent.sp holds no transistor")
-    shifts = np.random.default_rng(seed).normal(0.0, SIGMA, len(devices))
-    for i, shift in zip(devices, shifts):
-        device, mark, reason = lines[i].partition(" $ ")
-        lines[i] = f"{device} delvtrand={shift:.6f}" + (f" $ {reason}" if mark else "")
-    return "qc_cent", name, "\n".join(lines)
+    return ("qc_cent", *spice.mismatch_copy("qc_cent", seed, SIGMA))
 
 
 def cent_offset(corner, folder, tag, cell=None):

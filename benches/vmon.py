@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 
 import numpy as np
@@ -90,15 +89,6 @@ let trip = (blow + bhigh) / 2
 echo trip {tag} $&trip"""
 
 
-def parse(log, word):
-    found = {}
-    for line in log.splitlines():
-        m = re.match(rf"^{word} (\S+) ([-+0-9.eE]+)\s*$", line.strip())
-        if m:
-            found[m.group(1)] = float(m.group(2))
-    return found
-
-
 def check_trip(value, low, high, steps):
     if not np.isfinite(value):
         raise spice.SimError("threshold not measured")
@@ -140,7 +130,7 @@ def selftest():
         pass
     else:
         raise AssertionError("missing edge accepted")
-    assert parse("trip lo 0.1503\ntrip x = 2\n", "trip") == {"lo": 0.1503}
+    assert spice.tagged("trip lo 0.1503\ntrip x = 2\n", "trip") == {"lo": 0.1503}
     try:
         check_trip(0.19995, 0.10, 0.20, 10)
     except spice.SimError:
@@ -170,7 +160,7 @@ def main():
         control = "\n".join([bisect("lo", "lo", 0.10, 0.20, 10, tstop), bisect("hi", "hi", 0.45, 0.55, 10, tstop)])
         figures, log = run(corner, f"thr_{temp}", control, vdd, temp=temp)
         cpu += figures["_cpu_s"]
-        trips = parse(log, "trip")
+        trips = spice.tagged(log, "trip")
         low = check_trip(trips.get("lo", np.nan), 0.10, 0.20, 10)
         high = check_trip(trips.get("hi", np.nan), 0.45, 0.55, 10)
         errors["lo"].append((low - VPRE_LO) * 1e3)

@@ -221,6 +221,18 @@ def check(params):
     return params
 
 
+def _by_temperature(data, group, volts):
+    """a group of frequency tables on the given voltages, keyed by temperature"""
+    tables = {}
+    for key, rows in data.get(group, {}).items():
+        try:
+            temp = float(key)
+        except ValueError:
+            raise ParamError(f"{group}.{key} is not a temperature") from None
+        tables[temp] = _table(volts, rows, f"{group}.{key}")[1]
+    return tables
+
+
 def load(path):
     path = Path(path)
     try:
@@ -243,28 +255,14 @@ def load(path):
     if not isinstance(ring, dict):
         raise ParamError("ring is missing")
     values["ring_volts"], values["ring_freq"] = _table(ring.get("volts"), ring.get("freq"), "ring")
-    other = {}
-    for key, rows in data.get("ring_other", {}).items():
-        try:
-            temp = float(key)
-        except ValueError:
-            raise ParamError(f"ring_other.{key} is not a temperature") from None
-        other[temp] = _table(values["ring_volts"], rows, f"ring_other.{key}")[1]
-    values["ring_other"] = other
+    values["ring_other"] = _by_temperature(data, "ring_other", values["ring_volts"])
 
     cent_ring = data.get("cent_ring")
     if cent_ring is not None:
         if not isinstance(cent_ring, dict):
             raise ParamError("cent_ring is not a table")
         values["cent_volts"], values["cent_freq"] = _table(cent_ring.get("volts"), cent_ring.get("freq"), "cent_ring")
-        other = {}
-        for key, rows in data.get("cent_ring_other", {}).items():
-            try:
-                temp = float(key)
-            except ValueError:
-                raise ParamError(f"cent_ring_other.{key} is not a temperature") from None
-            other[temp] = _table(values["cent_volts"], rows, f"cent_ring_other.{key}")[1]
-        values["cent_other"] = other
+        values["cent_other"] = _by_temperature(data, "cent_ring_other", values["cent_volts"])
     elif "cent_ring_other" in data:
         raise ParamError("cent_ring_other is given without cent_ring")
 
@@ -286,6 +284,17 @@ def _toml_value(value):
     return repr(float(value))
 
 
+def _temperature_lines(group, tables):
+    if not tables:
+        return []
+    lines = ["", f"[{group}]"]
+    for temp, rows in sorted(tables.items()):
+        lines.append(f'"{temp:g}" = [')
+        lines += [f"  {_toml_value(row)}," for row in rows]
+        lines.append("]")
+    return lines
+
+
 def dump(params, path, comment=""):
     check(params)
     lines = [f"# {line}" for line in comment.splitlines()]
@@ -303,20 +312,10 @@ def dump(params, path, comment=""):
     lines += ["", "[ring]", f"volts = {_toml_value(params.ring_volts)}", "freq = ["]
     lines += [f"  {_toml_value(row)}," for row in params.ring_freq]
     lines.append("]")
-    if params.ring_other:
-        lines += ["", "[ring_other]"]
-        for temp, rows in sorted(params.ring_other.items()):
-            lines.append(f'"{temp:g}" = [')
-            lines += [f"  {_toml_value(row)}," for row in rows]
-            lines.append("]")
+    lines += _temperature_lines("ring_other", params.ring_other)
     if params.cent is not None:
         lines += ["", "[cent_ring]", f"volts = {_toml_value(params.cent_volts)}", "freq = ["]
         lines += [f"  {_toml_value(row)}," for row in params.cent_freq]
         lines.append("]")
-        if params.cent_other:
-            lines += ["", "[cent_ring_other]"]
-            for temp, rows in sorted(params.cent_other.items()):
-                lines.append(f'"{temp:g}" = [')
-                lines += [f"  {_toml_value(row)}," for row in rows]
-                lines.append("]")
+        lines += _temperature_lines("cent_ring_other", params.cent_other)
     Path(path).write_text("\n".join(lines) + "\n")

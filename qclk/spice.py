@@ -17,6 +17,31 @@ class SimError(RuntimeError):
     pass
 
 
+def tagged(log, word):
+    """values printed as 'WORD TAG VALUE' in a log, by tag"""
+    found = {}
+    for line in log.splitlines():
+        m = re.match(rf"^{word} (\S+) ([-+0-9.eE]+)\s*$", line.strip())
+        if m:
+            found[m.group(1)] = float(m.group(2))
+    return found
+
+
+def mismatch_copy(cell, seed, sigma=0.010):
+    """a copy of spice/CELL.sp named mc_CELL_SEED, with delvtrand drawn at sigma on every transistor"""
+    text = (ROOT / "spice" / f"{cell}.sp").read_text()
+    name = f"mc_{cell.removeprefix('qc_')}_{seed}"
+    lines = re.sub(rf"\b{cell}\b", name, text).splitlines()
+    devices = [i for i, line in enumerate(lines) if line[:1] == "N"]
+    if not devices:
+        raise SimError(f"spice/{cell}.sp holds no transistor")
+    shifts = np.random.default_rng(seed).normal(0.0, sigma, len(devices))
+    for i, shift in zip(devices, shifts):
+        device, mark, reason = lines[i].partition(" $ ")
+        lines[i] = f"{device} delvtrand={shift:.6f}" + (f" $ {reason}" if mark else "")
+    return name, "\n".join(lines)
+
+
 def limit_corners():
     with open(LIMITS, "rb") as f:
         table = tomllib.load(f)

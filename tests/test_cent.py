@@ -230,20 +230,3 @@ def test_noise_at_garbled(case):
         spectrum[5] = np.nan
     with pytest.raises(ValueError):
         cent.noise_at(freq, spectrum, at)
-
-
-def test_parse_takes_only_tagged_numbers():
-    log = "supply on 2.1e-08\nsupply off 4e-10\nsupply x = 3\nlevel cap 1.2e-12\nsupply bad x\n"
-    assert cent.parse(log, "supply") == {"on": 2.1e-08, "off": 4e-10}
-    assert cent.parse(log, "level") == {"cap": 1.2e-12}
-
-
-def test_mismatch_cell_shifts_every_transistor():
-    name, text = cent.mismatch_cell(5)
-    lines = text.splitlines()
-    assert f".subckt {name}" in text and "qc_cent" not in text
-    devices = [line for line in lines if line[:1] == "N"]
-    assert devices and all("delvtrand=" in line for line in devices)
-    shifts = [float(line.split("delvtrand=")[1].split()[0]) for line in devices]
-    assert 0.002 < np.std(shifts) < 0.03
-    assert cent.mismatch_cell(5) == (name, text)

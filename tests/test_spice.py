@@ -186,3 +186,28 @@ def test_run_and_measure(tmp_path):
 def test_run_failing_deck(tmp_path):
     with pytest.raises(SimError):
         spice.run(DECK.replace("rise=2", "rise=9"), tmp_path, "probe", timeout_s=60)
+
+
+def test_tagged_takes_only_tagged_numbers():
+    log = "supply on 2.1e-08\nsupply off 4e-10\nsupply x = 3\nlevel cap 1.2e-12\nsupply bad x\n"
+    assert spice.tagged(log, "supply") == {"on": 2.1e-08, "off": 4e-10}
+    assert spice.tagged(log, "level") == {"cap": 1.2e-12}
+    assert spice.tagged("", "supply") == {}
+
+
+@pytest.mark.parametrize("cell", ["qc_cent", "qc_comp"])
+def test_mismatch_copy_shifts_every_transistor(cell):
+    name, text = spice.mismatch_copy(cell, 5)
+    lines = text.splitlines()
+    assert f".subckt {name}" in text and cell not in text
+    devices = [line for line in lines if line[:1] == "N"]
+    assert devices and all("delvtrand=" in line for line in devices)
+    shifts = [float(line.split("delvtrand=")[1].split()[0]) for line in devices]
+    assert 0.002 < np.std(shifts) < 0.03
+    assert spice.mismatch_copy(cell, 5) == (name, text)
+    assert spice.mismatch_copy(cell, 6) != (name, text)
+
+
+def test_mismatch_copy_of_a_cell_without_transistors():
+    with pytest.raises(SimError):
+        spice.mismatch_copy("qc_lpf", 1)
