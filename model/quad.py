@@ -50,3 +50,76 @@ class Quad:
         if self.az:
             return int(0.0 > self.residual_offset() - 0.5 * self.params.quad["os_step"])
         return int(self.detector() > self.residual_offset())
+
+
+def midpoint(low, high):
+    """the logic's rounded midpoint of two 4-bit codes"""
+    return min(15, (low + high + 2) >> 1)
+
+
+def search(decide, keep_on):
+    """four successive-approximation decisions from the top bit; keep_on is the decision that keeps a bit"""
+    value = 0
+    for position in range(4):
+        trial = value | (8 >> position)
+        if decide(trial) == keep_on:
+            value = trial
+    return value
+
+
+def calibrate(decide, hysteresis=1, votes=2, pairs=12, zeroed=None):
+    """the logic's trim sequence stepped on decide(di, swap, az, os) -> 0 or 1: comparator offset with
+    the inputs shorted, one pass in each polarity, offset codes where both polarities flip at the centre
+    code and their midpoint, then track in the normal polarity until it holds"""
+    out = {"trim_error": False, "trace": []}
+
+    def ask(di, swap, az, os):
+        dec = int(decide(di, swap, az, os))
+        out["trace"].append((di, swap, az, os, dec))
+        return dec
+
+    def ends(value):
+        if value in (0, 15):
+            out["trim_error"] = True
+        return value
+
+    os_zero = ends(search(lambda os: ask(8, 0, 1, os), 1))
+    if zeroed is not None:
+        zeroed(os_zero)
+    normal = ends(search(lambda di: ask(di, 0, 0, os_zero), 1))
+    swapped = ends(search(lambda di: ask(di, 1, 0, os_zero), 0))
+    centre = midpoint(normal, swapped)
+    flip_normal = ends(search(lambda os: ask(centre, 0, 0, os), 1))
+    flip_swapped = ends(search(lambda os: ask(centre, 1, 0, os), 1))
+    os_track = midpoint(flip_normal, flip_swapped)
+    raised = min(15, os_track + hysteresis)
+    lowered = max(0, os_track - hysteresis)
+
+    # the first pair is taken at the stored code, later pairs at the raised one
+    code, count, first_os, applied = centre, 0, os_track, [centre]
+    for _ in range(pairs):
+        first = ask(code, 0, 0, first_os)
+        second = ask(code, 0, 0, lowered)
+        first_os = raised
+        if first and second:
+            count = count + 1 if count > 0 else 1
+        elif not first and not second:
+            count = count - 1 if count < 0 else -1
+        else:
+            count = 0
+        if count == votes:
+            count = 0
+            if code == 15:
+                out["trim_error"] = True
+            else:
+                code += 1
+        elif count == -votes:
+            count = 0
+            if code == 0:
+                out["trim_error"] = True
+            else:
+                code -= 1
+        applied.append(code)
+    out.update(os_zero=os_zero, normal=normal, swapped=swapped, centre=centre, flip_normal=flip_normal,
+               flip_swapped=flip_swapped, os_track=os_track, code=code, track_codes=applied)
+    return out

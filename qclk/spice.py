@@ -42,6 +42,63 @@ def mismatch_copy(cell, seed, sigma=0.010):
     return name, "\n".join(lines)
 
 
+def subckt_blocks(text):
+    """lines of each .subckt in a netlist, by name"""
+    blocks, name = {}, None
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            name = line.split()[1]
+            if name in blocks:
+                raise SimError(f"subckt {name} is defined twice")
+            blocks[name] = [line]
+        elif name is not None:
+            blocks[name].append(line)
+            if low.startswith(".ends"):
+                name = None
+    if name is not None:
+        raise SimError(f"subckt {name} has no .ends")
+    return blocks
+
+
+def mismatch_flat(cell, seed, sigma=0.010, text=None, name=None):
+    """a copy of CELL in which every instance of its own child cells is a copy of its own, so that
+    every transistor of every instance gets its own delvtrand drawn at sigma"""
+    blocks = subckt_blocks(text if text is not None else (ROOT / "spice" / f"{cell}.sp").read_text())
+    if cell not in blocks:
+        raise SimError(f"no subckt {cell} in its netlist")
+    rng = np.random.default_rng(seed)
+    out, count = [], [0]
+
+    def copy(sub, new):
+        lines = []
+        for line in blocks[sub]:
+            words = line.split()
+            if line.strip().lower().startswith(".subckt"):
+                line = " ".join([words[0], new] + words[2:])
+            elif line.strip().lower().startswith(".ends"):
+                line = f".ends {new}"
+            elif line[:1] == "N":
+                device, mark, reason = line.partition(" $ ")
+                line = f"{device} delvtrand={rng.normal(0.0, sigma):.6f}" + (f" $ {reason}" if mark else "")
+                count[0] += 1
+            elif line[:1] and line[0] in "Xx":
+                device, mark, reason = line.partition(" $ ")
+                parts = device.split()
+                if parts[-1] in blocks:
+                    child = f"{new}_{parts[0].lower()}"
+                    copy(parts[-1], child)
+                    line = " ".join(parts[:-1] + [child]) + (f" $ {reason}" if mark else "")
+            lines.append(line)
+        out.append("\n".join(lines))
+
+    name = name or f"mc_{cell.removeprefix('qc_')}_{seed}"
+    copy(cell, name)
+    if not count[0]:
+        raise SimError(f"{cell} holds no transistor")
+    return name, "\n\n".join(out) + "\n"
+
+
 def limit_corners():
     with open(LIMITS, "rb") as f:
         table = tomllib.load(f)

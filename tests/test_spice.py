@@ -211,3 +211,24 @@ def test_mismatch_copy_shifts_every_transistor(cell):
 def test_mismatch_copy_of_a_cell_without_transistors():
     with pytest.raises(SimError):
         spice.mismatch_copy("qc_lpf", 1)
+
+
+def test_mismatch_flat_gives_every_instance_its_own_draws():
+    name, text = spice.mismatch_flat("qc_mixer", 4)
+    shifts = [float(w.split("=")[1]) for w in text.split() if w.startswith("delvtrand=")]
+    cells = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
+    assert name == "mc_mixer_4" and name in cells
+    assert len(cells) == 16 and len(set(cells)) == 16
+    assert len(shifts) == 46 + 15 * 12 and len(set(shifts)) > 0.97 * len(shifts)
+    assert 0.007 < np.std(shifts) < 0.013
+    assert spice.mismatch_flat("qc_mixer", 4) == (name, text)
+    assert spice.mismatch_flat("qc_mixer", 5)[1] != text
+
+
+def test_mismatch_flat_fails_on_a_missing_or_empty_cell():
+    with pytest.raises(SimError):
+        spice.mismatch_flat("qc_mixer", 1, text=".subckt other a b\n.ends other\n")
+    with pytest.raises(SimError):
+        spice.mismatch_flat("qc_lpf", 1)
+    with pytest.raises(SimError):
+        spice.subckt_blocks(".subckt a x y\nNa x y y y nmos_lvt\n")

@@ -10,6 +10,7 @@ from harness import (BAND, BYPASS, CONTROL, DIVIDER, FORCE, HOLD, LOCK_LIMIT_S, 
                      Harness, record)
 from model.params import load
 from model.pumpcode import code_from_delta
+from model.quad import calibrate
 from model.tuning import Curve
 
 READY_LIMIT = 400
@@ -105,6 +106,17 @@ async def locked_start(h, figures):
     return row
 
 
+def stepping(h):
+    """the quad bench's stepping of the trim sequence, on a copy of this case's detector and comparator"""
+    quad = copy.copy(h.quad)
+
+    def decide(di, swap, az, os):
+        quad.di, quad.swap, quad.az, quad.os = di, swap, az, os
+        return quad.decide()
+
+    return calibrate(decide)
+
+
 async def calibrated(h, figures):
     row = await h.until(lambda r: r["ready"] or not r["lock"], READY_LIMIT, "ready")
     check(row["ready"], f"lock lost during calibration ({STATES[row['state']]})")
@@ -112,7 +124,17 @@ async def calibrated(h, figures):
     fields = await trim_fields(h)
     figures.update(pass_normal=fields["normal"], pass_swapped=fields["swapped"], os_zero=fields["os_zero"],
                    os_track=fields["os_track"])
+    stepped = stepping(h)
+    for name in ("os_zero", "normal", "swapped", "os_track"):
+        check(stepped[name] == fields[name], f"stepped {name} {stepped[name]} against the rtl's {fields[name]}")
     return fields
+
+
+def stepping_holds(h, figures):
+    """the stepped sequence ends tracking at the code the rtl holds"""
+    code = stepping(h)["code"]
+    figures["stepped_code"] = code
+    check(code == h.row["code"], f"stepped track ends at {code}, the rtl at {h.row['code']}")
 
 
 async def start_and_trim(tb, figures, m, **quad):
@@ -123,6 +145,7 @@ async def start_and_trim(tb, figures, m, **quad):
     await h.during(TRACK_CYCLES, lambda r: r["lock"] and r["ready"], "lock")
     check(not h.row["cal_error"] and not h.row["trim_error"], "error flag after a normal start")
     within_step(h, figures, "tracked")
+    stepping_holds(h, figures)
     phase = h.row["phase_error"]
     figures["phase_error_ps"] = round(phase * 1e12, 2)
     check(abs(phase) < 20e-12, f"phase error {phase * 1e12:.1f} ps in lock")
@@ -181,6 +204,7 @@ async def detector_offset(tb, figures):
     figures["normal_pass_error_deg"] = round(h.quad.error_deg(min(fields["normal"] + 1, 15)), 3)
     await h.during(TRACK_CYCLES, lambda r: r["lock"] and r["ready"], "lock")
     within_step(h, figures, "tracked")
+    stepping_holds(h, figures)
 
 
 @case
@@ -198,6 +222,7 @@ async def half_step(tb, figures):
     figures["codes_in_track"] = sorted(codes)
     check(len(codes) <= 2, f"track wanders over codes {sorted(codes)}")
     within_step(h, figures, "tracked")
+    stepping_holds(h, figures)
 
 
 @case
