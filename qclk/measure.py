@@ -297,3 +297,70 @@ def error_gap(ref_edges, fb_edges, other_fb_edges):
     if times.size < ref.size or other_times.size < ref.size:
         raise MeasureError(f"{min(times.size, other_times.size)} of {ref.size} reference edges paired in both runs")
     return float(np.max(np.abs(other_errors - errors)))
+
+
+def segment(t, v, start, stop):
+    """the record from start to stop, with values interpolated at both ends"""
+    t = _series(t, "time")
+    v = _series(v, "signal")
+    if t.size != v.size:
+        raise MeasureError(f"time has {t.size} points, signal {v.size}")
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("time must hold at least 2 points and rise strictly")
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"{start:.4g} to {stop:.4g} s lies outside the record, {t[0]:.4g} to {t[-1]:.4g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return times, values
+
+
+def fourier(t, v, period, order=1, per_period=8):
+    """complex peak amplitude of one harmonic of a record spanning whole periods, phase taken from the
+    record's start, with the straight line through its end values taken off first, so that a steady drift
+    adds nothing; exact for the samples joined by straight lines, so the steps may be uneven"""
+    t = _series(t, "time")
+    v = _series(v, "signal")
+    if t.size != v.size:
+        raise MeasureError(f"time has {t.size} points, signal {v.size}")
+    if t.size < 2 or np.any(np.diff(t) <= 0):
+        raise MeasureError("time must hold at least 2 points and rise strictly")
+    period = _number(period, "period")
+    if period <= 0:
+        raise MeasureError(f"period must be positive, not {period}")
+    if isinstance(order, bool) or not isinstance(order, (int, np.integer)) or order < 1:
+        raise MeasureError(f"order must be a whole number from 1, not {order!r}")
+    span = t[-1] - t[0]
+    periods = round(span / period)
+    if periods < 1 or abs(span / period - periods) > 1e-6:
+        raise MeasureError(f"the record spans {span / period:.6f} periods, not a whole number")
+    if t.size - 1 < per_period * order * periods:
+        raise MeasureError(f"{t.size} samples over {periods} periods are too few for harmonic {order}")
+
+    x = t - t[0]
+    y = v - v[0] - (v[-1] - v[0]) * x / span
+    a = 2j * np.pi * order / period
+    h = np.diff(x)
+    slope = np.diff(y) / h
+    whole = -np.expm1(-a * h) / a
+    ramp = (whole - h * np.exp(-a * h)) / a
+    return complex(2 * np.sum(np.exp(-a * x[:-1]) * (y[:-1] * whole + slope * ramp)) / span)
+
+
+def harmonic(t, v, period, order=1, per_period=8):
+    """peak amplitude of one harmonic, as fourier gives it"""
+    return abs(fourier(t, v, period, order, per_period))
+
+
+def fm_sideband_dbc(gain, amplitude, f_mod):
+    """each first sideband of a carrier whose tuning input carries amplitude (V peak) at f_mod, against
+    the carrier; gain in Hz/V; narrow-band form, so the modulation index must stay under 1"""
+    gain, amplitude, f_mod = (_number(x, name) for x, name in ((gain, "gain"), (amplitude, "amplitude"),
+                                                                   (f_mod, "modulation frequency")))
+    if gain <= 0 or amplitude <= 0 or f_mod <= 0:
+        raise MeasureError(f"gain {gain}, amplitude {amplitude} and frequency {f_mod} must be positive")
+    index = gain * amplitude / f_mod
+    if index >= 1:
+        raise MeasureError(f"modulation index {index:.3f}: the narrow-band form does not hold")
+    return float(20 * np.log10(index / 2))
