@@ -2,7 +2,10 @@ CORNER ?= tt
 BLOCK ?= vco
 PYTHON ?= python3
 
-.PHONY: loop bench test signoff model logic wireload datasheet clean
+JOBS ?= $(shell nproc)
+SEEDS ?= 1-64
+
+.PHONY: loop bench test signoff model logic wireload mc datasheet clean
 
 loop:
 	$(PYTHON) -m qclk.bench loop --corner $(CORNER)
@@ -23,7 +26,16 @@ logic:
 	$(PYTHON) benches/logic.py
 	$(PYTHON) benches/reset.py
 
-wireload datasheet:
+wireload:
+	$(PYTHON) -m qclk.wireload -j $(JOBS)
+
+mc:
+	mkdir -p build/mc
+	bash -o pipefail -c '$(PYTHON) benches/quad.py --corner $(CORNER) --seeds $(SEEDS) -j $(JOBS) | tee build/mc/quad_$(CORNER).log'
+	bash -o pipefail -c '$(PYTHON) benches/duty.py --corner $(CORNER) --seeds $(SEEDS) -j $(JOBS) | tee build/mc/duty_$(CORNER).log'
+	$(PYTHON) -m qclk.mc --corner $(CORNER)
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 

@@ -1,6 +1,6 @@
 import argparse
 import os
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 import re
 import sys
 from pathlib import Path
@@ -47,7 +47,8 @@ TRACK_JUDGED = 4
 START_BAND = {"tt": {26: 4, 32: 5}, "ss_hot": {26: 6, 32: 7}, "ff_cold": {26: 2, 32: 3}}
 RAMP_END = 5e-9
 RAMP_SETTLED = 1.5e-9
-RAMP_DUTY_SPAN = 0.01
+RAMP_DUTY_CYCLES = 3
+RAMP_CYCLES = 10
 AVERAGERS = {"p": ("xdet.mp", "xdet.kp", "avp"), "n": ("xdet.mn", "xdet.kn", "avn")}
 WAVES = ["v(in_i)", "v(ck_i)", "v(ck_q)", "v(xdet.xp)", "v(xdet.xn)", "v(xdet.mp)", "v(xdet.mn)", "v(xdet.kp)",
          "v(xdet.kn)", "v(avp)", "v(avn)", "v(ref)", "v(dec)"]
@@ -122,6 +123,7 @@ class ClockPath:
         self.fits = {0: [], 1: []}
         self.spacing = {}
         self.decisions = {}
+        self.sampled = []
 
     def deck(self, length, controls, state=None, tdec=None):
         text = (HERE / "quad.sp").read_text()
@@ -358,6 +360,7 @@ class ClockPath:
         dec = int(level > 0.5)
         if not az:
             self.bound(os, at, dec)
+            self.sampled.append((swap, at - (entry["targets"]["p"] - entry["targets"]["n"])))
         self.decisions[key] = dec
         self.log.append(f"decision code {code} swap {swap} az {az} os {os}: dec {dec}, avp-avn {at * 1e3:+.3f} mV, "
                         f"settled {1e3 * (entry['targets']['p'] - entry['targets']['n']):+.3f} mV")
@@ -397,7 +400,7 @@ def ring_curve(corner, temp, band, seed, folder):
     result = spice.run(bench.compose_text(text, corner, temp, extra="\n".join(copies)), folder, "ring")
     wave = spice.read_wrdata(folder / "wave.txt", ["v(ck)", "v(vctrl)"])
     vctrl, freq, duty = ring_cycles(wave["time"], wave["v(ck)"], wave["v(vctrl)"], RAMP_SETTLED)
-    if freq.size < 20:
+    if freq.size < RAMP_CYCLES:
         raise QuadError(f"ring did not run in band {band}")
     return vctrl, freq, duty, result["_cpu_s"]
 
@@ -437,8 +440,44 @@ def ring_point(corner, temp, target, seed, folder, band):
     vctrl, freq, duty, _ = tried[band]
     if not freq.min() <= target <= freq.max():
         raise QuadError(f"no band of seed {seed}'s ring runs at {target / 1e9:.3f} GHz")
-    near = np.abs(freq - target) <= RAMP_DUTY_SPAN * target
-    return band, float(np.interp(target, freq, vctrl)), float(np.nanmean(duty[near])), cpu
+    near = np.argsort(np.abs(freq - target))[:RAMP_DUTY_CYCLES]
+    return band, float(np.interp(target, freq, vctrl)), float(np.mean(duty[near])), cpu
+
+
+def detector_zero(fits, spacing):
+    """spacing error at the flops where the detector, both polarities taken together, reads zero"""
+    lines = []
+    for swap in (0, 1):
+        points = fits[swap]
+        if len(points) < 2:
+            return float("nan")
+        codes = [c for c, _ in points]
+        lines.append(np.polyfit(codes, [v["p"] - v["n"] for _, v in points], 1))
+    slope, offset = (lines[0] - lines[1]) / 2
+    if slope >= 0 or len(spacing) < 2:
+        return float("nan")
+    zero = -offset / slope
+    codes = sorted(spacing)
+    means = [(spacing[c]["rise"] + spacing[c]["fall"]) / 2 for c in codes]
+    return float(np.polyval(np.polyfit(codes, means, 1), zero))
+
+
+def detector_gain(fits, spacing):
+    """detector output a degree of mean spacing, both polarities taken together"""
+    shared = [c for c, _ in fits[0] if c in dict(fits[1]) and c in spacing]
+    if len(shared) < 2:
+        codes = sorted(spacing)
+        lines = []
+        for swap in (0, 1):
+            if len(fits[swap]) < 2:
+                return float("nan")
+            lines.append(np.polyfit([c for c, _ in fits[swap]], [v["p"] - v["n"] for _, v in fits[swap]], 1)[0])
+        means = [(spacing[c]["rise"] + spacing[c]["fall"]) / 2 for c in codes]
+        return float((lines[0] - lines[1]) / 2 / np.polyfit(codes, means, 1)[0]) if len(codes) >= 2 else float("nan")
+    normal, swapped = dict(fits[0]), dict(fits[1])
+    level = [(normal[c]["p"] - normal[c]["n"] - swapped[c]["p"] + swapped[c]["n"]) / 2 for c in shared]
+    means = [(spacing[c]["rise"] + spacing[c]["fall"]) / 2 for c in shared]
+    return float(np.polyfit(means, level, 1)[0])
 
 
 def worst(values):
@@ -462,6 +501,9 @@ def run_case(corner, temp, n, seed, folder, k=None):
     trimmed = worst([path.spacing[c][edge] for c in held for edge in ("rise", "fall")])
     untrimmed = worst([path.spacing[8][edge] for edge in ("rise", "fall")])
     return dict(seed=seed, n=n, band=band, vctrl=vctrl, ring_duty=duty, untrimmed=untrimmed,
+                detector=detector_zero(path.fits, path.spacing),
+                ripple=(max(abs(d) for _, d in path.sampled) / detector_gain(path.fits, path.spacing)
+                        if path.sampled else float("nan")),
                 untrimmed_rise=path.spacing[8]["rise"], untrimmed_fall=path.spacing[8]["fall"], trimmed=trimmed,
                 held=held, step=step, result=result, near=path.near, far=path.far, cpu=path.cpu,
                 points=path.points, runs=path.runs, log=path.log, k=path.k, costs=path.costs, ring_cpu=ring_cpu,
@@ -477,6 +519,7 @@ def report(row):
           f"os_zero {r['os_zero']} normal {r['normal']} swapped {r['swapped']} centre {r['centre']} "
           f"os_track {r['os_track']} track codes {r['track_codes']}, trim_error {int(r['trim_error'])}, "
           f"trimmed {row['trimmed']:+.3f} deg at codes {row['held']}, step {row['step']:.3f} deg a count, "
+          f"detector zero at {row['detector']:+.3f} deg, ripple at the decisions {row['ripple']:.3f} deg, "
           f"decisions {row['near']} on transistors and {row['far']} by the model, "
           f"{row['cpu'] / 60:.2f} cpu min, {1e3 * row['cpu'] / max(row['points'], 1):.1f} ms a point")
     for code, s in row["spacing"].items():
@@ -516,18 +559,31 @@ def main(argv=None):
     print("decisions: the logic's trim sequence stepped case by case as the logic bench checks against the rtl; "
           "every decision within reach of the trip taken by the transistor comparator at a reference edge from "
           "the settled state, the rest by the model with their margins logged")
-    rows = []
+    rows, failed = [], []
     if args.j > 1:
         with ProcessPoolExecutor(max_workers=args.j) as pool:
-            jobs = [pool.submit(run_case, corner, args.temp, n, seed, base / f"n{n}_s{seed}") for n, seed in cases]
-            rows = [job.result() for job in jobs]
+            jobs = {pool.submit(run_case, corner, args.temp, n, seed, base / f"n{n}_s{seed}"): (n, seed)
+                    for n, seed in cases}
+            for job in as_completed(jobs):
+                n, seed = jobs[job]
+                try:
+                    rows.append(job.result())
+                except (QuadError, spice.SimError, measure.MeasureError, ValueError) as error:
+                    failed.append((seed, n, error))
+                    print(f"seed {seed} n {n}: failed: {error}", flush=True)
+                    continue
+                report(rows[-1])
+                sys.stdout.flush()
     else:
         k = None
         for n, seed in cases:
             rows.append(run_case(corner, args.temp, n, seed, base / f"n{n}_s{seed}", k))
             k = k or rows[-1]["k"]
-    for row in rows:
-        report(row)
+            report(rows[-1])
+    if failed:
+        print(f"failed_cases = {len(failed)}")
+    if not rows:
+        raise QuadError("no seed finished")
     cpu = sum(r["cpu"] for r in rows)
     points = sum(r["points"] for r in rows)
     figures = {
@@ -536,6 +592,8 @@ def main(argv=None):
         "trim_errors": sum(int(r["result"]["trim_error"]) for r in rows),
         "step_min_deg": min(r["step"] for r in rows),
         "step_max_deg": max(r["step"] for r in rows),
+        "ripple_at_decisions_deg": max(r["ripple"] for r in rows),
+        "detector_zero_worst_deg": abs(worst([r["detector"] for r in rows])),
         "seeds": len(rows),
         "cost_ms_per_point": 1e3 * cpu / max(points, 1),
         "cpu_min_per_seed": cpu / 60 / len(rows),
@@ -548,7 +606,7 @@ def main(argv=None):
     figures["cpu_min"] = (cpu + os.times().user + os.times().system) / 60
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -79,8 +79,9 @@ def mismatch_flat(cell, seed, sigma=0.010, text=None, name=None):
             elif line.strip().lower().startswith(".ends"):
                 line = f".ends {new}"
             elif line[:1] == "N":
-                device, mark, reason = line.partition(" $ ")
-                line = f"{device} delvtrand={rng.normal(0.0, sigma):.6f}" + (f" $ {reason}" if mark else "")
+                # the draw goes ahead of the first comment field, whether ' $ reason' or the kit's '$X='
+                device, mark, rest = line.partition("$")
+                line = f"{device.rstrip()} delvtrand={rng.normal(0.0, sigma):.6f}" + (f" ${rest}" if mark else "")
                 count[0] += 1
             elif line[:1] and line[0] in "Xx":
                 device, mark, reason = line.partition(" $ ")

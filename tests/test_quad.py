@@ -158,3 +158,22 @@ def test_ring_cycles_fail_on_a_stopped_ring():
     time = np.arange(0, 1e-9, 1e-12)
     with pytest.raises(Exception):
         quad.ring_cycles(time, np.zeros_like(time), time, 0.1e-9)
+
+
+def test_detector_zero_reads_the_spacing_where_both_polarities_agree():
+    # normal output 10 mV a count falling through zero at 9.5 with 2 mV of own offset
+    fits = {0: [(c, {"p": 0.5 * (10e-3 * (9.5 - c) + 2e-3), "n": -0.5 * (10e-3 * (9.5 - c) + 2e-3)}) for c in (8, 10)],
+            1: [(c, {"p": 0.5 * (-10e-3 * (9.5 - c) + 2e-3), "n": -0.5 * (-10e-3 * (9.5 - c) + 2e-3)}) for c in (9, 11)]}
+    spacing = {c: {"rise": 1.2 * (10.0 - c) + 0.5, "fall": 1.2 * (10.0 - c) - 0.5} for c in (8, 9, 10, 11)}
+    assert quad.detector_zero(fits, spacing) == pytest.approx(0.6, abs=1e-6)
+    assert np.isnan(quad.detector_zero({0: fits[0], 1: fits[1][:1]}, spacing))
+
+
+def test_detector_gain_from_shared_codes_and_from_lines():
+    fits = {0: [(c, {"p": 0.5 * 8.6e-3 * (9.5 - c), "n": -0.5 * 8.6e-3 * (9.5 - c)}) for c in (8, 10)],
+            1: [(c, {"p": -0.5 * 8.6e-3 * (9.5 - c), "n": 0.5 * 8.6e-3 * (9.5 - c)}) for c in (8, 10)]}
+    spacing = {c: {"rise": 1.0 * (9.5 - c) + 0.3, "fall": 1.0 * (9.5 - c) - 0.3} for c in (8, 10)}
+    assert quad.detector_gain(fits, spacing) == pytest.approx(8.6e-3, rel=1e-6)
+    fits[1] = [(c, v) for c, v in fits[1]]
+    fits[1][1] = (11, {"p": -0.5 * 8.6e-3 * (9.5 - 11), "n": 0.5 * 8.6e-3 * (9.5 - 11)})
+    assert quad.detector_gain(fits, spacing) == pytest.approx(8.6e-3, rel=1e-6)

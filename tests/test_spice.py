@@ -232,3 +232,12 @@ def test_mismatch_flat_fails_on_a_missing_or_empty_cell():
         spice.mismatch_flat("qc_lpf", 1)
     with pytest.raises(SimError):
         spice.subckt_blocks(".subckt a x y\nNa x y y y nmos_lvt\n")
+
+
+def test_mismatch_flat_puts_the_draw_ahead_of_kit_comment_fields():
+    text = spice.kit_cell("DFFHQNx1_ASAP7_75t_R")
+    name, copy = spice.mismatch_flat("DFFHQNx1_ASAP7_75t_R", 2, text=text, name="mc_flop_2")
+    devices = [line for line in copy.splitlines() if line[:1] == "N"]
+    assert devices and all("delvtrand=" in line.split("$")[0] for line in devices)
+    own = spice.mismatch_flat("qc_obuf", 2)[1]
+    assert all(" $ " in line and "delvtrand=" in line.split("$")[0] for line in own.splitlines() if line[:1] == "N")
