@@ -96,8 +96,7 @@ def chip(seed):
         cells[instance] = name
         parts.append(text)
 
-    # the kit's device lines carry $X= and $Y= fields, and a parameter after them is read as comment
-    kit = re.sub(r"(?m)[ \t]+\$.*$", "", spice.kit_cell(FLOP))
+    kit = spice.kit_cell(FLOP)
     for k, instance in enumerate(FLOPS):
         name, text = spice.mismatch_flat(FLOP, 1000 * seed + 11 + k, SIGMA, text=kit, name=f"mc{seed}_{instance}")
         cells[instance] = name

@@ -108,7 +108,6 @@ Rtq14 tq14s tq14 1k
 Vtq15 tq15s 0 dc 0
 Rtq15 tq15s tq15 1k
 
-
 * mixers
 xmixi vdd 0 in_i ti1 ti2 ti3 ti4 ti5 ti6 ti7 ti8 ti9 ti10 ti11 ti12 ti13 ti14 ti15 vctrl b0 b1 b2 vcen mix_i qc_mixer
 xmixq vdd 0 in_q tq1 tq2 tq3 tq4 tq5 tq6 tq7 tq8 tq9 tq10 tq11 tq12 tq13 tq14 tq15 vctrl b0 b1 b2 vcen mix_q qc_mixer

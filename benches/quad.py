@@ -480,6 +480,12 @@ def detector_gain(fits, spacing):
     return float(np.polyfit(means, level, 1)[0])
 
 
+def finite_worst(values):
+    """largest magnitude among the values that were measured; cases that measured none are nan"""
+    kept = [abs(v) for v in values if np.isfinite(v)]
+    return max(kept) if kept else float("nan")
+
+
 def worst(values):
     return float(max(values, key=abs))
 
@@ -592,8 +598,8 @@ def main(argv=None):
         "trim_errors": sum(int(r["result"]["trim_error"]) for r in rows),
         "step_min_deg": min(r["step"] for r in rows),
         "step_max_deg": max(r["step"] for r in rows),
-        "ripple_at_decisions_deg": max(r["ripple"] for r in rows),
-        "detector_zero_worst_deg": abs(worst([r["detector"] for r in rows])),
+        "ripple_at_decisions_deg": finite_worst([r["ripple"] for r in rows]),
+        "detector_zero_worst_deg": finite_worst([r["detector"] for r in rows]),
         "seeds": len(rows),
         "cost_ms_per_point": 1e3 * cpu / max(points, 1),
         "cpu_min_per_seed": cpu / 60 / len(rows),
@@ -605,7 +611,10 @@ def main(argv=None):
             figures[f"untrimmed_error_deg_n{n}"] = abs(worst([r["untrimmed"] for r in part]))
     figures["cpu_min"] = (cpu + os.times().user + os.times().system) / 60
     for key, value in figures.items():
-        print(f"{key} = {value:.6g}")
+        if np.isfinite(value):
+            print(f"{key} = {value:.6g}")
+        else:
+            print(f"# {key}: no seed measured it")
     return 1 if failed else 0
 
 

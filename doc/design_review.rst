@@ -798,3 +798,65 @@ regenerated ``model/figures/tt.toml``.
        the logic bench's start_n26 with 1 pF against the case's 20 ps bound. With 2 pF the centring
        is half as fast, and start_n26 and start_n32 give -11.0 and 10.2 ps (``make logic``, 17
        cases, no failure).
+
+Status after the quadrature, duty and spur benches
+--------------------------------------------------
+
+The quad, duty and spur benches now run in CI at every corner (``doc/quadrature.rst``,
+``doc/spur.rst``), and ``make mc`` runs the quad bench over 64 seeds (``doc/mc.rst``). Quad figures
+below come from ``make mc`` at tt (64 seeds, schematic); duty figures from
+``python3 benches/duty.py --corner C`` (seed 1, schematic); spur figures from
+``python3 benches/spur.py --corner C --temp T`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - id
+     - status
+   * - DR-6
+     - Built: the quad bench judges the rising and the falling spacing at the flops and takes the
+       worse, and the duty bench prints d_Q - d_I. Not met: d_Q - d_I at the trimmed code is
+       0.84, 0.98 and 0.90 % at tt, ss_hot and ff_cold for seed 1 against the 0.4 % budget, and the
+       rise-fall gap has a sigma of 2.1-2.7 deg over 64 seeds.
+   * - DR-7, DR-13
+     - Built and run on transistors: the comparator's offset search, both passes and the offset
+       codes where both polarities flip, then tracking until the code holds. The row is judged on
+       the tracked code. Seeds whose detector reads zero away from quadrature show it: the spacing
+       at the detector's zero has a sigma of 0.7-0.8 deg (worst 1.79 deg), from mismatch in the
+       detector's split inverters ahead of the swap, which the swap does not cancel.
+   * - DR-8, DR-17
+     - Measured: the quad bench clocks the /2 at each seed's own ring duty, 45.9-54.3 % over 64 seeds
+       at tt, against the +-1.5 % the budget assumed. The untrimmed error has a sigma of 5.2-6.0 deg
+       (worst 12.3 deg), and 11 of 64 seeds end at a code range end (trim_error). Open.
+   * - DR-11
+     - Built: the duty bench runs the /2, both mixers, both buffers, four kit flops on each and the
+       detector's inputs, every transistor with its own draw, at codes 0, 7, 8, 15 and each seed's
+       trimmed code. The row misses at ff_cold (3.62 %, seed 1, CI run) and is listed.
+   * - DR-15
+     - Measured, not built: the I-Q duty difference is 0.84-0.98 % for seed 1 and comes mostly from
+       the mixers' replica stages (0.42 of 0.75 % at tt, mismatch on one group at a time). Two
+       finger variants of the mixer and buffer devices gave no clear gain (``doc/failures.rst``).
+       The duty trim stays listed (duty_trim), with 10 of 64 seeds over 3 deg after trim.
+   * - DR-19, DR-20, DR-21
+     - Open with DR-15: the duty change over the codes run is 0.80, 1.16 and 0.80 % at tt, ss_hot
+       and ff_cold for seed 1 (CI run), and 0.05, 0.28 and 0.21 % without mismatch (duty bench with
+       ``--nominal``), against 0.1 %.
+   * - DR-27
+     - Measured: the step is 0.66-1.57 deg a count over 64 seeds at tt (0.68-0.70 deg at ss_hot for
+       the CI seeds), and the range at ss_hot about +-5 deg. Open.
+   * - DR-30
+     - Measured in the quad bench: the difference at the averagers at each transistor decision,
+       against the settled level, is printed in degrees (ripple at the decisions) for every seed.
+   * - DR-31
+     - Built: one decision a short run from a settled checkpoint, the transistor comparator taking
+       every decision within 3 mV plus what is not known of the trip, the model the rest with their
+       margins logged; the bench prints its cost per point (15-21 ms) and CPU minutes per seed
+       (2.5-4.7). Two seeds a corner run in CI, one at each N.
+   * - DR-33
+     - Closed: the spur bench clocks qc_vmon by the reference on vctrl. Its kickback sets most of the
+       static phase offset (2.76 against 0.20 ps with its clock held low) but moves the first
+       harmonic only from 7.49 to 7.68 uV, and the worst spur is -68.54 dBc (tt, 25 C).
+   * - DR-48
+     - Open: the trimmed code with vcen at both reach ends is not run (quad_reach in
+       signoff/pending).

@@ -841,3 +841,210 @@ Model: the centring path
        average cancels.
      - vcen is ramped over 4 ns, half the rate of vctrl's ramp: band 0 then reads 0.9 % fast at 0.15 V
        and within 0.3 % from 0.29 to 0.55 V, for 1.5 times the cost of each ramp.
+
+
+Quadrature bench (row quadrature_error)
+---------------------------------------
+
+Every figure is schematic, from ``python3 benches/quad.py --corner C`` or from scratch runs of its
+own ``ClockPath`` at tt, N = 32, unless another corner is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - The averagers, started near their settled level by ``.ic``, were 150 mV apart 1.6 ns into
+       the first decision run
+     - For the first 0.5 ns, before the /2 runs, the gates hold their outputs at the rails and
+       drag the averagers away.
+     - Checkpoints: every node voltage at the end of a run starts the next (``.ic``), with the
+       clock sources' phase carried on, so the path starts once. The averagers are then moved to
+       their fixed point.
+   * - The fixed point found from one run, with the gates' loading slope fitted over its own
+       periods, left the averagers drifting 4 mV over the next three periods
+     - The slope was poorly conditioned (0.52 against 0.32 from two levels).
+     - Two 2-period runs 30 mV apart give the slope (0.32-0.41), once a bench run. After the move
+       the difference drifts 0.3-0.5 mV over three periods.
+   * - A comparator read 0.1 ns after its edge was still resolving (dec at 0.22 of the supply with
+       7 mV at its inputs)
+     - Slow regeneration near the trip.
+     - dec is read 0.2 ns after the edge, and a run that has not resolved is repeated with 0.8 ns
+       before it counts as undecided and the bench fails.
+   * - Four of 64 seeds failed in ``make mc`` (three with an undefined duty parameter, one with a
+       ring that ran too few cycles)
+     - The ring's duty was averaged over the cycles within 1 % of the target, and a 4 ns vctrl ramp
+       can leave none there; the ramp's cycle count check was set for an 8 ns ramp.
+     - The duty is averaged over the three cycles nearest the target, and ten cycles suffice. The
+       four seeds ran again after the fix. The other 60 seeds keep their first runs, whose duty came
+       from the cycles within 1 % of the target.
+   * - Ring duty at the /2 under the seeds 45.9-54.3 % (64 seeds at tt), untrimmed error sigma
+       5.2-6.0 deg, 11 of 64 seeds ending at a code range end (open)
+     - The duty is steady along the vctrl ramp, so it is the duty loop's offset and not its lag.
+       The loop holds the mean of ck at mid-rail, while the /2 answers at its own thresholds, so
+       mismatch in the output buffer's edge shapes moves the crossing duty.
+     - Tried: the loop's input pair and mirror as four fingers each (each finger its own offset).
+       Eight seeds at tt gave 46.4-52.3 % against 48.1-51.1 % without, no gain, so reverted. Open.
+   * - Rising less falling spacing error (the rise-fall gap) sigma 2.1-2.7 deg over 64 seeds,
+       seeds over 3 deg after trim (open)
+     - I-Q duty difference at the flops (0.75-0.98 % for seed 1, duty bench), mostly from the
+       mixers' replica stages, whose starved edges turn a device's threshold into delay. The
+       averaging detector splits it evenly and no code removes it (DR-15).
+     - Tried: the mixer's output inverter and both buffer stages as one-fin fingers (six seeds:
+       gap sigma 2.9 against 2.5 deg), then the replica stages' devices as two-fin fingers (six
+       seeds: rms 2.3 against 2.9 deg). Neither kept. The duty trim of DR-15 is not built.
+   * - Step a count 0.68-0.70 deg at ss_hot against 0.98 and 0.88 before the ring's tail was resized
+       for the centring input (mixer bench rows in doc/blocks.rst predate it), 0.66-1.57 deg over
+       64 seeds at tt (open)
+     - The replica tails follow the ring's resized tail at 1/32, and the early and late copies'
+       delay difference no longer holds one fixed fraction of the period. Mismatch in the replicas'
+       tails moves the step as DR-27 expected.
+     - Not changed. The range at ss_hot is about +-5 deg.
+
+
+Duty bench (row duty_cycle)
+---------------------------
+
+Failures met while the duty bench was built. All runs are schematic simulations in ngspice 45 on
+the kit's BSIM-CMG models, with max step 1 ps unless the row says otherwise. Runs named "scratch"
+were made by throw-away copies of the bench's own functions outside the repository, with the
+same deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - The kit flops' mismatch copies carried no mismatch: a probe deck gave an nmos_rvt with
+       ``delvtrand=0.2`` written after ``$X=0.071 $Y=0.027`` exactly the nominal drain current
+       (4.248 uA against 38.8 uA with the parameter before the fields)
+     - ``spice.kit_cell`` keeps the kit's ``$X=`` and ``$Y=`` fields on each device line, and
+       ``spice.mismatch_flat`` appends ``delvtrand`` at the end of the line, where ngspice reads it
+       as part of the comment. It puts the draw ahead of a comment only in the project's own form, a
+       dollar sign with a space on each side.
+     - The bench strips every ``$`` field from the kit text before it makes the copies, and refuses
+       to run when any transistor line of a chip has no ``delvtrand`` ahead of its first ``$``
+       (``unseeded``, tested). ``spice.mismatch_flat`` now also puts the draw ahead of the first
+       comment field of any form (tested).
+   * - The operating point failed, first with I at code 7 and Q at 8 for nominal devices at tt
+       (default solver), then with klu for seed 12 at code 9 in a 16-seed run, and, after a
+       ``.nodeset`` of every retimed bit at the first code, for seeds 4, 6 and 12 of 16 at tt.
+       ``rshunt=1e8`` in place of 1e9 cured those three and failed 9 of 10 seeds at ss_hot, and
+       2 and 3 of 16 at tt for other codes (operating-point-only runs). Gmin and source stepping
+       and the transient operating point all failed, with singular-matrix warnings at mixer, flop
+       and device thermal nodes
+     - The mixer cells hold their retimed bits on gates that float while the clock is low, and the
+       flops and the /2's latches add stored states, so the operating point is ill-posed and
+       whether a solver setting finds it depends on the draws and the code.
+     - The path powers up from zero: the supply ramps from 0 to VDD in 50 ps, the run starts with
+       ``uic``, and vctrl and vcen (which stand in for the loop filter and the centring capacitor)
+       start at their levels by ``.ic``. 0.5 ns runs from power-up went through for 32 seeds at
+       tt (codes 0 and 9), 18 at ss_hot (codes 0 and 7) and 10 at ff_cold, the failing ones
+       included. The first code's duty differs from an operating-point start by up to 0.020 %
+       (Q at code 0, seed 1, tt), the later codes by under 0.004 %. klu is kept: with the
+       operating point it took 102 s of CPU against 127 s for the same four-code run. A seed that
+       fails no longer discards the others: the bench prints the seeds that ran and the one that
+       failed, gives no figure and exits with an error.
+   * - A larger max step moved the duty: against 0.5 ps, 2 ps moved it by up to 0.029 % (tt,
+       3.25 GHz), 1.5 ps by up to 0.025 % and 0.16 deg of spacing (ff_cold, 4 GHz), 4 ps by 0.2 %
+       (tt) and, with ``trtol=1``, 0.5 % (ff_cold). 1 ps stays within 0.010 % (scratch runs, nominal
+       devices, codes 0, 7, 8, 15)
+     - The step control does not keep the BSIM-CMG edges accurate on its own, so the edges follow
+       the max step.
+     - Max step stays at 1 ps. A time point then costs 24-30 ms of CPU with 748 transistors and
+       the flops' parasitic networks.
+   * - duty_cycle missed at ff_cold: 3.61 % on Q at code 0, N = 26, seed 1 (duty 53.61 %), 2.13 %
+       at N = 32 (``python3 benches/duty.py --corner ff_cold``) (open)
+     - The chain runs high at ff_cold and 3.25 GHz without mismatch: 52.41 % on I and 52.66 % on Q
+       at code 8 (scratch run with inner nodes saved). The /2 gives 50.07 %, the mixer's replica
+       copies a and b 52.18 %, the mixer output 53.88 %, and qc_obuf takes 1.5 % back to 52.41 %.
+       At tt the same steps are 51.71 %, 52.80 % and 50.66 %, so qc_obuf's fixed skew cancels the
+       excess at tt and not at the fast corner. The likely cause of the replicas' excess, not checked
+       by a run, is that each copy's second stage drives the 15 cells' gates (30 fins) while its
+       first stage drives the second (14 fins), so the second stage's starved fall, which sets the
+       copy's falling edge, is the slower one. Mismatch adds about 1 % on Q for seed 1.
+     - Not fixed (spice/ is not this bench's). Candidate: load e1 and l1 in qc_mixer like a and b
+       (a dummy of the 15 cells' gate load), so that both starved falls of a copy see one load, then
+       retune qc_obuf's skew to what is left.
+   * - I-Q duty difference at the trimmed code 0.75-0.98 % against the 0.4 % budget of DR-6, seed 1
+       at every corner (open)
+     - Mismatch, mostly in the mixers' replica stages. Seed 1 at tt, N = 26, code 8, with mismatch
+       on one group at a time (scratch runs): nominal Q less I 0.15 %; mixers add 0.48 % (their
+       replica stages 0.42 %, the 15 cells 0.08 %, the output inverter under 0.05 %), the /2
+       0.10 %, buffers and flops under 0.02 %. Each copy's edges pass a starved transition whose
+       delay follows its devices' thresholds, and the project's mismatch is 10 mV a device
+       whatever its size, so sizing cannot shrink it.
+     - Not fixed. This is the case of DR-15, whose fix is the duty trim listed in signoff/pending
+       (duty_trim).
+
+
+Spur bench (row reference_spur)
+-------------------------------
+
+Every figure is schematic, ngspice 45, from ``python3 benches/spur.py --corner C`` or from scratch
+copies of its lock and ring decks run at tt unless another corner is named. A1 is the first harmonic
+of vctrl over one reference period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - Lock deck stopped with too small a time step at the release and at the first reference edge
+       with tmax 10 or 20 ps (tt); 5 ps ran
+     - Large trapezoidal steps into the PFD's and monitor's fast nodes; the time step then collapses
+       whatever the step after it.
+     - A breakpoint train around each edge (a pwl source on a resistor), tmax 200 ps between the
+       trains.
+   * - Ripple 1.8 times too large at tmax 5 ps (A1 128.8 against 70.4 uV at 0.5 ps, fb at zero lag)
+       and 7 % low at 2 ps
+     - Charge through the pump's switching edges is not kept by coarse steps.
+     - Breakpoints every 2 ps from 15 ps before to 100 ps after each rising edge and every 4 ps to
+       150 ps, every 2 ps from 10 ps before to 40 ps after each falling edge. The bench's figures
+       at the tt lock point then lie within 0.5 % of a run at 1 ps everywhere (A1 7.677 against
+       7.643 uV, A2 5.728 against 5.706 uV).
+   * - Time step collapsed 105 ps after the rising edge at ss_hot with the train ending at 90 ps
+     - The monitor's comparators and the PFD's reset are slower at ss_hot.
+     - The rising-edge train runs to 150 ps. A 4 ps step from 60 ps on read A1 4 % low at tt, so
+       2 ps holds to 100 ps.
+   * - The operating point found both of the monitor's latches metastable (q and qb at 0.34 V)
+     - The latches hold their flag through the reset phase and have no preferred state at dc.
+     - ``.ic`` on the latches in the state for vctrl inside the window.
+   * - Second harmonic read 141 uV against 39 uV from the same waveform
+     - The trapezoidal rule on the simulator's uneven steps, times the 0.3 V level of vctrl.
+     - ``qclk.measure.fourier`` integrates the straight-line segments exactly, so a constant adds
+       nothing, and takes off the line through the end values (steady drift).
+   * - Net charge left at the offset was 21 aC a cycle when the offset came from the first cycle's
+       charge over the pump current alone
+     - The charge against fb lag is about 5 % steeper than the pump current, and the first cycle
+       after the operating point is 2 to 8 aC off the periodic one.
+     - A second run at that lag gives the slope from its first cycle and the periodic charge from
+       its second; the lock run goes to the lag where they meet zero. What charge is left (0.3 to
+       2.3 aC) is taken out along the line through that second cycle and the lock run's last.
+   * - One cycle at the second lag left 13.5 aC at tt, -40 C
+     - The first cycle's bias is larger at -40 C, and moving the harmonics to zero charge then
+       shifted A1 by a third.
+     - Two cycles at the second lag, as above.
+   * - The ripple kept moving 2-4 % between the last two cycles at ss_hot, -40 C and tt, -40 C
+       when read as it stands
+     - The residual net charge changes from cycle to cycle by up to 1 aC, and A1 moves 0.4 uV for
+       each aC.
+     - The periodic check compares the last two cycles each taken to zero net charge (0.03 to 1.8 %).
+   * - Ring runs stopped with too small a step at ff_cold, -40 C with a 2.5 ps step (band 2)
+     - As in the ring deck's own rough run at -40 C.
+     - The step is tper/50 and at most 2 ps. Kvco at 2.5 ps and at 1 ps differed by 0.4 % (tt).
+   * - The lock runs spent 900 Newton iterations (1.7 s) in each operating point
+     - Source stepping through qc_bias and qc_cent from a cold start.
+     - ``.nodeset`` from the presets run's initial solution: 7 iterations.
+   * - The search for the lock point needed three pairs of ring runs at tt
+     - The first guess of vcen's gain was 1.6 times vctrl's, from the fin count; at the lock point
+       the vcen copy sits lower and its gain is close to vctrl's.
+     - vctrl's own gain as the first guess, a single run below the lock point before its partner
+       above, and the lock point within 2 % of 8 GHz; six ring runs at every one of the nine
+       cases.

@@ -177,3 +177,9 @@ def test_detector_gain_from_shared_codes_and_from_lines():
     fits[1] = [(c, v) for c, v in fits[1]]
     fits[1][1] = (11, {"p": -0.5 * 8.6e-3 * (9.5 - 11), "n": 0.5 * 8.6e-3 * (9.5 - 11)})
     assert quad.detector_gain(fits, spacing) == pytest.approx(8.6e-3, rel=1e-6)
+
+
+def test_finite_worst_skips_unmeasured_cases_in_both_orders():
+    assert quad.finite_worst([0.288, float("nan"), -0.3]) == pytest.approx(0.3)
+    assert quad.finite_worst([float("nan"), -0.3, 0.288]) == pytest.approx(0.3)
+    assert np.isnan(quad.finite_worst([float("nan")]))

@@ -48,13 +48,18 @@ Other targets:
 | `make bench BLOCK=pfd CORNER=ss_hot AT=temp=-40,rscale=0.8,cscale=0.8` | a block bench at a crossing of the corners' ranges (doc/crossings.rst) |
 | `make model CORNER=tt` | the model bench: block figures measured at the corner, the model's rows |
 | `make logic` | the logic bench (cocotb on Icarus around the model) and the Icarus reset test |
+| `make bench BLOCK=quad CORNER=tt` | the quadrature bench on transistors under its CI seeds (also duty, spur) |
+| `make wireload` | every bench that runs at the corners again with the wire load doubled, through `signoff sim`, and `doc/wireload.rst` |
+| `make mc CORNER=tt SEEDS=1-64` | the quad and duty benches over many seeds, outside CI, and `doc/mc.rst` |
 | `make signoff` | `signoff run signoff/qclk.toml` |
 
-`make wireload` and `make datasheet` are not built yet and exit with an error that says so.
+`make datasheet` is not built yet and exits with an error that says so.
 
 The design is described in `doc/blocks.rst` (blocks, ports, block figures), `doc/logic.rst` (logic,
 registers, sequence, logic bench), `doc/model.rst` (model and model bench), `doc/loop.rst` (loop
-bench and the model's agreement) and `doc/crossings.rst` (block benches at the crossings). The
+bench and the model's agreement), `doc/quadrature.rst` (quad and duty benches under mismatch),
+`doc/spur.rst` (spur bench), `doc/mc.rst` (runs over many seeds), `doc/wireload.rst` (doubled wire
+load) and `doc/crossings.rst` (block benches at the crossings). The
 design review is in `doc/design_review.rst` and the failures met on the way in `doc/failures.rst`.
 
 ## Results
