@@ -321,6 +321,11 @@ def seed_list(text):
     return seeds
 
 
+def print_cpu():
+    times = os.times()
+    print(f"cpu_min = {(times.user + times.system + times.children_user + times.children_system) / 60:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=spice.env_corner())
@@ -352,6 +357,7 @@ def main(argv=None):
                 failed.append(f"seed {job[1]}: failed: {error}")
     if not results:
         print("\n".join(failed))
+        print_cpu()
         return 1
 
     c = spice.corners()[corner]
@@ -369,6 +375,7 @@ def main(argv=None):
     if failed:
         print("\n".join(failed))
         print(f"{len(failed)} of {len(seeds)} seeds did not run through, so no figure is given")
+        print_cpu()
         return 1
     spice_cpu = sum(r["cpu_s"] for r in results)
     points = sum(r["points"] for r in results)

@@ -583,7 +583,12 @@ def main(argv=None):
     else:
         k = None
         for n, seed in cases:
-            rows.append(run_case(corner, args.temp, n, seed, base / f"n{n}_s{seed}", k))
+            try:
+                rows.append(run_case(corner, args.temp, n, seed, base / f"n{n}_s{seed}", k))
+            except Exception:
+                times = os.times()
+                print(f"cpu_min = {(times.user + times.system + times.children_user + times.children_system) / 60:.6g}")
+                raise
             k = k or rows[-1]["k"]
             report(rows[-1])
     if failed:

@@ -271,3 +271,9 @@ changes over the codes run by 0.18 and 0.28 % at N = 26 and 32 without mismatch
 (``python3 benches/duty.py --corner ss_hot --nominal``) and by 1.07 and 1.16 % with seed 1 (CI run),
 against the 0.2 % of the budget. The buffer's slowest rise into the flops is 53.1 ps at ss_hot
 (fall 32.2 ps), against 30.7 ps at tt.
+
+The duty bench carries the quadrature path's fault, ``tests/faults/obuf_pullup_copied.patch``: the
+output buffer's pull-up entered with the first stage's 3 fins for 10. With it the duty bench read
+12.1 % at tt and 6.0 % at ff_cold and lost its edges at ss_hot (fault rerun of the CI run of
+e9e22ed). signoff cannot count it as caught while the duty row misses at ff_cold without it, so it
+stands in ``signoff/pending`` until that row is met.

@@ -64,7 +64,7 @@ design review is in `doc/design_review.rst` and the failures met on the way in `
 
 ## Results
 
-Every row's figure from one `signoff run signoff/qclk.toml` of this tree (CI run of commit ca813b8
+Every row's figure from one `signoff run signoff/qclk.toml` of this tree (CI run of commit e9e22ed
 in a fresh clone, empty HOME), schematic block figures in ngspice 45; the model rows are model
 figures on block figures measured in the same run at the same corner. The worst corner is given.
 Rows not met stand in `signoff/pending` with their figures and reasons.
@@ -79,9 +79,9 @@ Rows not met stand in `signoff/pending` with their figures and reasons.
 | bandwidth_high | at most 25 MHz | 60.78 MHz | tt | model | model | pending (DR-28, DR-42) |
 | phase_margin | at least 50 deg | 31.65 deg | ss_hot | model | model | pending (DR-28, DR-42) |
 | random_jitter | at most 4.0 ps rms | 1.11 ps rms | ss_hot | model, estimate from device noise | model | met |
-| quadrature_error | at most 3.0 deg | none | | schematic | quad | pending: bench not built |
-| duty_cycle | at most 3.0 % | none | | schematic | duty | pending: bench not built |
-| reference_spur | at most -35 dBc | none | | schematic | spur | pending: bench not built |
+| quadrature_error | at most 3.0 deg | 2.26 deg | ss_hot | schematic, two seeds a corner, comparator on transistors | quad | met (10 of 64 seeds miss at tt, listed) |
+| duty_cycle | at most 3.0 % | 3.62 % | ff_cold | schematic, seed 1 | duty | pending |
+| reference_spur | at most -35 dBc | -68.54 dBc | tt, 25 C | schematic, with the ring's measured gain | spur | met |
 | power | at most 40 mW | 1.737 mW | tt | schematic | power | met |
 | lock_typical | lock_ok at least 1 | 1 | tt | schematic, two-run form | loop | met |
 | lock_every_corner | lock_ok at least 1 | 1 at each corner | tt, ss_hot, ff_cold | schematic, two-run form | loop | met |
@@ -91,6 +91,7 @@ Rows not met stand in `signoff/pending` with their figures and reasons.
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | | flow | pending: flow not run |
 | random_jitter_stretch (stretch) | at most 3.0 ps rms | 1.11 ps rms | ss_hot | model, estimate from device noise | model | met, printed only |
 | model.supply_jitter_ps (goal) | reported | 181.3 ps rms | ss_hot | model | model | printed only |
+| quad.untrimmed_error_deg (goal) | reported | 7.57 deg | ff_cold | schematic | quad | printed only |
 
 The loop runs in the specification's two-run form. The settling run (PFD, pump, filter and bias on
 transistors, a sine oscillator on the ring curve measured at that corner for the ring and dividers)
@@ -115,12 +116,35 @@ centred point, are in `doc/failures.rst`. The supply-induced jitter goal, 51.5-1
 10 mV at 1 MHz, shows that the unregulated ring needs a regulated supply or a ripple limit. These
 are listed in `signoff/pending`.
 
-That whole run ended SIGNOFF OPEN (exit 0): spec 12 of 21 items passed, goals and the model's
-fault open as listed, the lock check and the logic fault passed. No run has ended SIGNOFF PASS, and
-none can while rows stand in `signoff/pending`.
+The quadrature row is judged on transistors: the /2, both mixers, both buffers, the detector and
+the comparator, every transistor with its own threshold offset drawn at 10 mV sigma, the /2 clocked
+at each seed's own ring duty. The bench steps the logic's trim sequence one decision at a time from
+settled checkpoints, with the transistor comparator taking every decision near its trip
+(doc/quadrature.rst). The two CI seeds of each corner meet the row (2.01, 2.26 and 1.56 deg at tt,
+ss_hot and ff_cold). Over 64 seeds at tt (`make mc`, doc/mc.rst) 10 miss it, with 5.60 deg the
+worst, and 11 end at a code range end. Three things add up there: the ring's duty at the /2 under
+mismatch (45.9-54.3 %), which alone uses most of the trim range; the I-Q duty difference at the
+flops (rise-fall gap sigma 2.1-2.7 deg), which no code removes and which the plan's duty trim
+(DR-15) was meant for; and the detector's own mismatch ahead of the swap. The duty trim is not
+built. The duty row misses at ff_cold (3.62 %), where the chain runs 52.3-52.8 % high without
+mismatch. The duty part of `make mc` was run with 16 seeds, not 64 (worst 2.80 %). The spur row
+is met with 33 dB in hand, the window monitor's kickback included.
 
-CI prints every bench's CPU minutes and their sum. The last whole run (CI run of commit ca813b8 in a
-fresh clone, empty HOME, 8 cores) took 156.8 CPU minutes in all, fault reruns included (loop 22.6,
-30.3 and 25.6 at ff_cold, ss_hot and tt, the largest a corner), and about 44 minutes of wall time.
+That whole run (commit e9e22ed) ended SIGNOFF FAIL, and only on the faults check: spec 14 of 21
+items passed, goals open as listed, the lock check and the logic fault passed, and the two circuit
+faults could catch nothing because the rows they aim at (phase_margin, duty_cycle) miss without
+them. signoff asks for such a fault to be listed, and obuf_pullup_copied now is, beside
+lpf_c2_tenfold; with it the duty bench read 12.1 % at tt and lost its edges at ss_hot. The same run
+showed that `.ci/run` stopped listing CPU minutes at a log without a `cpu_min` line (the failed
+fault run at ss_hot), which is mended, and the duty and quad benches now print `cpu_min` when they
+fail. No run has ended SIGNOFF PASS, and none can while rows stand in `signoff/pending`.
+
+CI prints every bench's CPU minutes and their sum. The run of e9e22ed (fresh clone, empty HOME,
+8 cores, about 62 minutes of wall time with another job on the machine for its first half) took
+185.3 CPU minutes in the logs that print them, fault reruns included: loop 20.9, 30.7 and 24.5 at
+ff_cold, ss_hot and tt (the largest a corner), model 5.8-8.4, quad 5.8-6.3, duty 2.6-3.2, bands 9.3
+over nine runs, spur 3.6 over nine, power 7.6, logic 3.2, and the faults 33.7. The duty fault's
+failed ss_hot run printed none (about 3 more).
+
 The cent bench has no row, so signoff does not run it; `make bench BLOCK=cent` takes 1.4 CPU minutes
 a corner.
