@@ -26,7 +26,7 @@ point. The bench steps the sequence instead, one decision at a time, each from a
 2. A settled state is the path at one code and polarity with each averager at its fixed point,
    the level at which the gate's mean output over an I period equals the averager's own. The
    gates load the first averager node (a mean-output slope of about 0.32 against the node at tt),
-   so the fixed point is found from two short runs 30 mV apart at the start. For each new code
+   so the fixed point is found from two short runs 30 mV apart, once a bench run. For each new code
    or polarity the path runs four I periods (three after a polarity change), and the three
    averager nodes are then moved by a constant each to the fixed point, which keeps the ripple
    that has built up. From such a state the difference at the averagers drifts by 0.3 to 0.5 mV
@@ -44,9 +44,9 @@ point. The bench steps the sequence instead, one decision at a time, each from a
    not known of it is answered by the model and logged with its margin: the detector level from
    the settled states so far (exact where the state is settled, otherwise a straight line over the
    codes settled, with its uncertainty), and the trip from the offset code, its step, and the
-   bounds that the transistor decisions already taken put on it. The decisions that place the
-   crossing, the centre, the offset codes and the tracked code all fall inside that margin, so the
-   transistor comparator takes them.
+   bounds that the transistor decisions already taken put on it. Only decisions whose outcome is
+   certain by that margin go to the model. Every decision near the trip, where the crossing, the
+   centre, the offset codes and the tracked code are decided, is the transistor comparator's.
 
 The row is judged on the code that tracking holds (DR-13), on the spacing at the flops, rising and
 falling edges both (DR-6), against the settled run at that code. The untrimmed error is the same

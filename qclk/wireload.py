@@ -43,7 +43,9 @@ def values(out):
     found = {}
     with open(path) as f:
         for line in csv.DictReader(f):
-            found[(line["row"], line["where"])] = float(line["value"])
+            # the doubled run names its load in where; the rows line up on corner and temperature
+            where = " ".join(w for w in line["where"].split() if not w.startswith("cwire="))
+            found[(line["row"], where)] = float(line["value"])
     return found
 
 
@@ -110,6 +112,7 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="tabulate the last runs again")
     parser.add_argument("--base", default=None,
                         help="a signoff run folder (build/signoff/qclk of a whole run) whose figures stand for 0.15 fF")
+    parser.add_argument("--base-name", default=None, help="how the doc names that run")
     args = parser.parse_args(argv)
     benches = analog_benches()
     found = {}
@@ -118,7 +121,7 @@ def main(argv=None):
         out = spice.ROOT / args.out / f"cwire_{load}"
         if load == "0.15" and args.base:
             out = Path(args.base)
-            runs[load] = f"the whole signoff run in {out}"
+            runs[load] = args.base_name or f"the whole signoff run in {out}"
         else:
             if not args.reuse:
                 simulate(benches, load, args.j, out)

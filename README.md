@@ -130,6 +130,15 @@ built. The duty row misses at ff_cold (3.62 %), where the chain runs 52.3-52.8 %
 mismatch. The duty part of `make mc` was run with 16 seeds, not 64 (worst 2.80 %). The spur row
 is met with 33 dB in hand, the window monitor's kickback included.
 
+`make wireload` ran every bench that runs at the corners again with the wire load doubled to
+0.30 fF (`signoff sim` at every corner, with the 0.15 fF figures of the whole run of e9e22ed),
+doc/wireload.rst. No row changes its verdict. The largest moves are the reference spur, 0.8-2.4 dB
+worse (-67.59 dBc worst), the quadrature row, 0.12-0.15 deg worse at ss_hot and ff_cold (2.38 deg
+worst), the duty row at ff_cold, 0.07 % worse (3.69 %, still missed), and range_high at ss_hot,
+0.03 GHz lower (4.28 GHz at 125 C). The power bench ran at tt with 0.30 fF (1.811 mW against
+1.737 mW, its own log), but `signoff sim`, which ran it at every corner, failed its ff_cold run on
+the operating point of the reference driver and recorded no power figure, so the table shows none.
+
 That whole run (commit e9e22ed) ended SIGNOFF FAIL, and only on the faults check: spec 14 of 21
 items passed, goals open as listed, the lock check and the logic fault passed, and the two circuit
 faults could catch nothing because the rows they aim at (phase_margin, duty_cycle) miss without
