@@ -60,14 +60,11 @@ class QuadError(RuntimeError):
 
 def window_mean(t, v, start, stop):
     """time average of v over [start, stop], trapezoidal"""
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    if stop <= start or t[0] > start or t[-1] < stop:
-        raise QuadError(f"no waveform over {start:.4g} to {stop:.4g} s")
-    keep = (t > start) & (t < stop)
-    tt = np.concatenate([[start], t[keep], [stop]])
-    vv = np.concatenate([[np.interp(start, t, v)], v[keep], [np.interp(stop, t, v)]])
-    return float(np.trapezoid(vv, tt) / (stop - start))
+    try:
+        times, values = measure.segment(t, v, start, stop)
+    except measure.MeasureError as error:
+        raise QuadError(str(error)) from None
+    return float(np.trapezoid(values, times) / (stop - start))
 
 
 def spacing_errors(t, vi, vq, level, period, start):

@@ -299,14 +299,19 @@ def error_gap(ref_edges, fb_edges, other_fb_edges):
     return float(np.max(np.abs(other_errors - errors)))
 
 
-def segment(t, v, start, stop):
-    """the record from start to stop, with values interpolated at both ends"""
+def _record(t, v):
     t = _series(t, "time")
     v = _series(v, "signal")
     if t.size != v.size:
         raise MeasureError(f"time has {t.size} points, signal {v.size}")
     if t.size < 2 or np.any(np.diff(t) <= 0):
         raise MeasureError("time must hold at least 2 points and rise strictly")
+    return t, v
+
+
+def segment(t, v, start, stop):
+    """the record from start to stop, with values interpolated at both ends"""
+    t, v = _record(t, v)
     start, stop = _number(start, "start"), _number(stop, "stop")
     if not t[0] <= start < stop <= t[-1]:
         raise MeasureError(f"{start:.4g} to {stop:.4g} s lies outside the record, {t[0]:.4g} to {t[-1]:.4g} s")
@@ -320,12 +325,7 @@ def fourier(t, v, period, order=1, per_period=8):
     """complex peak amplitude of one harmonic of a record spanning whole periods, phase taken from the
     record's start, with the straight line through its end values taken off first, so that a steady drift
     adds nothing; exact for the samples joined by straight lines, so the steps may be uneven"""
-    t = _series(t, "time")
-    v = _series(v, "signal")
-    if t.size != v.size:
-        raise MeasureError(f"time has {t.size} points, signal {v.size}")
-    if t.size < 2 or np.any(np.diff(t) <= 0):
-        raise MeasureError("time must hold at least 2 points and rise strictly")
+    t, v = _record(t, v)
     period = _number(period, "period")
     if period <= 0:
         raise MeasureError(f"period must be positive, not {period}")
