@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from qclk import bench, spice
+from qclk import bench, spice  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
 
 SWEEP_GHZ = [3, 4, 6.5, 8, 12, 16, 20]
 DETAIL_GHZ = [6.5, 8]
@@ -13,47 +15,6 @@ CYCLES = 28
 SETTLE = 8
 RELEASE = 0.5e-9
 OTHER_END = {"tt": [-40, 125], "ss_hot": [-40], "ff_cold": [125]}
-
-DECK = """div2 bench at {ghz} GHz
-.subckt div2_inv a y vdd vss nf=3
-Nn y a vss vss nmos_lvt l=20n nfin={{nf}}
-Np y a vdd vdd pmos_lvt l=20n nfin={{nf}}
-.ends
-
-vdd vdd 0 {{vdd}}
-vdiv vdd_div 0 {{vdd}}
-vss vss 0 0
-
-* ring output buffer model: pulse with real edges through two inverters
-vck ck0 0 pulse(0 {{vdd}} 0 {edge} {edge} {width} {period})
-xc1 ck0 ck1 vdd vss div2_inv nf=3
-xc2 ck1 ck vdd vss div2_inv nf=8
-vrst rst 0 pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
-
-xdiv vdd_div vss ck rst i q qc_div2
-
-* loads: the input stages of qc_divm (on i) and of qc_mixer (on each), gate for gate
-xm1 i m1 vdd vss div2_inv nf=2
-xm2 m1 m2 vdd vss div2_inv nf=6
-cm2 m2 0 {{1e-15*cscale}}
-xli1 i li1 vdd vss div2_inv nf=4
-xli2 i li2 vdd vss div2_inv nf=2
-xli3 i li3 vdd vss div2_inv nf=3
-xlq1 q lq1 vdd vss div2_inv nf=4
-xlq2 q lq2 vdd vss div2_inv nf=2
-xlq3 q lq3 vdd vss div2_inv nf=3
-cli i 0 {{0.5e-15*cscale}}
-clq q 0 {{0.5e-15*cscale}}
-
-.control
-tran 0.25p {stop} 0 {step}
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt v(ck) v(i) v(q) i(vdiv)
-echo bench done
-.endc
-.end
-"""
 
 
 def crossings(t, v, level):
@@ -126,30 +87,25 @@ def selftest():
     assert r["ok"] == 1.0 and r["iq_spacing_err_deg"] < 0.5 and abs(r["duty_i_pct"] - 50) < 0.5, r
     r = analyse(t, ck, i, i, vdd, period, 8 * period)
     assert r["ok"] == 0.0
+    text = (BENCHES / "div2.sp").read_text()
+    assert bench.set_params(text, ghz=8, cycles=CYCLES) == text, "div2.sp defaults differ from the 8 ghz run"
     print("selftest ok")
 
 
 def run(corner, ghz, temp=None):
     vdd = spice.corners()[corner]["vdd"]
     period = 1e-9 / ghz
-    edge = min(20e-12, period / 5)
-    release = RELEASE
-    stop = CYCLES * period + release
     tag = f"f{ghz}_t{'nom' if temp is None else temp}"
     folder = bench.folder("div2", corner, tag)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text(DECK.format(ghz=ghz, edge=f"{edge:.4e}", width=f"{period / 2 - edge:.5e}",
-                                period=f"{period:.5e}", stop=f"{stop:.4e}", step="0.5p",
-                                release=f"{release:.4e}", release_end=f"{release + 20e-12:.4e}"))
-    figures = bench.run_deck("div2", corner, temp=temp, tag=tag, deck=deck)
+    text = bench.set_params((BENCHES / "div2.sp").read_text(), ghz=ghz, cycles=CYCLES, release=RELEASE)
+    figures = spice.run(bench.compose_text(text, corner, temp), folder, "div2")
     w = spice.read_wrdata(folder / "wave.txt", ["time", "v(ck)", "v(i)", "v(q)", "i(vdiv)"])
     t = w["time"]
-    start = release + SETTLE * period
+    start = RELEASE + SETTLE * period
     result = analyse(t, w["v(ck)"], w["v(i)"], w["v(q)"], vdd, period, start)
     span = t >= start
     result["power_mw"] = float(-np.trapezoid(w["i(vdiv)"][span], t[span]) / (t[-1] - start) * vdd * 1e3)
-    held = (t > release - 0.2e-9) & (t < release)
+    held = (t > RELEASE - 0.2e-9) & (t < RELEASE)
     result["rst_ok"] = 1.0 if min(w["v(i)"][held].min(), w["v(q)"][held].min()) > 0.9 * vdd else 0.0
     result["cpu_s"] = figures["_cpu_s"]
     return result
@@ -205,6 +161,7 @@ def main():
     print("source = schematic")
     for key, value in results.items():
         print(f"{key} = {value:.6g}")
+    print(f"cpu_min = {sum(v for k, v in results.items() if k.startswith('cpu_s')) / 60:.2f}")
 
 
 if __name__ == "__main__":

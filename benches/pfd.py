@@ -5,69 +5,28 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from qclk import bench, spice
+from qclk import bench, spice  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
 
 PERIOD = 4e-9
 EDGE = 20e-12
 LEADS_PS = [0, 5, 20, 100, -5, -20, -100]
 OTHER_END = {"tt": None, "ss_hot": -40, "ff_cold": 125}
 
-DECK = """pfd bench: reset width, transfer and hold
-.subckt pfd_inv a y vdd vss
-Nn y a vss vss nmos_rvt l=20n nfin=3
-Np y a vdd vdd pmos_rvt l=20n nfin=3
-.ends
 
-vdd vdd 0 {{vdd}}
-vpfd vdd_pfd 0 {{vdd}}
-vss vss 0 0
-
-* drivers: pwl with 20 ps edges through two kit-sized inverters
-vref ref0 0 pwl({ref_pwl})
-vfb fb0 0 pwl({fb_pwl})
-vrst rst 0 pwl({rst_pwl})
-xr1 ref0 ref1 vdd vss pfd_inv
-xr2 ref1 ref vdd vss pfd_inv
-xf1 fb0 fb1 vdd vss pfd_inv
-xf2 fb1 fb vdd vss pfd_inv
-
-xpfd vdd_pfd vss ref fb rst up upb dn dnb qc_pfd
-
-* the pump's switch gates: 40 pmos fins on up and upb, 32 nmos fins on dn and dnb, biased as in the pump
-vmid mid 0 0.35
-vps ps 0 0.55
-vns ns 0 0.15
-Nlu lu up ps vdd pmos_lvt l=20n nfin=40
-Nlub lub upb ps vdd pmos_lvt l=20n nfin=40
-Nld ld dn ns vss nmos_lvt l=20n nfin=32
-Nldb ldb dnb ns vss nmos_lvt l=20n nfin=32
-rlu lu mid 2k
-rlub lub mid 2k
-rld ld mid 2k
-rldb ldb mid 2k
-
-.control
-tran 0.5p {stop} 0 1p
-set wr_singlescale
-set wr_vecnames
-wrdata wave.txt v(ref) v(fb) v(up) v(dn) v(upb) v(dnb) v(rst) i(vpfd)
-echo bench done
-.endc
-.end
-"""
-
-
-def pwl(edges, high, level=0.0):
-    """edges: list of (time, level) steps with EDGE ramps"""
-    points = [f"0 {level * high}"]
+def pwl(edges, level=0):
+    """pwl points of a source stepping between 0 and vdd, each step an EDGE ramp; edges: (time, level)"""
+    supply = ("0", "{vdd}")
+    points = [f"0 {supply[level]}"]
     for time, value in edges:
-        points.append(f"{time:.4e} {level * high}")
-        points.append(f"{time + EDGE:.4e} {value * high}")
+        points.append(f"{time * 1e9:.6g}n {supply[level]}")
+        points.append(f"{(time + EDGE) * 1e9:.6g}n {supply[value]}")
         level = value
-    return " ".join(points)
+    return "pwl(" + " ".join(points) + ")"
 
 
-def schedule(vdd):
+def schedule():
     """one reference cycle per lead, then two cycles held in rst with a 100 ps lead"""
     leads = [0, 0] + LEADS_PS + [100, 100]
     ref, fb = [], []
@@ -78,7 +37,17 @@ def schedule(vdd):
     hold_start = (len(leads) - 2) * PERIOD
     # rst is high at the operating point, as the sequencer holds it from power-up
     rst = [(0.5e-9, 0), (hold_start, 1)]
-    return leads, pwl(ref, vdd), pwl(fb, vdd), pwl(rst, vdd, 1.0), hold_start, len(leads) * PERIOD
+    sources = {"vref": pwl(ref), "vfb": pwl(fb), "vrst": pwl(rst, 1)}
+    return leads, sources, hold_start, len(leads) * PERIOD
+
+
+def deck():
+    """the bench deck with its sources and stop time set from the schedule"""
+    _, sources, _, stop = schedule()
+    text = bench.set_params((BENCHES / "pfd.sp").read_text(), tstop=stop)
+    for name, value in sources.items():
+        text = bench.set_source(text, name, value)
+    return text
 
 
 def crossings(t, v, level):
@@ -108,18 +77,18 @@ def selftest():
     rise, fall = crossings(t, v, 0.35)
     assert len(rise) == 5 and len(fall) == 5
     assert abs(high_time(t, v, 0.35, 0, 2e-9) - 1.0e-9) < 1e-12
+    text = (BENCHES / "pfd.sp").read_text()
+    for name, value in schedule()[1].items():
+        assert bench.set_source(text, name, value) == text, f"pfd.sp {name} differs from the schedule"
     print("selftest ok")
 
 
 def run(corner, temp=None):
     vdd = spice.corners()[corner]["vdd"]
-    leads, ref_pwl, fb_pwl, rst_pwl, hold_start, stop = schedule(vdd)
+    leads, _, hold_start, _ = schedule()
     tag = "t%s" % ("nom" if temp is None else temp)
     folder = bench.folder("pfd", corner, tag)
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text(DECK.format(ref_pwl=ref_pwl, fb_pwl=fb_pwl, rst_pwl=rst_pwl, stop=f"{stop:.4e}"))
-    figures = bench.run_deck("pfd", corner, temp=temp, tag=tag, deck=deck)
+    figures = spice.run(bench.compose_text(deck(), corner, temp), folder, "pfd")
     w = spice.read_wrdata(folder / "wave.txt", ["time", "v(up)", "v(dn)", "v(upb)", "v(dnb)", "i(vpfd)"])
     t, up, dn = w["time"], w["v(up)"], w["v(dn)"]
     half = vdd / 2
@@ -191,6 +160,7 @@ def main():
     print("source = schematic")
     for key, value in results.items():
         print(f"{key} = {value:.6g}")
+    print(f"cpu_min = {sum(v for k, v in results.items() if k.startswith('cpu_s')) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,92 +1,20 @@
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from qclk import bench, spice
 
-STEP = 1e-12
-EDGE = 50e-12
+BENCHES = Path(__file__).resolve().parent
 VPRE_LO = 0.15
 VPRE_HI = 0.50
+LO_BRACKET = (0.10, 0.20)
+HI_BRACKET = (0.45, 0.55)
+STEPS = 10
+# window levels between 0 and vdd
+LEVELS = {"below_lo": 0.14, "middle": 0.33, "above_hi": 0.51}
 TEMPS = (-40, 25, 125)
-
-DECK = """vmon bench
-vsup vdd 0 {{vdd}}
-vgnd vss 0 0
-vmon vddm 0 {{vdd}}
-
-* reference clock with real edges
-vck sck 0 pulse(0 {{vdd}} {edge} 20p 20p 1.98n 4n)
-xd1 vdd vss sck d1 drv_inv
-xd2 vdd vss d1 clk drv_inv
-
-* control voltage on part of the loop filter, presets from buffered sources
-vc sc 0 {vctrl}
-rc sc vctrl 1k
-cc vctrl 0 1p
-vl sl 0 dc {vpre_lo}
-rl sl vpre_lo 1k
-cl vpre_lo 0 100f
-vh sh 0 dc {vpre_hi}
-rh sh vpre_hi 1k
-ch vpre_hi 0 100f
-
-xmon vddm vss clk vctrl vpre_lo vpre_hi lo hi qc_vmon
-* two logic inputs
-clo lo 0 0.5f
-chi hi 0 0.5f
-
-.subckt drv_inv vdd vss a y
-nn y a vss vss nmos_lvt l=20n nfin=3
-np y a vdd vdd pmos_lvt l=20n nfin=3
-.ends drv_inv
-
-.control
-* vectors made before the first analysis live in the constant plot and survive every tran
-let vdd = {vdd}
-let blow = 0
-let bhigh = 0
-let n = 0
-let mid = 0
-let d = 0
-let up = 0
-let trip = 0
-{control}
-echo bench done
-.endc
-.end
-"""
-
-
-def bisect(tag, flag, low, high, steps, tstop):
-    """vctrl at which the flag changes; lo is high below it, hi is high above it"""
-    return f"""let blow = {low}
-let bhigh = {high}
-let n = 0
-while n < {steps}
-let mid = (blow + bhigh) / 2
-alter vc dc = mid
-tran {STEP:.3g} {tstop:.4g} 0 {STEP:.3g}
-let d = v({flag})[length(v({flag})) - 1]
-if d > 0.25 * vdd
-if d < 0.75 * vdd
-echo error: monitor undecided
-end
-end
-let up = 0
-if d > vdd / 2
-let up = 1
-end
-if up eq {1 if flag == 'lo' else 0}
-let blow = mid
-else
-let bhigh = mid
-end
-let n = n + 1
-end
-let trip = (blow + bhigh) / 2
-echo trip {tag} $&trip"""
 
 
 def check_trip(value, low, high, steps):
@@ -107,14 +35,10 @@ def flags_at(time, clk, flag, level, edges, delay=1.5e-9):
     return [int(np.interp(time[i] + delay, time, flag) > level) for i in rises[:edges]]
 
 
-def run(corner, tag, control, vdd, temp=None, vctrl=None):
+def run(corner, tag, deck, temp=None, **params):
     folder = bench.folder("vmon", corner, tag)
-    folder.mkdir(parents=True, exist_ok=True)
-    text = DECK.format(edge=f"{EDGE:.3g}", vctrl=vctrl or "dc 0.3", vpre_lo=VPRE_LO, vpre_hi=VPRE_HI,
-                       vdd=vdd, control=control)
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    figures = spice.run(bench.compose(deck, corner, temp, cells=["qc_vmon"]), folder, "vmon")
+    text = bench.set_params((BENCHES / deck).read_text(), lo_preset=VPRE_LO, hi_preset=VPRE_HI, **params)
+    figures = spice.run(bench.compose_text(text, corner, temp, cells=["qc_vmon"]), folder, "vmon")
     return figures, (folder / "vmon.log").read_text(errors="replace")
 
 
@@ -137,6 +61,11 @@ def selftest():
         pass
     else:
         raise AssertionError("bracket edge accepted")
+    presets = dict(lo_preset=VPRE_LO, hi_preset=VPRE_HI)
+    for deck, params in (("vmon.sp", dict(lo_from=LO_BRACKET[0], lo_to=LO_BRACKET[1], hi_from=HI_BRACKET[0],
+                                           hi_to=HI_BRACKET[1], steps=STEPS)), ("vmon_window.sp", LEVELS)):
+        text = (BENCHES / deck).read_text()
+        assert bench.set_params(text, **presets, **params) == text, f"{deck} defaults differ from the bench's"
     print("selftest passed")
 
 
@@ -151,37 +80,25 @@ def main():
     corner = args.corner
     vdd = spice.corners()[corner]["vdd"]
     cpu = 0.0
-    tstop = EDGE + 0.5e-9
 
     # thresholds at the corner's temperature and at both ends of the range
     own = spice.corners()[corner]["temp"]
     errors = {"lo": [], "hi": []}
     for temp in sorted(set(TEMPS) - {25} | {own}):
-        control = "\n".join([bisect("lo", "lo", 0.10, 0.20, 10, tstop), bisect("hi", "hi", 0.45, 0.55, 10, tstop)])
-        figures, log = run(corner, f"thr_{temp}", control, vdd, temp=temp)
+        figures, log = run(corner, f"thr_{temp}", "vmon.sp", temp=temp, steps=STEPS, lo_from=LO_BRACKET[0],
+                           lo_to=LO_BRACKET[1], hi_from=HI_BRACKET[0], hi_to=HI_BRACKET[1])
         cpu += figures["_cpu_s"]
         trips = spice.tagged(log, "trip")
-        low = check_trip(trips.get("lo", np.nan), 0.10, 0.20, 10)
-        high = check_trip(trips.get("hi", np.nan), 0.45, 0.55, 10)
+        low = check_trip(trips.get("lo", np.nan), *LO_BRACKET, STEPS)
+        high = check_trip(trips.get("hi", np.nan), *HI_BRACKET, STEPS)
         errors["lo"].append((low - VPRE_LO) * 1e3)
         errors["hi"].append((high - VPRE_HI) * 1e3)
         print(f"# {temp} C: lo threshold {low * 1e3:.2f} mV, hi threshold {high * 1e3:.2f} mV")
 
     # flags over the whole range at 250 MHz, held for each cycle
-    levels = [0.0, 0.14, 0.33, 0.51, vdd]
+    levels = [0.0, *LEVELS.values(), vdd]
     want = [(1, 0), (1, 0), (0, 0), (0, 1), (0, 1)]
-    first = EDGE + 1e-9
-    points = [f"0 {levels[0]}"]
-    for k in range(1, len(levels)):
-        t = first + (k - 1) * 4e-9
-        points += [f"{t:.6e} {levels[k - 1]}", f"{t + 20e-12:.6e} {levels[k]}"]
-    stop = EDGE + 4e-9 * len(levels)
-    control = f"""tran {STEP:.3g} {stop + 0.5e-9:.4g} 0 {STEP:.3g}
-meas tran idd avg i(vmon) from={EDGE:.4g} to={stop:.4g}
-set wr_singlescale
-set wr_vecnames
-wrdata window.txt v(clk) v(lo) v(hi)"""
-    figures, log = run(corner, "window", control, vdd, vctrl="pwl " + " ".join(points))
+    figures, log = run(corner, "window", "vmon_window.sp", **LEVELS)
     cpu += figures["_cpu_s"]
     if "idd" not in figures:
         raise spice.SimError("supply current not measured")

@@ -3,9 +3,11 @@ Blocks
 
 Each block is one subcircuit in ``spice/``, with ``qc_top`` tying them together. Every figure below
 is a schematic figure from the block's own bench (``make bench BLOCK=name CORNER=corner``), run at
-tt, ss_hot and ff_cold with the listed temperature ends. Resistors and capacitors are ideal and
-scaled by rscale and cscale, and every local net carries cwire (0.15 fF). Benches drive clocks
-from pulse sources through inverter drivers and load each block with its next stage.
+tt, ss_hot and ff_cold with the listed temperature ends. Each bench is a plain ngspice deck in
+``benches/`` (``name.sp`` or ``name_*.sp``), which its driver ``benches/name.py`` parameterises, runs
+and reads. Resistors and capacitors are ideal and scaled by rscale and cscale, and every local net
+carries cwire (0.15 fF). Benches drive clocks from pulse or pwl sources through inverter drivers and
+load each block with its next stage.
 
 Ports
 -----

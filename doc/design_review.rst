@@ -860,3 +860,121 @@ below come from ``make mc`` at tt (64 seeds, schematic); duty figures from
    * - DR-48
      - Open: the trimmed code with vcen at both reach ends is not run (quad_reach in
        signoff/pending).
+
+Third review of the built design
+--------------------------------
+
+The built design after logic, model, corners and matching was read again: the netlists of the
+ring, the converter candidate, the pump, bias, /2, mixer and buffer, the model's loop equations
+(held against a separate linear loop over a gain of 0.65-2.5 /V with R and C apart), the pending
+list, the failure notes, the mismatch runs, one whole CI run in a fresh clone and the settling
+waveform at tt. One fresh reader worked the proposed ring and pump change. DR-50 to DR-54 are
+findings on that change, DR-55 to DR-62 on the built design and its checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 43 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-50
+     - A pump copied from the ring current still follows the converter's slope and eps
+       (dln f / dln I, 0.55-0.8 for a top-fed ring). The slope rises by a third toward the window
+       top at tt and by up to 80 % at ss, 125 C, so with the 1.19 code step the loop gain spreads
+       2.3:1 at tt and 3.1:1 at ss_hot against 2.14:1. At ss_hot the top source has about 0.17 V
+       across it and leaves saturation.
+     - high
+     - Copies drain-equalised, the pump's copy from a replica of the top source held at the ring's
+       supply node, and a measured code on top of the self-bias (the far-window count then reads
+       64 eps ln(I_far/I_mid)).
+     - vco bench: dI/dvctrl and eps at every lock point and corner; model sweep
+   * - DR-51
+     - A vctrl-dependent pump current steepens acquisition. A half-band residual gives 1-2 ns
+       pulses, as long as R1 C2, and with an internal gain dIcp/dv R1 of 0.25-0.64 the up and down
+       steps differ 1.7-4.6:1; at 0.64 an up step reaches 0.72 V.
+     - high
+     - An RC of 50-100 ns on the pump copy's gate, so Icp follows the average vctrl and not each
+       pulse; the model carries it.
+     - lock time at the highest internal gain from both far presets; loop bench at every corner
+   * - DR-52
+     - The converter candidate's offset (15 k) and bias (20 k) branches tie 0.22 mA/V to vdd on
+       0.12-0.19 mA, 0.6-1.4 /V in frequency, no better than the built ring's 1.25 /V.
+     - high (supply)
+     - Offset and sink currents from qc_bias's core; the top source's output conductance boosted
+       where headroom allows.
+     - vco bench: 10 mV at 1 MHz on vdd at ss_hot, relative supply gain
+   * - DR-53
+     - The converter's noise (about 2 ps against 0.23 ps from the ring) cannot be brought to the
+       ring's within the power budget (76 times the branch current).
+     - medium
+     - Budget the converter against the jitter row: at most 2.5 ps rms in all at the worst corner
+       for at most 1 mW more; .noise and impulse sensitivity at ss_hot at the real drain voltage.
+     - model.rj_ps by source
+   * - DR-54
+     - The ring duty loop's pair and mirror offset (14-17 mV sigma) is a duty error of 2.0-2.4 %
+       sigma (45.9-54.3 % over 64 seeds), 5.2-6.0 deg sigma of spacing against a mixer range of
+       about +-5.2 deg at ss_hot, so about a quarter of the seeds end at a code end.
+     - high
+     - A reference DAC on the duty loop's mid-rail node, about +-4 % in steps of 0.5 % or less,
+       set by the calibration before the mixer search.
+     - make mc: 64 seeds at tt, 16 at ss_hot and ff_cold, none at a code end
+   * - DR-55
+     - The chain's duty is corrected by a fixed buffer skew that holds at tt only. At ff_cold and
+       3.25 GHz the chain runs 52.3-52.8 % without mismatch and 53.62 % with it.
+     - high
+     - Each stage's duty made right where it arises (mixer output stage and its replica copies
+       loaded alike), the buffer balanced.
+     - duty bench with --nominal within 50 +- 1 % at every corner, then under the seeds
+   * - DR-56
+     - .ci/run stops with "missing tool" where Icarus is absent, though it is a Debian package.
+     - medium
+     - .ci/run installs what a package manager supplies (Icarus, the Python packages) and checks
+       the rest.
+     - .ci/run on a clean clone with an empty HOME
+   * - DR-57
+     - The div2, pfd and vmon decks are Python strings inside their drivers and cannot be run with
+       ngspice alone.
+     - low
+     - Each deck in benches/NAME.sp, the driver only sets parameters and reads results.
+     - each bench deck runs in ngspice
+   * - DR-58
+     - With the wire load doubled, signoff sim failed the power bench at ff_cold on the reference
+       driver's operating point, so make wireload recorded no power figure.
+     - medium
+     - A stated initial condition or softer driver edges.
+     - make wireload gives power at every corner
+   * - DR-59
+     - The supply-induced jitter and the untrimmed quadrature error were goals on bench figures,
+       which the sign-off's goals check does not read.
+     - medium
+     - The limits now give both as stretch rows with no limit (supply_jitter,
+       quadrature_untrimmed).
+     - the sign-off prints both stretch rows at every corner
+   * - DR-60
+     - A clean-clone CI run of 99f1e55 took 71 minutes of wall time on 8 cores and 274.4 CPU
+       minutes, past what a 2-core machine holds in 120 minutes; the same tree listed 130-185 in
+       other runs.
+     - high
+     - At most 150 CPU minutes in a clean-clone run: the settling run stops at the model's settling
+       time plus a stated margin, check cycles and the power run no longer than needed, faults on
+       the shortest bench that turns their row.
+     - .ci/run's listing and sum, with the wall time, in the README
+   * - DR-61
+     - model.rj_ps leaves out the /2, mixers and buffers, which sit after the loop, so their noise
+       reaches the serializer unfiltered (budget 0.5 and 1.2 ps).
+     - high
+     - .noise and impulse sensitivity of the /2, a mixer at codes 0, 8 and 15 and a buffer, added
+       at the I/Q outputs by source.
+     - model.rj_ps names every source
+   * - DR-62
+     - The comparator's offset trim spans +-26.3 mV against 13.4 mV sigma. Over twelve seeds
+       outside the project's, 5 of 12 missed 3 deg after trim at ss_hot (worst 6.75 deg) and 2 of
+       12 at ff_cold, one seed at each with the offset trim at code 15.
+     - high
+     - An offset trim of at least 4 sigma with its step under half the detector's step, or a
+       comparator with less offset.
+     - make mc at ss_hot and ff_cold prints each seed's offset code, none at a range end
+
