@@ -4,6 +4,7 @@ PYTHON ?= python3
 
 JOBS ?= $(shell nproc)
 SEEDS ?= 1-64
+RUN_FOLDER ?= build/signoff/qclk
 
 .PHONY: loop bench test signoff model logic wireload mc datasheet clean
 
@@ -26,6 +27,10 @@ logic:
 	$(PYTHON) benches/logic.py
 	$(PYTHON) benches/reset.py
 
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 wireload:
 	$(PYTHON) -m qclk.wireload -j $(JOBS)
 
@@ -36,8 +41,8 @@ mc:
 	$(PYTHON) -m qclk.mc --corner $(CORNER)
 
 datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+	@test -n "$(RUN)" || { echo "make $@: name the run, e.g. make datasheet RUN='CI run of commit abc1234, fresh clone'" >&2; exit 1; }
+	$(PYTHON) -m qclk.datasheet $(RUN_FOLDER) --run '$(RUN)'
 
 clean:
 	rm -rf build

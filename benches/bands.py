@@ -9,13 +9,22 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import cp  # noqa: E402
-from qclk import bench, ring, spice  # noqa: E402
+from qclk import bench, spice  # noqa: E402
 
 TOP_CODE = 15
 F_REF = 250e6
 RATIOS = (26, 28, 30, 32)
 # the band search counts fb over 64 reference cycles, so one count is 1/64 of the frequency
 COUNT = 1 / 64
+RING_DECK = HERE / "spur_ring.sp"
+RING_CELLS = ["qc_vco", "qc_div2"]
+# period allowance of the first point, band 0 at the window's bottom, inside the ring deck's 12 % for the
+# slowest of them (582 ps at ss_hot and -40 C)
+FIRST_PERIOD = 600e-12
+# 1.2 ns and two periods to settle read the period within 0.03 % of a 12 ns run (band 0's bottom at ss_hot and
+# 125 C, band 7's top at tt), and a hundred steps a period, as in the vco bench's ring deck
+RING_SETTLE = 1.2e-9
+RING_STEPS = 100
 
 
 def window(corner, folder, temp=None):
@@ -37,6 +46,38 @@ def window(corner, folder, temp=None):
     if not low < vpre_mid < high:
         raise spice.SimError(f"vpre_mid {vpre_mid:.3f} V lies outside the window {low:.3f} to {high:.3f} V")
     return dict(low=low, high=high, mid=vpre_mid, vpre_lo=vpre_lo, vpre_hi=vpre_hi, cpu=figures["_cpu_s"])
+
+
+def ring_point(folder, corner, band, vctrl, vcen, period):
+    """ring frequency of one band at one vctrl with vcen held, from a run sized for a period up to this one"""
+    text = bench.set_params(RING_DECK.read_text(), band=int(band), vc0=f"{vctrl:.6f}", vcen0=f"{vcen:.6f}",
+                            tper=f"{period:.4e}", tsettle=f"{RING_SETTLE:.4e}", steps=RING_STEPS)
+    figures = spice.run(bench.compose_text(text, corner, cells=RING_CELLS), folder, "ring")
+    if "f_ring" not in figures:
+        raise spice.SimError(f"the ring run printed no f_ring (see {folder})")
+    f = figures["f_ring"]
+    if not 0.5e9 < f < 50e9 or 1 / f > 1.12 * period:
+        raise spice.SimError(f"ring at band {band} and {vctrl:.4f} V: {f:.5g} Hz, sized for {period * 1e12:.0f} ps")
+    return f, figures["_cpu_s"]
+
+
+def window_points(folder, corner, volts, vcen):
+    """every band's ring frequency at the window's ends and at vpre_mid, each run sized from a slower point: the
+    band below at the same voltage, or for band 0 its point below"""
+    freqs, cpu = {}, 0.0
+    names = list(volts)
+    for band in range(8):
+        for index, name in enumerate(names):
+            if band:
+                period = 1 / freqs[(band - 1, name)]
+            elif index:
+                period = 1 / freqs[(0, names[index - 1])]
+            else:
+                period = FIRST_PERIOD
+            freqs[(band, name)], used = ring_point(Path(folder) / f"b{band}_{name}", corner, band, volts[name], vcen,
+                                                   period)
+            cpu += used
+    return freqs, cpu
 
 
 def switch_points(mid):
@@ -110,16 +151,18 @@ def main():
     low_mv, mid_mv, high_mv = int(np.ceil(w["low"] * 1e3)), int(round(w["mid"] * 1e3)), int(np.floor(w["high"] * 1e3))
 
     # every band at both ends of the window and at vpre_mid, where the search counts; vcen at vpre_mid
-    table, cpu = ring.points(corner, folder, range(8), [low_mv, mid_mv, high_mv], tag="bands", vcen=w["mid"])
-    low = np.array([table[(b, low_mv)] for b in range(8)])
-    mid = np.array([table[(b, mid_mv)] for b in range(8)])
-    high = np.array([table[(b, high_mv)] for b in range(8)])
+    volts = {"low": low_mv / 1e3, "mid": mid_mv / 1e3, "high": high_mv / 1e3}
+    freqs, cpu = window_points(folder / "ring", corner, volts, w["mid"])
+    low = np.array([freqs[(b, "low")] for b in range(8)])
+    mid = np.array([freqs[(b, "mid")] for b in range(8)])
+    high = np.array([freqs[(b, "high")] for b in range(8)])
     overlaps = 100 * (high[:-1] - low[1:]) / low[1:]
     spans = 100 * (high / low - 1)
     m = margins(low, mid, high)
 
     print(f"window {w['low']:.3f} to {w['high']:.3f} V: pump match at code {TOP_CODE} within 10 % inside the monitor's "
-          f"presets {w['vpre_lo']:.3f} and {w['vpre_hi']:.3f} V; ring into its divider, schematic, {corner} at {temp} C")
+          f"presets {w['vpre_lo']:.3f} and {w['vpre_hi']:.3f} V; ring into its divider, schematic, {corner} at {temp} C, "
+          f"each point its own run")
     for b in range(8):
         print(f"band {b}: {low[b] / 1e9:.3f}, {mid[b] / 1e9:.3f}, {high[b] / 1e9:.3f} GHz ring at "
               f"{low_mv}, {mid_mv}, {high_mv} mV, span {spans[b]:.1f} %")

@@ -21,13 +21,20 @@ CODES = (0, 7, 8, 15)
 HOLD = 2
 TAIL = 0.3
 STEP_PHASE = 0.1
+# the codes start at the first rising edge of i after reset, the earliest: the first clean cycle reads its
+# duty within 0.004 % of the same code 2.8 ns later (seed 1, n 26, tt)
 START = 0.35e-9
 EDGE = 10e-12
 RESET = 0.21e-9
 SIGMA = 0.010
 CI_SEEDS = 1
-TMAX = 1e-12
+# 1.25 ps: duty within 0.01 % and spacing within 0.05 deg of a 1 ps step at every corner; 1.5 ps moved the
+# spacing 0.2 deg at ff_cold
+TMAX = 1.25e-12
 EXTRA_RUNS = 2
+# the ring search starts on the band that a walk from band 3 ends on for 6.5 GHz: the same bands and vctrl
+# with one to three ring curves fewer
+START_BAND = {"tt": 4, "ss_hot": 6, "ff_cold": 1}
 FLOP = "DFFHQNx1_ASAP7_75t_R"
 CELLS = ["qc_div2", "qc_mixer", "qc_obuf", "qc_qdet"]
 OWN = {"xdiv": ("qc_div2", 1), "xmixi": ("qc_mixer", 2), "xmixq": ("qc_mixer", 3),
@@ -342,6 +349,7 @@ def main(argv=None):
     except ValueError as error:
         parser.error(str(error))
 
+    mixer.BAND = START_BAND.get(corner, mixer.BAND)
     bias, ring_cpu = mixer.ring_bias(corner, [2 * f for f in FREQS])
     phases = {}
     for freq in FREQS:

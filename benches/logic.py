@@ -130,13 +130,15 @@ def outcome(testcases, results, records):
     return found
 
 
-def lock_time(params_path, m):
-    """seconds from reset release to the lock flag, normal start, the rtl around the model"""
+def lock_time(params_path, m, trace=None):
+    """seconds from reset release to the lock flag, normal start, the rtl around the model; with trace, a
+    file that gets one row a reference cycle up to lock"""
     if m not in (13, 14, 15, 16):
         raise ValueError(f"m must be 13 to 16, not {m}")
     key = hashlib.sha1(str(Path(params_path).resolve()).encode()).hexdigest()[:10]
     folder = work_folder() / "lock_time" / f"{key}_m{m}"
-    outcome = run(params_path, ["lock_time"], folder, dict(QC_M=str(m)))["lock_time"]
+    environment = dict(QC_M=str(m), **({"QC_TRACE": str(Path(trace).resolve())} if trace else {}))
+    outcome = run(params_path, ["lock_time"], folder, environment)["lock_time"]
     passed, figures, reason = outcome
     if not passed or "lock_time_s" not in figures:
         raise BenchError(f"no lock at M = {m} with {params_path}: {reason}")

@@ -21,12 +21,16 @@ FIRST_SPAN = 4.5e-9
 RING_TOLERANCE = 1e-4
 FULL_LIMIT_MIN = 25.0
 
-# settling run: the sine starts at t = 0 and the reference edge that releases the loop follows it. 3 ps
-# steps move its phase error by at most 1.1 ps against 2 ps at tt; 5 ps lost the time step at ff_cold
+# settling run: the sine starts at t = 0 and the reference edge that releases the loop follows it
 SETTLE_TREF = 20e-12
-SETTLE_TMAX = 3e-12
-# the run lasts this many times the model's settling time, then ten cycles more
-SETTLE_MARGIN = 1.5
+# 10 ps with chgtol 1e-16 (loop_settle.sp), so the step follows the drivers' edges: every phase error of the
+# first 100 ns within 0.21 ps of a 1.5 ps run at tt, where fixed 3 ps steps were 1.48 ps off, at 40 % less
+# cpu than 3 ps; 20 ps lost the time step at ff_cold, and 10 ps without chgtol lost it at tt
+SETTLE_TMAX = 10e-12
+# the run lasts this many times the model's settling time, then ten cycles more. The transistors settled at
+# 0.95 to 1.03 times the model's time (tt 339.9 and, at 3 ps, 367.9 against 356.0 ns, ss_hot 535.9 against
+# 564.0, ff_cold 175.9 against 184.0), so 1.2 leaves 40 ns or more at every corner, 18 % off the run at tt
+SETTLE_MARGIN = 1.2
 
 # ten cycles and the ring and dividers that set their vctrl, at one step: 2.5 ps saved 23 % at tt and
 # moved no phase error by more than 0.8 ps, but lost the time step in the ring and dividers at ff_cold

@@ -2,7 +2,8 @@ loop: the whole ip on transistors, pfd and dividers released together a clock-to
 .param tstop=60n tmax=2p tref=3n trel=3.05n fref=250e6 band=3 code=8 mcode=3 di=8 dq=7 vc0=0.3
 .csparam tstop={tstop}
 .csparam tmax={tmax}
-.option method=trap
+* klu gives the same edges as sparse to 0.001 ps and costs a fifth to a third less a point
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -139,6 +140,8 @@ cw_mid mid vss {cwire}
 cw_out out vss {cwire}
 .ends qc_bench_drv
 
+* only the written vectors are kept
+.save v(ref) v(rst) v(xtop.fb) v(xtop.i) v(xtop.q) v(xtop.vctrl) v(ck_i) v(ck_q) i(vdd)
 .control
 set wr_singlescale
 set wr_vecnames

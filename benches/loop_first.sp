@@ -2,7 +2,8 @@ loop first edge: ring and dividers on transistors at a control voltage, fb after
 .param tstop=6n tmax=2p trel=3n band=3 mcode=3 vc0=0.3 vmid={0.464*vdd}
 .csparam tstop={tstop}
 .csparam tmax={tmax}
-.option method=trap
+* klu gives the same edges as sparse to 0.001 ps and costs a fifth to a third less a point
+.option method=trap klu
 
 vdd vdd 0 {vdd}
 vdrv vdrv 0 {vdd}
@@ -48,6 +49,8 @@ cw_mid mid vss {cwire}
 cw_out out vss {cwire}
 .ends qc_bench_drv
 
+* only the written vectors are kept
+.save v(fb) v(i)
 .control
 set wr_singlescale
 set wr_vecnames

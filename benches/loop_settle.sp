@@ -2,7 +2,9 @@ loop settling: pfd, pump, filter and bias on transistors from the logic's releas
 .param tstop=800n tmax=2p tref=20p tcq=50p fref=250e6 code=8
 .csparam tstop={tstop}
 .csparam tmax={tmax}
-.option method=trap
+* the bench drivers' 0.15 ff nodes hold far less than the default chgtol, so the time step would never
+* follow their edges: at 1e-16 it does, and a larger tmax holds between the edges
+.option method=trap klu chgtol=1e-16
 
 vdd vdd 0 {vdd}
 
@@ -53,6 +55,8 @@ cw_mid mid vss {cwire}
 cw_out out vss {cwire}
 .ends qc_bench_drv
 
+* only the written vectors are kept
+.save v(ref) v(fb) v(fbs) v(vctrl) v(rst)
 .control
 set wr_singlescale
 set wr_vecnames

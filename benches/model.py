@@ -10,7 +10,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 # the model package must come before this file, which shares its name
 sys.path[:0] = [str(HERE.parent), str(HERE)]
-from qclk import bench, spice  # noqa: E402
+from qclk import bench, plotdata, spice  # noqa: E402
 from qclk.pll import filter_values  # noqa: E402
 from model import extract, linear, pumpcode, search  # noqa: E402
 from model.params import Params, check, dump  # noqa: E402
@@ -18,7 +18,12 @@ from model.tuning import Curve  # noqa: E402
 
 F_REF = pumpcode.F_REF
 GRID = [round(0.10 + 0.05 * k, 3) for k in range(10)]
+# every band in one 2 ns ramp of vctrl: against an 8 ns ramp the table reads within 0.09 % in band 5 and
+# 0.6 % in band 0 (tt run)
 SETTLE, RAMP = 1.2e-9, 2e-9
+# the decks run 0.4 ns past the ramp and the down sweep reads its last cycles there, so a slow band covers the
+# grid's foot
+TAIL = 0.4e-9
 TMAX = 1.5e-12
 FREQ_POINTS = 55
 JITTER_POINTS = 200
@@ -41,14 +46,20 @@ CENT_LEAST_GAIN = 100.0
 CENT_SEEDS = 20
 SIGMA = 10e-3
 OFFSETS = (-3, 0, 3)
-# the ring over vcen is ramped at half the rate of vctrl's ramp: at 2 ns the ring read up to 3 % fast
-# at the bottom of the swing against the vco bench's static points, at 4 ns under 1 %
-CENT_RAMP = 2 * RAMP
+# the ring over vcen is ramped over at least 14 of its cycles at vpre_mid, and 2 ns at the least: against an
+# 8 ns ramp the table then reads within 0.33 % in band 5 (2 ns) and 0.26 % in band 0 (4 ns) (tt run)
+CENT_CYCLES = 14
 DECKS = HERE
 
 
 class Cost:
     by_deck = {}
+
+
+class Stalls:
+    """the ring step that got past a stall, by corner and temperature; at -40 c four of the six ramps stalled
+    at 1.5 ps, each part way through its run (tt run), so the runs after the first start at the finer step"""
+    step = {}
 
 
 def run(name, corner, folder, temp=None, params=None, sources=None, lists=None, cell=None, vmid=None, **header):
@@ -93,16 +104,19 @@ def ring_band(corner, folder, band, temp=None, guess=None, deck="ring", node="v(
     vdd = corner_values(corner)[0]
     held = held or {}
     tmax = TMAX if guess is None else min(TMAX, 1 / (FREQ_POINTS * guess))
+    stall = (corner, corner_values(corner)[1] if temp is None else float(temp))
+    tmax = min(tmax, Stalls.step.get(stall, tmax))
     for _ in range(4):
         where = folder / f"b{band}"
         try:
-            run(deck, corner, where, temp, params=dict(band=band, tmax=f"{tmax:.4g}", tramp=f"{ramp:.4g}", **held),
-                vmid=vmid)
+            run(deck, corner, where, temp, params=dict(band=band, tmax=f"{tmax:.4g}", tramp=f"{ramp:.4g}",
+                                                       ttail=f"{TAIL:.4g}", **held), vmid=vmid)
         except spice.SimError as error:
             # trapezoidal steps at the ramp's corners can stall; a finer step gets through
             if "too small" not in (where / f"{deck}.log").read_text(errors="replace"):
                 raise
             tmax *= 2 / 3
+            Stalls.step[stall] = min(tmax, Stalls.step.get(stall, tmax))
             continue
         wave = spice.read_wrdata(where / "ramp.txt", ["time", "v(xvco.n1)", node])
         t = wave["time"]
@@ -112,7 +126,7 @@ def ring_band(corner, folder, band, temp=None, guess=None, deck="ring", node="v(
             continue
         try:
             table, split = extract.ramp_curve(t, wave["v(xvco.n1)"], wave[node], vdd / 2,
-                                              SETTLE, SETTLE + ramp, SETTLE + 2 * ramp, grid)
+                                              SETTLE, SETTLE + ramp, SETTLE + 2 * ramp + TAIL, grid)
         except extract.MeasureError as error:
             if not any(text in str(error) for text in ("cycles on one side", "sweep covers", "does not rise")):
                 raise
@@ -138,11 +152,15 @@ def cent_grid(params):
     return [round(float(v), 4) for v in points]
 
 
-def cent_band(corner, folder, band, params, temp=None):
-    """the band's frequency over vcen at vctrl = vpre_mid"""
+def cent_band(corner, folder, band, params, curve, temp=None):
+    """the band's frequency over vcen at vctrl = vpre_mid; curve is the band's ring curve over vctrl at the
+    temperature, which sets the ramp and the step"""
     held = dict(vc=f"{params.vpre_mid:.6g}")
-    return ring_band(corner, folder / f"b{band}", band, temp, deck="ringcen", node="v(vcen)", grid=cent_grid(params),
-                     held=held, ramp=CENT_RAMP)[0]
+    ramp = max(RAMP, CENT_CYCLES / float(curve.freq(params.vpre_mid)))
+    # vcen at the top of its ramp takes the ring to 1.07 to 1.09 times the top of the vctrl table (tt run)
+    guess = 1.15 * float(np.exp(curve.log.max()))
+    return ring_band(corner, folder / f"b{band}", band, temp, guess, deck="ringcen", node="v(vcen)",
+                     grid=cent_grid(params), held=held, ramp=ramp)[0]
 
 
 # centring integrator
@@ -182,9 +200,10 @@ def centring(corner, folder, temp=None, noise=True):
     return result
 
 
-def cent_measure(corner, folder, params, temps):
+def cent_measure(corner, folder, params, temps, every=False):
     """the centring figures at the corner, the integrator's rate at every temperature, and the offset over
-    fixed seeds; fills params.cent and the ring's table over vcen at the corner's temperature"""
+    fixed seeds; fills params.cent and the ring's table over vcen at the corner's temperature in every band,
+    or else in the bands the logic's search picks there (the sweep adds the others it needs)"""
     own = centring(corner, folder)
     rates = {params.temp: own["gm"] / (2 * math.pi * own["c"])}
     gains = {params.temp: own["gain"]}
@@ -199,7 +218,13 @@ def cent_measure(corner, folder, params, temps):
                        noise_white=own["noise_white"], noise_flicker=own["noise_flicker"],
                        swing_lo=own["swing_lo"], swing_hi=own["swing_hi"])
     params.cent_volts = cent_grid(params)
-    params.cent_freq = [cent_band(corner, folder / "ringcen", band, params) for band in range(8)]
+    curves = [Curve(GRID, row) if row else None for row in params.ring_freq]
+    if every:
+        bands = [band for band in range(8) if curves[band]]
+    else:
+        bands = sorted({calibration(lambda band: curves[band], params, n)["band"] for n in RATIOS})
+    params.cent_freq = [cent_band(corner, folder / "ringcen", band, params, curves[band]) if band in bands else []
+                        for band in range(8)]
     params.extra["cent"] = dict(own, rates=rates, gains=gains, offsets=offsets)
     check(params)
 
@@ -429,9 +454,14 @@ class Tables:
     def cent(self, temp, band):
         known = self.cent_curves.setdefault(temp, {})
         if band not in known:
-            row = cent_band(self.corner, self.folder / f"ringcen_t{temp:g}", band, self.params, temp)
+            if temp == self.params.temp:
+                row = cent_band(self.corner, self.folder / "ringcen", band, self.params, self(temp, band))
+                self.params.cent_freq[band] = row
+            else:
+                row = cent_band(self.corner, self.folder / f"ringcen_t{temp:g}", band, self.params, self(temp, band),
+                                temp)
+                self.params.cent_other.setdefault(temp, [[] for _ in range(8)])[band] = row
             known[band] = Curve(self.params.cent_volts, row)
-            self.params.cent_other.setdefault(temp, [[] for _ in range(8)])[band] = row
         return known[band]
 
     def rate(self, temp):
@@ -550,7 +580,7 @@ def lock_times(params, folder):
         return None, "benches/logic.py has no lock_time"
     path = folder / "params.toml"
     dump(params, path, f"block figures at {params.corner} from {params.run} (schematic), for the lock-time run")
-    return {m: logic.lock_time(str(path), m) for m in (13, 14, 15, 16)}, ""
+    return {m: logic.lock_time(str(path), m, folder / plotdata.lock_name(m)) for m in (13, 14, 15, 16)}, ""
 
 
 def worst(cases, key, pick):
@@ -650,7 +680,7 @@ def main():
 
     # the centring integrator and the ring over vcen
     temps = sorted({temp, *ENDS})
-    cent_measure(corner, folder, params, temps)
+    cent_measure(corner, folder, params, temps, every=bool(args.write_figures))
     cent = params.cent
     own = params.extra["cent"]
     print(f"# centring: qc_cent on qc_bias (model_cent.sp), vctrl through 3 kohm, vcen held, the ring's vcen input "
@@ -676,7 +706,7 @@ def main():
     print(f"cent_offset_max_mv = {max(abs(o) for o in own['offsets']) * 1e3:.4f}")
     print(f"cent_noise_white_nv = {math.sqrt(cent['noise_white']) * 1e9:.3f}")
     print(f"cent_noise_1k_nv = {math.sqrt(cent['noise_white'] + cent['noise_flicker'] / 1e3) * 1e9:.3f}")
-    for band in range(8):
+    for band in [b for b, row in enumerate(params.cent_freq) if row]:
         curve = Curve(params.ring_volts, params.ring_freq[band])
         ratio = params.cent_gain(band) / float(curve.freq(params.vpre_mid) * curve.gain(params.vpre_mid))
         print(f"# band {band}: d f / d vcen {params.cent_gain(band) / 1e9:.4f} GHz/V at vpre_mid, "
@@ -759,6 +789,8 @@ def main():
               f"residual of {ring['grid_residual'] * 1e15:.2f} fs")
     table = jitter(params, rings, tables)
     rj = max(table, key=lambda r: r["total"])
+    plotdata.write_noise(folder, params, rings, tables, rj, F_REF)
+    plotdata.write_tuning(folder, params)
     sj = max(table, key=lambda r: r["supply"])
     print("# random jitter: an estimate from device noise (.noise of the pump, bias and ring at points of its "
           "cycle, the ring's impulse sensitivity from charge kicks), 10 kHz to 100 MHz, shaped by the closed loop, "

@@ -27,7 +27,8 @@ set vm = $&vm
 set low = $&low
 set high = $&high
 alter vout dc = $vm
-dc vvc $low $high 0.001
+* 2 mv steps: every seed's crossing lies within 5 uv of the one on 1 mv steps (tt run)
+dc vvc $low $high 0.002
 wrdata centoff.txt i(vout)
 echo bench done
 .endc

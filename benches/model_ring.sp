@@ -1,6 +1,6 @@
 model ring: qc_vco into its /2, control voltage swept up then down
-.param band=3 vstart=0 vstop={vdd} tsettle=1.2n tramp=2n tmax=1.5p vmid=0.325
-.csparam tstop={tsettle+2*tramp+0.4n}
+.param band=3 vstart=0 vstop={vdd} tsettle=1.2n tramp=2n ttail=0.4n tmax=1.5p vmid=0.325
+.csparam tstop={tsettle+2*tramp+ttail}
 .csparam tmax={tmax}
 .option method=trap
 

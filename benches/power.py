@@ -8,7 +8,7 @@ HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent), str(HERE)]
 from loop import lock_voltage  # noqa: E402
 from qclk import bench, measure, spice  # noqa: E402
-from qclk.pll import F_REF, preset, transistor_deck  # noqa: E402
+from qclk.pll import F_REF, RELEASE, T_CQ, preset, transistor_deck  # noqa: E402
 
 FLOP_LOADS = """* serializer flops, four on each clock, toggling
 xfi1 0 vdd ck_i qi1 qi1 DFFHQNx1_ASAP7_75t_R
@@ -21,7 +21,14 @@ xfq3 0 vdd ck_q qq3 qq3 DFFHQNx1_ASAP7_75t_R
 xfq4 0 vdd ck_q qq4 qq4 DFFHQNx1_ASAP7_75t_R
 cfi ck_i 0 {10f*cwire/0.15f}
 cfq ck_q 0 {10f*cwire/0.15f}
+* the flops start with clock and qn low: left free, no solver found the operating point at ff_cold with
+* the wire load doubled
+.ic v(ck_i)=0 v(ck_q)=0 v(qi1)=0 v(qi2)=0 v(qi3)=0 v(qi4)=0 v(qq1)=0 v(qq2)=0 v(qq3)=0 v(qq4)=0
 """
+# the average starts this long after the release, with /m counting, and spans one reference cycle, the
+# period of every block's activity; its second half must agree with the whole within DRIFT_LIMIT
+WAIT = 0.5e-9
+DRIFT_LIMIT = 0.01
 
 
 def with_flops(text):
@@ -39,7 +46,7 @@ def main():
 
     # the reference lined up with fb, so the loop holds 8 GHz through the averaging window
     vc0, tfirst, _, first_cpu = lock_voltage(corner, folder, p, p["vlock"], vdd, tmax=2e-12)
-    start = tfirst + 0.5e-9
+    start = RELEASE + T_CQ + WAIT
     stop = start + 1 / F_REF
     rises = tfirst + np.arange(3) / F_REF
     text = with_flops(transistor_deck(p, vc0, stop, rises[0], rises))
@@ -49,13 +56,22 @@ def main():
     t = data["time"]
     inside = t >= start
     current = -np.trapezoid(data["i(vdd)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    late = t >= (start + stop) / 2
+    drift = -np.trapezoid(data["i(vdd)"][late], t[late]) / (t[late][-1] - t[late][0]) / current - 1
     f_ring = 2 * measure.frequency(t[inside], data["v(xtop.i)"][inside], 0.5 * vdd)
 
     print(f"whole ip on transistors at {corner} (schematic), band {p['band']}, vctrl {vc0:.4f} V, locked, "
-          f"one reference cycle from {start * 1e9:.1f} ns; serializer flops driven, bench drivers on their own supply")
+          f"one reference cycle from {start * 1e9:.2f} ns, the first fb edge at {tfirst * 1e9:.2f} ns inside it; "
+          f"serializer flops driven, bench drivers on their own supply")
     print(f"f_ring_ghz = {f_ring / 1e9:.4f}")
+    print(f"second_half_pct = {100 * drift:+.3f}")
     print(f"total_mw = {1e3 * vdd * current:.3f}")
     print(f"cpu_min = {(p['cpu'] + first_cpu + figures['_cpu_s']) / 60:.2f}")
+
+    if not tfirst < stop:
+        raise measure.MeasureError(f"the first fb edge at {tfirst * 1e9:.2f} ns falls after the window")
+    if abs(drift) > DRIFT_LIMIT:
+        raise measure.MeasureError(f"the second half's average lies {100 * drift:+.2f} % from the whole window's")
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.append(str(Path(__file__).resolve().parent))
-from qclk import bench, measure, spice  # noqa: E402
+from qclk import bench, measure, plotdata, spice  # noqa: E402
 from model.quad import calibrate  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -22,12 +22,17 @@ F_REF = 250e6
 EDGE = 10e-12
 RESET = 0.21e-9
 SOURCE_DELAY = 100e-12
+# largest time step: 1.5 ps at n = 26 moved the spacing under 0.05 deg from 1 ps at every corner (0.045 at
+# ss_hot); at n = 32 it moved 0.10 deg at ff_cold, and 1.25 ps moved n = 26 0.08 deg there
+TMAX = {26: 1.5e-12, 32: 1e-12}
 
 # the reference edge that clocks the comparator sits where the pfd holds it in lock, a /m
 # clock-to-output after a rising edge of i at the /2
 DECISION_PHASE = 50e-12
 START_PERIODS = 3
 RETIME_PERIODS = 1
+# a settling run is 3 periods with or without a new code, its first retiming the code: after a code step
+# the third period's fixed point is 0.035 mV and its spacing 0.002 deg from a fourth's (tt, seed 1)
 SETTLE_PERIODS = 3
 QUICK_LEAD = 0.08e-9
 QUICK_TAIL = 0.2e-9
@@ -116,7 +121,6 @@ class ClockPath:
         self.corner_name = corner
         self.os_step = OS_STEP_V.get(corner, 5.7e-3)
         self.offset = None
-        self.code = 8
         self.fits = {0: [], 1: []}
         self.spacing = {}
         self.decisions = {}
@@ -127,6 +131,7 @@ class ClockPath:
         shift = self.time % self.ring
         values = dict(ring=f"{self.ring:.6e}", duty=f"{self.duty:.5f}", edge=f"{EDGE:.4e}", trst=f"{RESET:.4e}",
                       band=self.band, vc=f"{self.vctrl:.4f}", tstop=f"{length:.6e}",
+                      tmax=f"{TMAX.get(self.n, min(TMAX.values())):.3e}",
                       tdec=f"{(tdec if tdec is not None else 1.0):.6e}", **controls)
         text = bench.set_params(text, **values)
         text = text.replace("pulse(0 {vdd} 100p {edge}", f"pulse(0 {{vdd}} {SOURCE_DELAY - shift:.6e} {{edge}}")
@@ -259,7 +264,7 @@ class ClockPath:
         key = (code, swap)
         if key in self.settled:
             return self.settled[key]
-        periods = SETTLE_PERIODS + (RETIME_PERIODS if code != self.code else 0)
+        periods = SETTLE_PERIODS
         guess, _ = self.guess(code, swap)
         state = dict(self.state)
         for side, nodes in AVERAGERS.items():
@@ -284,7 +289,6 @@ class ClockPath:
         self.fits[swap].append((code, targets))
         self.spacing[code] = errors
         self.state = end
-        self.code = code
         return entry
 
     def zeroed(self, os_zero):
@@ -494,10 +498,12 @@ def run_case(corner, temp, n, seed, folder, k=None):
     path.cpu += ring_cpu
     path.start(k)
 
-    result = calibrate(path.decide, hysteresis=HYSTERESIS, zeroed=path.zeroed)
+    steps = plotdata.TrimSteps(path.decide)
+    result = calibrate(steps, hysteresis=HYSTERESIS, zeroed=path.zeroed)
     held = sorted(set(result["track_codes"][-TRACK_JUDGED:]))
     for code in held:
         path.settle(code, 0)
+    steps.write(Path(folder) / plotdata.TRIM, path.spacing)
     codes = sorted(path.spacing)
     means = [(path.spacing[c]["rise"] + path.spacing[c]["fall"]) / 2 for c in codes]
     step = -float(np.polyfit(codes, means, 1)[0]) if len(codes) >= 2 else float("nan")

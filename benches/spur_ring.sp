@@ -1,7 +1,9 @@
 spur ring: qc_vco into qc_div2 at one band, vctrl and vcen, period and tail levels
-.param band=6 vc0=0.3 vcen0={0.464*vdd} tper=125p
+.param band=6 vc0=0.3 vcen0={0.464*vdd} tper=125p tsettle=1.2n steps=50
 .csparam vhalf={vdd/2}
 .csparam tper={tper}
+.csparam tsettle={tsettle}
+.csparam steps={steps}
 .option method=trap
 
 vdd vdd 0 {vdd}
@@ -37,10 +39,11 @@ Cw_q q 0 {cwire}
 Cw_mi mi 0 {cwire}
 
 .control
-* settle the duty loop and vctrl for 1.2 ns and two periods, then three periods at 50 steps or 2 ps, as -40 C fails at 2.5 ps
-let settle = 1.2e-9 + 2*tper
+* settle the duty loop and vctrl for tsettle and two periods, then three periods at steps a period or 2 ps, as
+* -40 C fails at 2.5 ps
+let settle = tsettle + 2*tper
 let tstop = settle + 4.5*tper
-let tmax = tper/50
+let tmax = tper/steps
 if tmax > 2e-12
   let tmax = 2e-12
 end

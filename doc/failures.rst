@@ -191,6 +191,18 @@ Loop benches
      - About 1150 BSIM-CMG devices and the flops' extracted networks.
      - The loop deck loads the buffers with the flops' Liberty clock-pin capacitance; the power
        bench keeps the flops.
+   * - Settling run stopped with too small a step at tt with a 10 ps step limit
+     - The bench drivers' 0.15 fF nodes hold less charge than the default chgtol, so the truncation
+       error never shortened the step across their edges.
+     - chgtol at 1e-16 in the settling deck. The step then follows the edges and runs up to 10 ps
+       between them.
+   * - The power bench found no operating point at ff_cold with the wire load doubled (trouble
+       node xdref.mid)
+     - The driven flops, each with qn tied to d, leave latches that gmin and source stepping do not
+       resolve. With the KLU solver the same deck failed at 0.15 fF too, while the loop deck without
+       the flops converged.
+     - The flops start from a stated condition, ck_i, ck_q and every qn held low for the operating
+       point. The bench gave 2.916 mW at ff_cold with 0.30 fF.
 
 Model and model bench
 ---------------------
@@ -209,7 +221,8 @@ Model and model bench
        after construction).
    * - Ring ramp stopped with too small a time step on vctrl
      - Trapezoidal steps at the ramp's corners stall at 1.5 ps steps at some bands and temperatures.
-     - The bench reruns that band at two thirds of the step.
+     - The bench reruns that band at two thirds of the step, and later ramps at the same temperature
+       start at the finer step (4 of 6 ramps at -40 C stalled at 1.5 ps).
    * - Ramp curve rejected as not rising
      - At the top of the ramp the ring lags the turn, and at 0 V the curve is flat, so cycles there are
        out of order.
@@ -230,6 +243,13 @@ Model and model bench
    * - lock_time failed at once with the bench's parameters
      - The logic's harness built the quadrature model, whose figures the model bench does not measure.
      - The logic bench leaves the quadrature model out of its lock-time run.
+   * - The ring tables' slope at the lock points that set the rows read 2.6 to 3.8 % low against
+       8 ns ramps, and five of eight bands at tt reran their 2 ns ramp at 4 ns
+     - A cycle's mean frequency was placed at the cycle's mean vctrl and the grid read on a straight
+       line between cycles, which is 0.4 to 1.8 % off on a bent curve at 2 ns.
+     - A cubic through the four nearest cycle means, solved for f at each grid voltage, and the
+       ramp's simulated tail read too: within 0.9 % in slope and 0.12 % at the lock points, from one
+       2 ns ramp (model bench, tt, ss_hot, ff_cold).
    * - benches/model.py imported itself in place of the model package
      - The script and the package share a name, and a script's own folder comes first on the path.
      - The repository root is put first.

@@ -67,13 +67,19 @@ window, runs the logic's search on them, and ``model.pumpcode`` picks the code f
 difference at the far preset. vctrl starts on vpre_mid from the operating point, through the preset
 switch.
 
-The run lasts 1.5 times the settling time that the model shows from the same start, plus ten
-reference cycles, at a 3 ps step. Two settling runs of the same deck at tt, at 3 ps and at 2 ps,
-differ by at most 1.1 ps in any phase error, and the 3 ps run cost 36 % less. A 5 ps step lost the
-time step at ff_cold at the release. The run has
+The run lasts 1.2 times the settling time that the model shows from the same start, plus ten
+reference cycles. The transistors have settled at 0.95 to 1.03 times the model's time (tt 339.9
+ns, and 367.9 ns with the former fixed 3 ps step, against 356.0 ns, ss_hot 535.9 against 564.0 ns,
+ff_cold 175.9 against 184.0 ns), so the margin leaves 40 ns or more at every corner. The run has
 settled when every later phase error lies within 5 ps of the mean of the last ten, the last ten lie
 within 5 ps of each other, and that mean lies within 30 ps of zero. The settling time is counted
 from the release.
+
+The time step is at most 10 ps, and chgtol is lowered to 1e-16 so that the step follows the edges
+of the bench drivers, whose 0.15 fF nodes hold less charge than the default chgtol. Over the first
+100 ns at tt, every phase error lies within 0.21 ps of a run at a fixed 1.5 ps step, where the
+former fixed 3 ps step was 1.48 ps off, and the run costs 40 % less than at 3 ps. A 20 ps limit lost
+the time step at ff_cold, and a 10 ps limit with the default chgtol lost it at tt.
 
 Ten cycles
 ----------
@@ -96,7 +102,11 @@ judges it at a known release phase.
 The ten cycles and the ring and dividers runs that set their vctrl use the same 2 ps step, so that
 the two see the same ring. Ten-cycle runs of the same deck at tt at 2.5 ps and at 2 ps differ by at
 most 0.8 ps in any phase error, and the 2.5 ps run cost 23 % less, but 2.5 ps lost the time step in
-the ring and dividers deck at ff_cold, and 4 ps lost it at tt.
+the ring and dividers deck at ff_cold (with either solver, and with chgtol at 1e-16), and 4 ps lost
+it at tt. All three loop decks use the KLU solver and keep only the vectors they write. KLU puts
+every I and Q edge of the first 4 ns of the ten cycles at tt within 0.001 ps of the default
+solver's, at a third less CPU in that run. Over the whole ten cycles at tt a time point took 40.4 ms
+against 51.1 ms before, both on a loaded machine.
 
 Agreement with the model
 ------------------------
@@ -240,45 +250,66 @@ Schematic runs are on the kit's models in ngspice 45. Each figure comes from
 Costs
 -----
 
-.. list-table:: CPU minutes a corner (loop bench)
+.. list-table:: CPU minutes a corner (loop bench, ``signoff sim``, machine loaded by other runs)
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 40 15 15 15 15
 
    * - part
+     - tt, former settings
      - tt
      - ss_hot
      - ff_cold
    * - ring deck, every band at vpre_mid and the chosen band at vpre_lo, vpre_hi
-     - 0.49
-     - 0.49
-     - 0.65
+     - 0.54
+     - 0.68
+     - 0.64
+     - 0.59
    * - model parameters (``measure``, chosen band only)
-     - 0.72
-     - 0.67
-     - 0.82
+     - 0.61
+     - 0.91
+     - 0.66
+     - 0.76
    * - settling run
-     - 7.74
-     - 10.98
-     - 4.35
-   * - ring and dividers for the lock voltage (one or two runs)
-     - 0.77
-     - 0.77
-     - 0.23
+     - 11.97
+     - 6.32
+     - 8.09
+     - 2.62
+   * - ring and dividers for the lock voltage (two or three runs)
+     - 0.94
+     - 0.87
+     - 1.32
+     - 0.53
    * - ten cycles
-     - 10.82
-     - 12.37
-     - 12.41
+     - 18.61
+     - 14.73
+     - 14.15
+     - 15.19
    * - whole bench, with the model runs and this process (``cpu_min``)
-     - 20.71
-     - 25.50
-     - 18.62
+     - 32.90
+     - 23.82
+     - 25.13
+     - 19.92
 
-The bench took 34-36 CPU minutes a corner before this form. Of its parts, measured at tt, the ring
-deck took 3.4 CPU minutes for its ten points, the separate cost run 0.7 and each of the three ring
-and dividers runs 0.26. The ring deck has since become cheaper, the cost run is gone because the ten
-cycles give their own cost a point, the lock voltage takes one or two runs from the model's curve,
-the ten cycles end 0.3 ns after their tenth reference edge, and the settling run steps at 3 ps.
+The former settings were a settling run of 1.5 times the model's settling time at a fixed 3 ps step
+(194542 time points at tt) and the default solver with every vector kept. The settling run now takes
+62777 time points at tt. The ten cycles take most of the bench, because their 2 ps step is the
+coarsest that the ring and dividers deck holds at ff_cold and the ten reference cycles are the
+specification's. The last clean-clone CI run listed 27.4, 38.9 and 32.6 CPU minutes at ff_cold, tt
+and ss_hot with the former settings.
+
+The bench took 34-36 CPU minutes a corner before the two-run form. The ring deck has since become
+cheaper, the separate cost run is gone because the ten cycles give their own cost a point, the lock
+voltage starts from the settled vctrl, and the ten cycles end 0.3 ns after their tenth reference
+edge.
 
 Not run: the wire-load doubling (``--at cwire=0.3e-15``) and the specification's crossings of
-corner and temperature were not run with this bench. The power bench, which shares ``loop.sp`` and
-``lock_voltage``, gave 2.065 mW at tt (``python3 benches/power.py --corner tt``, schematic).
+corner and temperature were not run with this bench.
+
+The power bench shares ``loop.sp`` and ``lock_voltage``. It averages the supply current over one
+reference cycle from 0.5 ns after the release, with /M counting, and the average over the second
+half of that window must lie within 1 % of the whole. It gave 1.736 mW at tt (second half +0.19 %,
+4.40 CPU minutes) and 2.916 mW at ff_cold with cwire at 0.30 fF (second half -0.47 %, 4.57 CPU
+minutes), both from ``signoff sim``, schematic. The same tt deck run 4 ns further gave 1.737 mW over
+the former window, one reference cycle from 0.5 ns after the first fb edge. The flops start with
+their clocks and qn held low for the operating point, without which no operating point was found
+at ff_cold with the doubled wire load.

@@ -479,8 +479,17 @@ under the crossover. Before the centring it gave pm_min_deg = 19.85 deg at tt (m
 52.86 deg without it. It was not run again with the centring, where the margin misses at every
 corner without the fault.
 
-The bench costs 5.5 to 9.3 CPU minutes a corner in the runs above. The ring's ramps over vctrl take
-1.9 to 4.1 minutes of it, those over vcen 1.4 to 2.7, the two kick runs about 1, and the
-centring decks (``model_cent.sp``, 20 seeds of ``model_centoff.sp``) 0.2 to 0.3.
+Each band's table over vctrl comes from one 2 ns ramp, read up and down with the tail that the deck
+already simulates. A cycle's frequency is the mean of f over that cycle, so at each grid voltage a
+cubic through the four nearest cycle means is solved for f, where a straight line between means
+read 0.4 to 1.8 % off an 8 ns ramp. The cubic reads within 0.09 % (band 5) and 0.6 % (band 0) of it
+at tt. The vcen ramp lasts at least 14 ring cycles and 2 ns, and vcen tables are taken at the
+corner's temperature only for the bands that the search picks there. A ramp that stalls at 1.5 ps
+at one temperature starts the later ramps at that temperature at the finer step. The bench costs
+5.3, 5.0 and 6.1 CPU minutes at tt, ss_hot and ff_cold (``signoff sim`` of the model bench, one
+corner at a time on a shared machine), against 11.7, 8.7 and 11.6 before. The ramps over vctrl
+take 1.7 minutes of it at tt, those over vcen 1.3, the two kick runs 1.0 and the lock-time runs
+0.4. The kick run's period at the table's lock point is within 0.12 % of its target at every
+corner and N (0.27 % before).
 ``measure(corner, folder, bands, noise)`` in ``benches/model.py`` gives the loop bench the same
 parameters for one band, without the centring.

@@ -33,29 +33,55 @@ def samples_per_cycle(t, rises):
     return int(np.min(np.diff(index)))
 
 
-def ramp_curve(t, node, vctrl, level, start, turn, stop, grid):
+def cycle_moments(t, value, begin, end, centre, order):
+    """mean of (value - centre)^k over one cycle from begin to end, for k = 0 to order (trapezoid rule)"""
+    inside = (t > begin) & (t < end)
+    times = np.concatenate([[begin], t[inside], [end]])
+    offset = np.interp(times, t, value) - centre
+    return [np.trapezoid(offset**k, times) / (end - begin) for k in range(order + 1)]
+
+
+def ramp_curve(t, node, vctrl, level, start, turn, stop, grid, order=3):
     """frequency at each grid voltage from a ramp up from start to turn and back down until stop, the two
-    sweeps averaged in ln f; the average cancels the ring's lag behind the ramp to first order"""
+    sweeps averaged in ln f; the average cancels the ring's lag behind the ramp to first order
+
+    a cycle's frequency is the mean of f(vctrl) over the cycle, so at each grid voltage the order + 1 nearest
+    cycles of a sweep fix a polynomial whose mean over each of them is its frequency; on a slow band, where a
+    cycle spans 0.1 V of a 2 ns ramp, this keeps the bend that a line between cycle means flattens"""
+    t = np.asarray(t, float)
+    vctrl = np.asarray(vctrl, float)
     rises, freq, mid = cycles(t, node, level)
     volts = cycle_means(t, vctrl, rises)
     grid = np.asarray(grid, float)
     logs = []
     for part in ((mid > start) & (mid < turn), (mid > turn) & (mid < stop)):
-        v, f = volts[part], freq[part]
-        order = np.argsort(v)
-        v, f = v[order], f[order]
-        if v.size < 4:
-            raise MeasureError(f"{v.size} cycles on one side of the ramp, 4 needed")
+        index = np.flatnonzero(part)
+        index = index[np.argsort(volts[index])]
+        v = volts[index]
+        if v.size < order + 1:
+            raise MeasureError(f"{v.size} cycles on one side of the ramp, {order + 1} needed")
         if grid[0] < v[0] or grid[-1] > v[-1]:
             raise MeasureError(f"a sweep covers {v[0]:.3f} to {v[-1]:.3f} V, not the grid's {grid[0]:.3f} to {grid[-1]:.3f} V")
 
         # the cycles that bracket the grid; at the turn and the flat ends the ring may lag or stand still
         low = np.searchsorted(v, grid[0], side="right") - 1
         high = np.searchsorted(v, grid[-1], side="left")
-        v, f = v[low:high + 1], f[low:high + 1]
-        if np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0):
+        if np.any(np.diff(v[low:high + 1]) <= 0) or np.any(np.diff(freq[index[low:high + 1]]) <= 0):
             raise MeasureError("the ring frequency does not rise with the control voltage on one sweep")
-        logs.append(np.interp(grid, v, np.log(f)))
+        sweep = []
+        for x in grid:
+            first = min(max(int(np.searchsorted(v, x)) - (order + 1) // 2, 0), v.size - order - 1)
+            near = index[first:first + order + 1]
+            # cycles piled up where the control stands still (the tail) leave the fit undetermined
+            if np.min(np.diff(volts[near])) < 0.005:
+                raise MeasureError(f"the ring frequency does not rise with the control voltage near {x:.3f} V: "
+                                   "cycles there lie within 5 mV of each other")
+            moments = np.array([cycle_moments(t, vctrl, rises[k], rises[k + 1], x, order) for k in near])
+            coefficients = np.linalg.solve(moments, freq[near])
+            if not coefficients[0] > 0:
+                raise MeasureError(f"no positive frequency fits the cycles about {x:.3f} V")
+            sweep.append(math.log(coefficients[0]))
+        logs.append(np.array(sweep))
     return np.exp(0.5 * (logs[0] + logs[1])), np.exp(0.5 * np.abs(logs[0] - logs[1]))
 
 

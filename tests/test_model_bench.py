@@ -37,6 +37,28 @@ def test_ramp_curve_cancels_lag():
     assert freqs[0] == pytest.approx(6e9, rel=2e-3)
 
 
+def test_ramp_curve_slow_ring_on_a_bend():
+    # about 0.1 V a cycle: a line between cycle means reads up to 0.6 % off this curve
+    t = np.arange(0.0, 5.6e-9, 0.1e-12)
+    v = np.interp(t, [0, 1.2e-9, 3.2e-9, 5.2e-9, 5.6e-9], [0.0, 0.0, 0.7, 0.0, 0.0])
+
+    def curve(x):
+        return 3e9 * (1 + 0.6 / (1 + np.exp(-(np.asarray(x) - 0.3) / 0.1)))
+
+    grid = [0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5]
+    freqs, _ = extract.ramp_curve(t, 0.7 - square(t, curve(v)), v, 0.35, 1.2e-9, 3.2e-9, 5.6e-9, grid)
+    assert freqs == pytest.approx(curve(grid), rel=1.5e-3)
+
+
+def test_ramp_curve_cycles_piled_at_the_foot_fail():
+    # the down ramp stops at 0.09 V, just under the grid, and its last cycles pile up there
+    t = np.arange(0.0, 5.8e-9, 0.1e-12)
+    v = np.interp(t, [0, 1.2e-9, 3.2e-9, 4.9e-9, 5.8e-9], [0.0, 0.0, 0.7, 0.09, 0.09])
+    node = 0.7 - square(t, 6e9 * np.exp(1.2 * (v - 0.3)))
+    with pytest.raises(MeasureError, match="does not rise"):
+        extract.ramp_curve(t, node, v, 0.35, 1.2e-9, 3.2e-9, 5.8e-9, [0.1, 0.3, 0.5])
+
+
 def test_ramp_curve_needs_the_grid_covered():
     t, node, v = ramp_wave()
     with pytest.raises(MeasureError, match="covers"):

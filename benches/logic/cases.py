@@ -12,6 +12,7 @@ from model.params import load
 from model.pumpcode import code_from_delta
 from model.quad import calibrate
 from model.tuning import Curve
+from qclk.plotdata import LockTrace
 
 READY_LIMIT = 400
 TRACK_CYCLES = 240
@@ -629,10 +630,15 @@ async def lock_time(tb):
         params = parameters()
         m = int(os.environ["QC_M"])
         h = Harness(tb, params, m, quadrature=False)
+        trace = LockTrace()
+        if os.environ.get("QC_TRACE"):
+            h.hooks.append(trace)
         await h.start()
         row = await h.until(lambda r: r["lock"] or r["cal_error"], 2 * lock_cycles(h), "lock")
         check(not row["cal_error"], "cal_error")
         figures.update(lock_time_s=h.lock_time_s(), band=row["b"], code=row["icp"])
+        if trace.rows:
+            trace.write(os.environ["QC_TRACE"], STATES)
     except Exception as error:
         record("lock_time", False, figures, f"{type(error).__name__}: {error}")
         raise

@@ -48,6 +48,7 @@ Other targets:
 | `make bench BLOCK=pfd CORNER=ss_hot AT=temp=-40,rscale=0.8,cscale=0.8` | a block bench at a crossing of the corners' ranges (doc/crossings.rst) |
 | `make model CORNER=tt` | the model bench: block figures measured at the corner, the model's rows |
 | `make logic` | the logic bench (cocotb on Icarus around the model) and the Icarus reset test |
+| `make flow` | the logic through the stock ASAP7 OpenROAD flow into `build/flow`: route violations, setup and hold slack at the slow and fast library corners (`doc/logic.rst`) |
 | `make bench BLOCK=quad CORNER=tt` | the quadrature bench on transistors under its CI seeds (also duty, spur) |
 | `make wireload` | every bench that runs at the corners again with the wire load doubled, through `signoff sim`, and `doc/wireload.rst` |
 | `make mc CORNER=tt SEEDS=1-64` | the quad and duty benches over many seeds, outside CI, and `doc/mc.rst` |
