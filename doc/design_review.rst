@@ -978,3 +978,43 @@ findings on that change, DR-55 to DR-62 on the built design and its checks.
        comparator with less offset.
      - make mc at ss_hot and ff_cold prints each seed's offset code, none at a range end
 
+Status after the flow, the datasheet and the CPU cuts:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - id
+     - status
+   * - DR-50, DR-51, DR-52, DR-53
+     - Open. The ring and pump change is not built (ring_gain and supply_jitter in signoff/pending);
+       the bandwidth and margin rows stay pending with the model's figures.
+   * - DR-54, DR-55
+     - Open (duty_dac, duty_balance, duty_cycle and quad_yield in signoff/pending).
+   * - DR-56
+     - Built: .ci/run installs Icarus with apt-get where it is not on PATH, installs the Python
+       packages, and checks ngspice, signoff, make, OpenROAD and Yosys. On this machine Icarus is on
+       PATH, so the apt-get branch was not taken in the clean-clone run.
+   * - DR-57
+     - Built: benches/div2.sp, pfd.sp, vmon.sp and vmon_window.sp are plain decks that the drivers
+       only parameterise and read. Each was run in ngspice as it stands at tt, and every figure of
+       the three benches at tt is the same as before but two, which moved in the last printed digit
+       through the exact period and pwl times (doc/blocks.rst).
+   * - DR-58
+     - Built: the power bench holds ck_i, ck_q and every flop's qn low for the operating point, which
+       had failed on the driven flops (the reference driver was only where ngspice stopped). With
+       cwire 0.30 fF at ff_cold it gives 2.916 mW (``signoff sim`` of the power bench, schematic).
+       make wireload was not run again.
+   * - DR-59
+     - Built: the locked limits copied in, supply_jitter and quadrature_untrimmed print at every
+       corner, and the two 'tool:' rows left signoff/pending.
+   * - DR-60
+     - Not met. See the README for the CPU listing of the last whole run. The model, loop, power,
+       quad, duty and bands benches were made cheaper without dropping a check (doc/model.rst,
+       doc/loop.rst, the constants' comments), but the flow bench and its fault add about 37 CPU
+       minutes, and the ten transistor cycles of the loop bench alone take 14-15 a corner
+       (ci_budget in signoff/pending).
+   * - DR-61
+     - Open (jitter_path in signoff/pending).
+   * - DR-62
+     - Open (comp_trim, crossing_comp_trim in signoff/pending).

@@ -1068,3 +1068,42 @@ of vctrl over one reference period.
      - vctrl's own gain as the first guess, a single run below the lock point before its partner
        above, and the lock point within 2 % of 8 GHz; six ring runs at every one of the nine
        cases.
+
+CI time
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - The model bench took 8.7-11.7 CPU minutes a corner, and as much again under the
+       lpf_c2_tenfold fault
+     - Five of eight bands at tt failed their 2 ns ramp's read and ran again at 4 ns, the vcen ramps
+       lasted 4 ns whatever the band, and vcen tables were taken for every band.
+     - One 2 ns ramp read by a cubic through the cycle means, vcen ramps of 14 ring cycles, vcen
+       tables only for the bands used: 5.0-6.1 minutes a corner (``signoff sim``, shared machine).
+   * - The settling run of the loop bench took 8-12 CPU minutes a corner at a fixed 3 ps step
+     - The bench drivers' 0.15 fF nodes hold less charge than the default tolerance, so a larger step
+       limit did not shorten the step across their edges, and 10 ps lost the time step at tt.
+     - chgtol 1e-16 with a 10 ps limit, phase errors within 0.21 ps of a 1.5 ps run, and the run
+       1.2 times the model's settling time plus ten cycles: 2.6-8.1 minutes.
+   * - The ten transistor cycles stay at 14-15 CPU minutes a corner
+     - About 1,040 BSIM-CMG devices at 40 ms a time point and a 2 ps step. 2.5 ps lost the time step
+       at ff_cold with either solver and with chgtol 1e-16.
+     - KLU in every loop deck (32 % less at tt, edges within 0.001 ps). Not cut further; the CPU
+       budget stays open (ci_budget).
+   * - The flow bench took 20 CPU minutes, 15 of them in detailed routing, and its fault as much
+       again
+     - The router reroutes every net in its first two passes (3.8 and 5.2 minutes) whatever the
+       first pass leaves, and each of the 328 asynchronous-reset flops (DFFASRHQNx1) has its set
+       input tied through its own tie cell (335 tie cells of 2,919 cells).
+     - Utilisation 30 % and density 0.45 (no violation after four passes instead of six) and no
+       metrics reports: 15.8-18.8 minutes. One shared tie cell, 20 % utilisation, M2-M4 only and
+       ABC area mode were each slower. Fewer flops with asynchronous reset is the remaining lever and
+       is not tried (ci_budget).
+   * - The bands bench lost its switch-point margins when its points were cut to the window's ends
+     - The vpre_mid points, which the margins need, were left out to save a third of its runs.
+     - The vpre_mid points are measured again, each its own run sized from a slower point.

@@ -27,7 +27,8 @@ ngspice 45, one block a file in `spice/`, with plain ngspice decks and their Pyt
 ## Setting up and running
 
 The project needs ngspice 45 with the kit's OSDI BSIM-CMG models under `$PDK_ROOT/asap7`, Icarus
-Verilog 13, Python 3.11 with the packages in `requirements.txt` (numpy, pytest, cocotb), and
+Verilog 13, Python 3.11 with the packages in `requirements.txt` (numpy, pytest, cocotb, matplotlib),
+OpenROAD-flow-scripts with its Yosys and OpenROAD in `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE`, and
 `signoff`, the sign-off tool installed on the project's machines. Only a run whose last line reads
 SIGNOFF PASS is signed off.
 
@@ -53,10 +54,10 @@ Other targets:
 | `make wireload` | every bench that runs at the corners again with the wire load doubled, through `signoff sim`, and `doc/wireload.rst` |
 | `make mc CORNER=tt SEEDS=1-64` | the quad and duty benches over many seeds, outside CI, and `doc/mc.rst` |
 | `make signoff` | `signoff run signoff/qclk.toml` |
+| `make datasheet RUN='CI run of commit abc1234'` | `doc/datasheet.rst` and its plots from the whole run in `build/signoff/qclk`, named by RUN |
 
-`make datasheet` is not built yet and exits with an error that says so.
 
-The design is described in `doc/blocks.rst` (blocks, ports, block figures), `doc/logic.rst` (logic,
+The datasheet is `doc/datasheet.rst`. The design is described in `doc/blocks.rst` (blocks, ports, block figures), `doc/logic.rst` (logic,
 registers, sequence, logic bench), `doc/model.rst` (model and model bench), `doc/loop.rst` (loop
 bench and the model's agreement), `doc/quadrature.rst` (quad and duty benches under mismatch),
 `doc/spur.rst` (spur bench), `doc/mc.rst` (runs over many seeds), `doc/wireload.rst` (doubled wire
@@ -65,34 +66,54 @@ design review is in `doc/design_review.rst` and the failures met on the way in `
 
 ## Results
 
-Every row's figure from one `signoff run signoff/qclk.toml` of this tree (CI run of commit e9e22ed
-in a fresh clone, empty HOME), schematic block figures in ngspice 45; the model rows are model
-figures on block figures measured in the same run at the same corner. The worst corner is given.
-Rows not met stand in `signoff/pending` with their figures and reasons.
+Every row's figure from one `signoff run signoff/qclk.toml` of commit f23e98d (`.ci/run` in a fresh
+clone, empty HOME, CI=true, four benches at once on 8 cores), schematic block figures in ngspice 45;
+the model rows are model figures on block figures measured in the same run at the same corner. The
+worst corner is given. Rows not met stand in `signoff/pending` with their figures and reasons. The
+same figures at every corner, with margins and plots, are in `doc/datasheet.rst`, generated from
+that run.
 
 | row | limit | figure | corner | source | bench | status |
 |---|---|---|---|---|---|---|
 | range_low | at most 3.25 GHz | 2.714 GHz | ff_cold, 125 C | schematic | bands | met |
-| range_high | at least 4.0 GHz | 4.311 GHz | ss_hot, 125 C | schematic | bands | met |
-| band_overlap | at least 1.0 % | 6.63 % | tt, 125 C | schematic | bands | met |
+| range_high | at least 4.0 GHz | 4.310 GHz | ss_hot, 125 C | schematic | bands | met |
+| band_overlap | at least 1.0 % | 6.66 % | tt, 125 C | schematic | bands | met |
 | lock_time | at most 3.0 us | 2.340 us | every corner | model, the logic's sequence in Icarus | model | met |
-| bandwidth_low | at least 10 MHz | 7.00 MHz | ss_hot | model | model | pending (DR-28, DR-42) |
-| bandwidth_high | at most 25 MHz | 60.78 MHz | tt | model | model | pending (DR-28, DR-42) |
-| phase_margin | at least 50 deg | 31.65 deg | ss_hot | model | model | pending (DR-28, DR-42) |
-| random_jitter | at most 4.0 ps rms | 1.11 ps rms | ss_hot | model, estimate from device noise | model | met |
-| quadrature_error | at most 3.0 deg | 2.26 deg | ss_hot | schematic, two seeds a corner, comparator on transistors | quad | met (10 of 64 seeds miss at tt, listed) |
-| duty_cycle | at most 3.0 % | 3.62 % | ff_cold | schematic, seed 1 | duty | pending |
+| bandwidth_low | at least 10 MHz | 7.15 MHz | ss_hot | model | model | pending (DR-28, DR-42, DR-50) |
+| bandwidth_high | at most 25 MHz | 60.76 MHz | tt | model | model | pending (DR-28, DR-42, DR-50) |
+| phase_margin | at least 50 deg | 30.95 deg | ss_hot | model | model | pending (DR-28, DR-42, DR-50) |
+| random_jitter | at most 4.0 ps rms | 1.03 ps rms | ss_hot | model, estimate from device noise | model | met (the path after the loop not in it, DR-61) |
+| quadrature_error | at most 3.0 deg | 2.30 deg | ss_hot | schematic, two seeds a corner, comparator on transistors | quad | met (10 of 64 seeds miss at tt, listed) |
+| duty_cycle | at most 3.0 % | 3.63 % | ff_cold | schematic, seed 1 | duty | pending |
 | reference_spur | at most -35 dBc | -68.54 dBc | tt, 25 C | schematic, with the ring's measured gain | spur | met |
-| power | at most 40 mW | 1.737 mW | tt | schematic | power | met |
+| power | at most 40 mW | 1.736 mW | tt | schematic | power | met |
 | lock_typical | lock_ok at least 1 | 1 | tt | schematic, two-run form | loop | met |
 | lock_every_corner | lock_ok at least 1 | 1 at each corner | tt, ss_hot, ff_cold | schematic, two-run form | loop | met |
-| model_agreement | at most 20 % | 6.51 % | ss_hot | model against schematic | loop | met |
+| model_agreement | at most 20 % | 4.23 % | ss_hot | model against schematic | loop | met |
 | logic_bench, logic_cases | 0 failures, at least 8 cases | 0 failures, 17 cases | | model, RTL in Icarus | logic | met |
 | reset_unknowns | 0 | 0 | | RTL in Icarus | reset | met |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, 0 ns, 0 ns | none | | | flow | pending: flow not run |
-| random_jitter_stretch (stretch) | at most 3.0 ps rms | 1.11 ps rms | ss_hot | model, estimate from device noise | model | met, printed only |
-| model.supply_jitter_ps (goal) | reported | 181.3 ps rms | ss_hot | model | model | printed only |
-| quad.untrimmed_error_deg (goal) | reported | 7.57 deg | ff_cold | schematic | quad | printed only |
+| flow_violations | 0 | 0 | | routed layout, stock ORFS | flow | met |
+| flow_setup_slack | at least 0 ns | 0.448 ns | slow library corner | routed layout, 5 % derate | flow | met |
+| flow_hold_slack | at least 0 ns | 0.022 ns | fast library corner | routed layout, 5 % derate | flow | met |
+| random_jitter_stretch (stretch) | at most 3.0 ps rms | 1.03 ps rms | ss_hot | model, estimate from device noise | model | met, printed only |
+| supply_jitter (stretch) | reported | 175.7 ps rms | ss_hot | model | model | printed only |
+| quadrature_untrimmed (stretch) | reported | 7.57 deg | ff_cold | schematic | quad | printed only |
+
+The run ended SIGNOFF OPEN, and `.ci/run` exited 0: the lock check passed, spec 17 of 21 items
+passed with the four misses listed (bandwidth_low, bandwidth_high, phase_margin, duty_cycle), and
+the faults check passed 2 of 4. The logic fault (logic_far_preset) and the layout fault
+(flow_fb_period_ns, the fb period written as 1.1 in an SDC that is in ps) were caught; the latter
+gave a setup slack of -0.61 ns. The two circuit faults are listed, because the rows they aim at
+miss without them. No run has ended SIGNOFF PASS, and none can while rows stand in
+`signoff/pending`.
+
+The logic goes through the stock ASAP7 OpenROAD flow by one short script (`flow/run.sh`, the
+flow's own `flow/config.mk` and `flow/constraint.sdc`): synthesis on the slow library, repair at the
+slow and fast corners, routed with no violation, and the slack taken from the routed layout's
+parasitics with a 5 % derate (doc/logic.rst). The flow's `make lvs` fails as installed and is left
+out. After that run the flow's utilisation and placement density were lowered; `signoff sim` of the
+flow bench on the final tree gave no violation, 0.454 ns of setup and 0.026 ns of hold slack, and the
+layout fault -0.62 ns.
 
 The loop runs in the specification's two-run form. The settling run (PFD, pump, filter and bias on
 transistors, a sine oscillator on the ring curve measured at that corner for the ring and dividers)
@@ -112,49 +133,41 @@ change makes the loop's gain spread wider. The centred lock point sits at vpre_m
 integrator's offset (17 mV sigma), where the near-threshold vctrl devices' gain follows the offset
 almost exponentially, and the pump code set at calibration does not follow it. That is why the
 bandwidth and phase-margin figures are worse than before the change (7.07-45.21 MHz and 43.00 deg).
-The next steps, an offset trim or chopping in qc_cent and a pump code set from the gain at the
-centred point, are in `doc/failures.rst`. The supply-induced jitter goal, 51.5-181.3 ps rms for
-10 mV at 1 MHz, shows that the unregulated ring needs a regulated supply or a ripple limit. These
-are listed in `signoff/pending`.
+The supply-induced jitter, 50.1-175.7 ps rms for 10 mV at 1 MHz, shows that the unregulated ring
+needs its supply held. The ring and pump change that is planned for both (a converter-fed ring with
+the pump's current copied from it, DR-50 to DR-53) is not built, and these rows stay in
+`signoff/pending`.
 
 The quadrature row is judged on transistors: the /2, both mixers, both buffers, the detector and
 the comparator, every transistor with its own threshold offset drawn at 10 mV sigma, the /2 clocked
 at each seed's own ring duty. The bench steps the logic's trim sequence one decision at a time from
 settled checkpoints, with the transistor comparator taking every decision near its trip
-(doc/quadrature.rst). The two CI seeds of each corner meet the row (2.01, 2.26 and 1.56 deg at tt,
+(doc/quadrature.rst). The two CI seeds of each corner meet the row (2.02, 2.30 and 1.56 deg at tt,
 ss_hot and ff_cold). Over 64 seeds at tt (`make mc`, doc/mc.rst) 10 miss it, with 5.60 deg the
 worst, and 11 end at a code range end. Three things add up there: the ring's duty at the /2 under
 mismatch (45.9-54.3 %), which alone uses most of the trim range; the I-Q duty difference at the
 flops (rise-fall gap sigma 2.1-2.7 deg), which no code removes and which the plan's duty trim
 (DR-15) was meant for; and the detector's own mismatch ahead of the swap. The duty trim is not
-built. The duty row misses at ff_cold (3.62 %), where the chain runs 52.3-52.8 % high without
+built. The duty row misses at ff_cold (3.63 %), where the chain runs 52.3-52.8 % high without
 mismatch. The duty part of `make mc` was run with 16 seeds, not 64 (worst 2.80 %). The spur row
 is met with 33 dB in hand, the window monitor's kickback included.
 
-`make wireload` ran every bench that runs at the corners again with the wire load doubled to
-0.30 fF (`signoff sim` at every corner, with the 0.15 fF figures of the whole run of e9e22ed),
-doc/wireload.rst. No row changes its verdict. The largest moves are the reference spur, 0.8-2.4 dB
-worse (-67.59 dBc worst), the quadrature row, 0.12-0.15 deg worse at ss_hot and ff_cold (2.38 deg
-worst), the duty row at ff_cold, 0.07 % worse (3.69 %, still missed), and range_high at ss_hot,
-0.03 GHz lower (4.28 GHz at 125 C). The power bench ran at tt with 0.30 fF (1.811 mW against
-1.737 mW, its own log), but `signoff sim`, which ran it at every corner, failed its ff_cold run on
-the operating point of the reference driver and recorded no power figure, so the table shows none.
+`make wireload` (doc/wireload.rst) was last run on commit e9e22ed, with every bench that runs at the
+corners again at 0.30 fF of wire load. No row changed its verdict; the largest moves were the
+reference spur, 0.8-2.4 dB worse (-67.59 dBc worst), the quadrature row, 0.12-0.15 deg worse
+(2.38 deg worst), and the duty row at ff_cold (3.69 %, still missed). Its power run at ff_cold
+failed on the operating point, which came from the driven flops. The power bench now holds the
+clocks and the flops' outputs low for the operating point, and gives 2.916 mW at ff_cold with
+0.30 fF (`signoff sim` of the power bench). make wireload was not run again.
 
-That whole run (commit e9e22ed) ended SIGNOFF FAIL, and only on the faults check: spec 14 of 21
-items passed, goals open as listed, the lock check and the logic fault passed, and the two circuit
-faults could catch nothing because the rows they aim at (phase_margin, duty_cycle) miss without
-them. signoff asks for such a fault to be listed, and obuf_pullup_copied now is, beside
-lpf_c2_tenfold; with it the duty bench read 12.1 % at tt and lost its edges at ss_hot. The same run
-showed that `.ci/run` stopped listing CPU minutes at a log without a `cpu_min` line (the failed
-fault run at ss_hot), which is mended, and the duty and quad benches now print `cpu_min` when they
-fail. No run has ended SIGNOFF PASS, and none can while rows stand in `signoff/pending`.
-
-CI prints every bench's CPU minutes and their sum. The run of e9e22ed (fresh clone, empty HOME,
-8 cores, about 62 minutes of wall time with another job on the machine for its first half) took
-185.3 CPU minutes in the logs that print them, fault reruns included: loop 20.9, 30.7 and 24.5 at
-ff_cold, ss_hot and tt (the largest a corner), model 5.8-8.4, quad 5.8-6.3, duty 2.6-3.2, bands 9.3
-over nine runs, spur 3.6 over nine, power 7.6, logic 3.2, and the faults 33.7. The duty fault's
-failed ss_hot run printed none (about 3 more).
+CI prints every bench's CPU minutes and their sum, and the budget is 150 with the fault reruns. The
+run of f23e98d took 77 minutes of wall time and listed 256.7 CPU minutes: loop 28.6, 30.5 and 26.7
+at tt, ss_hot and ff_cold (the ten transistor cycles 16-19 of each), flow 21.5, quad 7.0-8.5, model
+5.7-7.2, duty 3.5-4.2, bands 14.9 over nine runs, spur 8.8 over nine, power 6.6, logic 7.1, and the
+fault reruns 57.0 (flow 19.8, model 22.5, duty 10.4, logic 4.3). The budget is not met and stands in
+`signoff/pending` (ci_budget). The machine ran slowly during that run: one fixed 6 ns run of the
+loop's transistor deck took 113 CPU seconds before it and 198 while its fault reruns ran, with two
+or three runs on the machine both times. The cuts made for it are in doc/failures.rst (CI time).
 
 The cent bench has no row, so signoff does not run it; `make bench BLOCK=cent` takes 1.4 CPU minutes
 a corner.
