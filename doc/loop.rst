@@ -144,8 +144,8 @@ larger of the two gaps, each as a percentage of its own step.
 Results
 -------
 
-Schematic runs are on the kit's models in ngspice 45. Each figure comes from
-``python3 benches/loop.py --corner corner`` unless the run column says otherwise.
+Schematic runs are on the kit's models in ngspice 45. Each figure comes from the loop bench in the
+CI run of commit f23e98d (``signoff run``, fresh clone) at the corner of its column.
 
 .. list-table::
    :header-rows: 1
@@ -162,14 +162,14 @@ Schematic runs are on the kit's models in ngspice 45. Each figure comes from
      - 1
      - both runs, schematic
    * - band, pump code
-     - 5, 7
-     - 7, 9
-     - 1, 6
+     - 6, 9
+     - 7, 8
+     - 2, 2
      - ring deck and ``model.search``, schematic
-   * - window counts at vpre_mid / at vpre_lo
-     - 66 / 54
-     - 65 / 55
-     - 65 / 52
+   * - window counts at vpre_mid / at the far preset
+     - 69 / 59
+     - 58 / 69
+     - 62 / 81
      - ring deck, schematic
    * - vctrl at the release, vpre_mid through the preset (V)
      - 0.3236
@@ -177,74 +177,74 @@ Schematic runs are on the kit's models in ngspice 45. Each figure comes from
      - 0.3401
      - settling run, schematic
    * - phase error at the first reference edge (ps)
-     - -120.9
-     - -46.0
-     - -90.9
+     - -313.4
+     - +381.3
+     - +112.3
      - settling run, schematic
    * - largest phase error, the settling run's step (ps)
-     - 260.6
-     - 150.0
-     - 144.1
+     - 700.6
+     - 1056.0
+     - 351.3
      - settling run, schematic
    * - settling time to 5 ps from the release (ns)
-     - 299.9
-     - 363.9
-     - 155.9
+     - 339.9
+     - 535.9
+     - 175.9
      - settling run, schematic
    * - settling time to 5 ps from the release (ns)
-     - 300.0
-     - 384.0
-     - 164.0
+     - 356.0
+     - 564.0
+     - 184.0
      - model from the same start
    * - length of the settling run (ns)
-     - 494.1
-     - 620.1
-     - 290.1
-     - 1.5 times the model's settling time and ten cycles
+     - 471.3
+     - 720.9
+     - 264.9
+     - 1.2 times the model's settling time and ten cycles
    * - mean / spread of the last ten phase errors (ps)
-     - -3.23 / 0.15
-     - -3.65 / 0.09
-     - -2.99 / 0.07
+     - -3.85 / 0.42
+     - -1.73 / 0.24
+     - -2.43 / 0.54
      - settling run, schematic
    * - vctrl of the ten cycles (V); ring and dividers off N f_ref (%)
-     - 0.3063; -0.0016
-     - 0.2954; -0.0022
-     - 0.3304; -0.0021
+     - 0.2681; 0.0012
+     - 0.3770; 0.0001
+     - 0.3571; 0.0055
      - ring and dividers, schematic
-   * - I edges from the release to the first fb edge; I and Q edges per fb cycle
-     - 16; 16 and 16
-     - 16; 16 and 16
-     - 16; 16 and 16
+   * - I edges from the release to the first fb edge
+     - 16
+     - 16
+     - 15
      - ten cycles, schematic
    * - phase error, first and fifth edge, fb late (ps)
-     - +111.7, +5.9
-     - +265.8, +41.4
-     - +87.9, +0.6
+     - +130.7, +42.0
+     - +281.4, +100.3
+     - +88.4, +30.0
      - ten cycles, schematic
    * - phase error, first and fifth edge after the 400 ps step (ps)
-     - -401.4, -23.0
-     - -385.1, -73.4
-     - -404.0, -4.8
+     - -366.0, -29.7
+     - -328.7, -78.0
+     - -376.2, -50.3
      - ten cycles, schematic
    * - model gap, settling run (ps; % of its step)
-     - 7.5; 2.88
-     - 4.7; 3.14
-     - 4.0; 2.76
+     - 24.5; 3.50
+     - 12.6; 1.20
+     - 4.6; 1.30
      - model against schematic
    * - model gap, ten cycles (ps; % of 400 ps)
-     - 9.3; 2.31
-     - 5.7; 1.41
-     - 2.7; 0.68
+     - 10.1; 2.52
+     - 16.9; 4.23
+     - 9.1; 2.28
      - model against schematic
    * - model_error_pct (limit at most 20 %)
-     - 2.88
-     - 3.14
-     - 2.76
+     - 3.50
+     - 4.23
+     - 2.28
      - model against schematic
    * - whole IP deck, cost a time point (ms); whole loop estimated (CPU minutes)
-     - 29.7; 86
-     - 34.0; 117
-     - 34.0; 58
+     - 49.2; 160
+     - 43.8; 214
+     - 52.3; 98
      - ten cycles
 
 Costs
