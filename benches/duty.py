@@ -349,8 +349,7 @@ def main(argv=None):
     except ValueError as error:
         parser.error(str(error))
 
-    mixer.BAND = START_BAND.get(corner, mixer.BAND)
-    bias, ring_cpu = mixer.ring_bias(corner, [2 * f for f in FREQS])
+    bias, ring_cpu = mixer.ring_bias(corner, [2 * f for f in FREQS], start=START_BAND.get(corner, mixer.BAND))
     phases = {}
     for freq in FREQS:
         phases[freq], used = mixer.input_phase(corner, freq)

@@ -2,13 +2,15 @@ import argparse
 import json
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from qclk import bench  # noqa: E402
+
 DESIGN = "qc_logic"
 STAGE = Path("asap7") / DESIGN / "base"
 CORNERS = ("slow", "fast")
@@ -21,14 +23,7 @@ class BenchError(RuntimeError):
 
 
 def work_folder():
-    base = os.environ.get("SIGNOFF_DIR")
-    return Path(base) / "flow" if base else ROOT / "build" / "flow"
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return bench.command_folder("flow", ROOT / "build" / "flow")
 
 
 def route_violations(path):
@@ -122,7 +117,7 @@ def main():
                 raise BenchError(f"{path} is missing")
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
-        print(f"cpu_min = {cpu_seconds() / 60:.3f}")
+        print(f"cpu_min = {bench.cpu_seconds() / 60:.3f}")
         return 1
 
     setup, setup_corner = worst(found, "setup")
@@ -145,7 +140,7 @@ def main():
     print(f"route_violations = {violations + antennas}")
     print(f"setup_slack_ns = {setup / 1000:.4f}")
     print(f"hold_slack_ns = {hold / 1000:.4f}")
-    print(f"cpu_min = {cpu_seconds() / 60:.3f}")
+    print(f"cpu_min = {bench.cpu_seconds() / 60:.3f}")
     return 0
 
 

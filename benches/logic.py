@@ -1,8 +1,6 @@
 import argparse
 import hashlib
 import json
-import os
-import resource
 import shutil
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -18,6 +16,7 @@ CASES = ["start_n26", "start_n32", "no_band_reaches_slow", "no_band_reaches_fast
          "relock_from_reach_end"]
 
 sys.path[:0] = [str(ROOT), str(HERE)]
+from qclk import bench  # noqa: E402
 
 
 class BenchError(RuntimeError):
@@ -25,14 +24,7 @@ class BenchError(RuntimeError):
 
 
 def work_folder():
-    base = os.environ.get("SIGNOFF_DIR")
-    return Path(base) / "logic" if base else ROOT / "build" / "logic"
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return bench.command_folder("logic", ROOT / "build" / "logic")
 
 
 _built = {}
@@ -177,7 +169,7 @@ def main():
             print(f"#   {reason}")
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
-    print(f"cpu_min = {cpu_seconds() / 60:.3f}")
+    print(f"cpu_min = {bench.cpu_seconds() / 60:.3f}")
     if crashes:
         print(f"error: {crashes} cases crashed or did not run", file=sys.stderr)
         return 1

@@ -191,10 +191,10 @@ def ring_curve(corner, band, temp=None):
     return vctrl, freq, used
 
 
-def ring_bias(corner, targets, temp=None, low=0.18, high=0.47):
-    """band and vctrl at which the ring runs at each target, nearest the window middle"""
+def ring_bias(corner, targets, temp=None, low=0.18, high=0.47, start=BAND):
+    """band and vctrl at which the ring runs at each target, nearest the window middle, the walk from start"""
     curves, cpu, found = {}, 0.0, {}
-    band = BAND
+    band = start
     for target in targets:
         for _ in range(8):
             if band not in curves:

@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import runpy
 import sys
 from pathlib import Path
@@ -63,6 +64,19 @@ def folder(block, corner, tag=""):
         return Path(base) / (tag or block)
     label = spice.crossing_label()
     return spice.ROOT / "build" / "bench" / block / (f"{corner}+{label}" if label else corner) / tag
+
+
+def command_folder(name, default):
+    """a command bench's own folder: under signoff's run folder, else the given one"""
+    base = os.environ.get("SIGNOFF_DIR")
+    return Path(base) / name if base else Path(default)
+
+
+def cpu_seconds():
+    """this process and its finished children"""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def run_deck(block, corner, temp=None, tag="", deck=None, **params):
