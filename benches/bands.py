@@ -21,9 +21,10 @@ RING_CELLS = ["qc_vco", "qc_div2"]
 # period allowance of the first point, band 0 at the window's bottom, inside the ring deck's 12 % for the
 # slowest of them (582 ps at ss_hot and -40 C)
 FIRST_PERIOD = 600e-12
-# 1.2 ns and two periods to settle read the period within 0.03 % of a 12 ns run (band 0's bottom at ss_hot and
-# 125 C, band 7's top at tt), and a hundred steps a period, as in the vco bench's ring deck
-RING_SETTLE = 1.2e-9
+# 0.8 ns and a period to settle read the period within 0.1 % of a run of 2.5 to 8 ns (band 0's bottom and
+# band 7's ends at ss_hot and -40 C, band 7's top at ff_cold and 125 C), and a hundred steps a period, as in
+# the vco bench's ring deck
+RING_SETTLE = 0.8e-9
 RING_STEPS = 100
 
 
@@ -48,36 +49,39 @@ def window(corner, folder, temp=None):
     return dict(low=low, high=high, mid=vpre_mid, vpre_lo=vpre_lo, vpre_hi=vpre_hi, cpu=figures["_cpu_s"])
 
 
-def ring_point(folder, corner, band, vctrl, vcen, period):
+def ring_point(folder, corner, band, vctrl, vcen, period, step):
     """ring frequency of one band at one vctrl with vcen held, from a run sized for a period up to this one"""
     text = bench.set_params(RING_DECK.read_text(), band=int(band), vc0=f"{vctrl:.6f}", vcen0=f"{vcen:.6f}",
-                            tper=f"{period:.4e}", tsettle=f"{RING_SETTLE:.4e}", steps=RING_STEPS)
+                            tper=f"{period:.4e}", tsettle=f"{RING_SETTLE:.4e}", tstep=f"{step:.4e}")
     figures = spice.run(bench.compose_text(text, corner, cells=RING_CELLS), folder, "ring")
     if "f_ring" not in figures:
         raise spice.SimError(f"the ring run printed no f_ring (see {folder})")
     f = figures["f_ring"]
     if not 0.5e9 < f < 50e9 or 1 / f > 1.12 * period:
         raise spice.SimError(f"ring at band {band} and {vctrl:.4f} V: {f:.5g} Hz, sized for {period * 1e12:.0f} ps")
-    return f, figures["_cpu_s"]
+    return f, figures["_cpu_s"], figures["_points"]
 
 
 def window_points(folder, corner, volts, vcen):
-    """every band's ring frequency at the window's ends and at vpre_mid, each run sized from a slower point: the
-    band below at the same voltage, or for band 0 its point below"""
-    freqs, cpu = {}, 0.0
+    """every band's ring frequency at the window's ends and at vpre_mid, each run's step set from a slower point:
+    the band below at the same voltage, or for band 0 its point below; from band 2 on the run is as long as the
+    last step between bands predicts, because that step grows with the band"""
+    freqs, cpu, points = {}, 0.0, 0
     names = list(volts)
     for band in range(8):
         for index, name in enumerate(names):
             if band:
-                period = 1 / freqs[(band - 1, name)]
+                slower = 1 / freqs[(band - 1, name)]
             elif index:
-                period = 1 / freqs[(0, names[index - 1])]
+                slower = 1 / freqs[(0, names[index - 1])]
             else:
-                period = FIRST_PERIOD
-            freqs[(band, name)], used = ring_point(Path(folder) / f"b{band}_{name}", corner, band, volts[name], vcen,
-                                                   period)
+                slower = FIRST_PERIOD
+            period = slower * freqs[(band - 2, name)] / freqs[(band - 1, name)] if band >= 2 else slower
+            freqs[(band, name)], used, rows = ring_point(Path(folder) / f"b{band}_{name}", corner, band, volts[name],
+                                                          vcen, period, slower / RING_STEPS)
             cpu += used
-    return freqs, cpu
+            points += rows
+    return freqs, cpu, points
 
 
 def switch_points(mid):
@@ -152,7 +156,7 @@ def main():
 
     # every band at both ends of the window and at vpre_mid, where the search counts; vcen at vpre_mid
     volts = {"low": low_mv / 1e3, "mid": mid_mv / 1e3, "high": high_mv / 1e3}
-    freqs, cpu = window_points(folder / "ring", corner, volts, w["mid"])
+    freqs, cpu, points = window_points(folder / "ring", corner, volts, w["mid"])
     low = np.array([freqs[(b, "low")] for b in range(8)])
     mid = np.array([freqs[(b, "mid")] for b in range(8)])
     high = np.array([freqs[(b, "high")] for b in range(8)])
@@ -199,7 +203,7 @@ def main():
     print(f"iq_max_ghz = {high[7] / 2e9:.4f}")
     print(f"overlap_min_pct = {overlaps.min():.2f}")
     own = os.times()
-    print(f"cpu: pump match {w['cpu'] / 60:.2f} min, ring {cpu / 60:.2f} min, script {(own.user + own.system) / 60:.2f} min")
+    print(f"cpu: pump match {w['cpu'] / 60:.2f} min, ring {cpu / 60:.2f} min, {points} points, script {(own.user + own.system) / 60:.2f} min")
     print(f"cpu_min = {(cpu + w['cpu'] + own.user + own.system) / 60:.2f}")
 
 

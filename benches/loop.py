@@ -23,17 +23,20 @@ FULL_LIMIT_MIN = 25.0
 
 # settling run: the sine starts at t = 0 and the reference edge that releases the loop follows it
 SETTLE_TREF = 20e-12
-# 10 ps with chgtol 1e-16 (loop_settle.sp), so the step follows the drivers' edges: every phase error of the
-# first 100 ns within 0.21 ps of a 1.5 ps run at tt, where fixed 3 ps steps were 1.48 ps off, at 40 % less
-# cpu than 3 ps; 20 ps lost the time step at ff_cold, and 10 ps without chgtol lost it at tt
-SETTLE_TMAX = 10e-12
+# 15 ps with chgtol 1e-16 (loop_settle.sp), so the step follows the drivers' edges and the limit holds only
+# between them: every phase error within 0.26 ps of 10 ps steps and the same settling time at each corner, with
+# 22-24 % fewer points (10 ps was within 0.21 ps of a 1.5 ps run at tt). 20 ps lost the time step at ff_cold
+# where the slow sine crosses the fb driver's threshold, and 10 ps without chgtol lost it at tt
+SETTLE_TMAX = 15e-12
 # the run lasts this many times the model's settling time, then ten cycles more. The transistors settled at
 # 0.95 to 1.03 times the model's time (tt 339.9 and, at 3 ps, 367.9 against 356.0 ns, ss_hot 535.9 against
 # 564.0, ff_cold 175.9 against 184.0), so 1.2 leaves 40 ns or more at every corner, 18 % off the run at tt
 SETTLE_MARGIN = 1.2
 
 # ten cycles and the ring and dividers that set their vctrl, at one step: 2.5 ps saved 23 % at tt and
-# moved no phase error by more than 0.8 ps, but lost the time step in the ring and dividers at ff_cold
+# moved no phase error by more than 0.8 ps, but lost the time step in the ring and dividers at ff_cold. There
+# the matrix turns singular on one switching edge and stays so while the step is cut to 3e-24 s; the edge
+# moves with any change of tolerance or method, and none tried kept every run clear
 CHECK_TMAX = 2e-12
 STEP_AT = 6
 # fb's first edge follows the release by the time to the first I edge (up to one I period), then M - 1
@@ -84,10 +87,10 @@ def settling_run(corner, folder, p, curve, vdd, stop):
     return result
 
 
-def first_fb(corner, folder, p, vc0, vdd, tag="first", tmax=CHECK_TMAX):
+def first_fb(corner, folder, p, vc0, vdd, tag="first", tmax=CHECK_TMAX, release_at=RELEASE):
     """first fb edge after the dividers' release and the I frequency, from ring and dividers alone, at the
     ten cycles' time step so that the two see the same ring"""
-    release = RELEASE + T_CQ
+    release = release_at + T_CQ
     text = bench.set_params((BENCHES / "loop_first.sp").read_text(), tstop=f"{release + FIRST_SPAN:.6g}",
                             tmax=f"{tmax:.6g}", trel=f"{release:.6g}", band=p["band"], mcode=M_CODE, vc0=vc0)
     figures = spice.run(bench.compose_text(text, corner), folder / tag, "first")
@@ -103,13 +106,13 @@ def first_fb(corner, folder, p, vc0, vdd, tag="first", tmax=CHECK_TMAX):
     return float(fb[0]), (i.size - 1) / (i[-1] - i[0]), figures
 
 
-def lock_voltage(corner, folder, p, vc0, vdd, tmax=CHECK_TMAX):
+def lock_voltage(corner, folder, p, vc0, vdd, tmax=CHECK_TMAX, release_at=RELEASE):
     """vctrl at which the ring on transistors runs at n f_ref within RING_TOLERANCE: a step on the measured
     gain, then a secant, three runs at most"""
     target = N * F_REF / 2
     volts, errors, cpu = [vc0], [], 0.0
     for step in range(3):
-        tfirst, f_i, figures = first_fb(corner, folder, p, volts[-1], vdd, f"first{step}", tmax)
+        tfirst, f_i, figures = first_fb(corner, folder, p, volts[-1], vdd, f"first{step}", tmax, release_at)
         cpu += figures["_cpu_s"]
         errors.append(f_i / target - 1)
         if abs(errors[-1]) <= RING_TOLERANCE or step == 2:

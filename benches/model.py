@@ -26,6 +26,9 @@ SETTLE, RAMP = 1.2e-9, 2e-9
 TAIL = 0.4e-9
 TMAX = 1.5e-12
 FREQ_POINTS = 55
+# each band's step from the band below, whose top it exceeds by at most 1.28 times (tt, ss_hot and ff_cold
+# runs, -40 to 125 c); a band whose cycles then get fewer than 50 points runs again
+BAND_RATIO = 1.3
 JITTER_POINTS = 200
 RATIOS = (26, 28, 30, 32)
 ENDS = (-40.0, 125.0)
@@ -54,6 +57,7 @@ DECKS = HERE
 
 class Cost:
     by_deck = {}
+    points = {}
 
 
 class Stalls:
@@ -86,6 +90,7 @@ def run(name, corner, folder, temp=None, params=None, sources=None, lists=None, 
         text = text.replace(line, line.rsplit(" ", 1)[0] + " " + " ".join(f"{v:.9g}" for v in values))
     figures = spice.run(text, folder, name)
     Cost.by_deck[name] = Cost.by_deck.get(name, 0.0) + figures["_cpu_s"]
+    Cost.points[name] = Cost.points.get(name, 0) + figures["_points"]
     return figures
 
 
@@ -139,7 +144,7 @@ def ring_band(corner, folder, band, temp=None, guess=None, deck="ring", node="v(
 def ring_table(corner, folder, bands, vmid, temp=None):
     rows, splits, fastest = [[] for _ in range(8)], [], None
     for band in sorted(bands):
-        guess = None if fastest is None else 1.5 * fastest
+        guess = None if fastest is None else BAND_RATIO * fastest
         rows[band], fastest, split = ring_band(corner, folder, band, temp, guess, vmid=vmid)
         splits.append(split)
     return rows, max(splits)
@@ -849,6 +854,7 @@ def main():
     cpu = end.user + end.system + end.children_user + end.children_system
     print("# cpu by deck: " + ", ".join(f"{name} {seconds / 60:.2f} min" for name, seconds in Cost.by_deck.items())
           + f"; lock-time runs and python {(cpu - sum(Cost.by_deck.values())) / 60:.2f} min")
+    print("# time points by deck: " + ", ".join(f"{name} {count}" for name, count in Cost.points.items() if count))
     print(f"cpu_min = {cpu / 60:.3f}")
 
 

@@ -8,7 +8,7 @@ HERE = Path(__file__).resolve().parent
 sys.path[:0] = [str(HERE.parent), str(HERE)]
 from loop import lock_voltage  # noqa: E402
 from qclk import bench, measure, spice  # noqa: E402
-from qclk.pll import F_REF, RELEASE, T_CQ, preset, transistor_deck  # noqa: E402
+from qclk.pll import F_REF, T_CQ, preset, transistor_deck  # noqa: E402
 
 FLOP_LOADS = """* serializer flops, four on each clock, toggling
 xfi1 0 vdd ck_i qi1 qi1 DFFHQNx1_ASAP7_75t_R
@@ -29,6 +29,10 @@ cfq ck_q 0 {10f*cwire/0.15f}
 # period of every block's activity; its second half must agree with the whole within DRIFT_LIMIT
 WAIT = 0.5e-9
 DRIFT_LIMIT = 0.01
+# the first-edge runs and the whole ip release the dividers and the pfd at 1.5 ns, not at the loop bench's
+# 3 ns: released at 3 ns, the supply current at tt was flat within 0.15 % from 1 ns, and the ring's duty
+# loop settles within 0.5 % in about 2 ns
+RELEASE_AT = 1.5e-9
 
 
 def with_flops(text):
@@ -45,11 +49,11 @@ def main():
     p = preset(corner, folder)
 
     # the reference lined up with fb, so the loop holds 8 GHz through the averaging window
-    vc0, tfirst, _, first_cpu = lock_voltage(corner, folder, p, p["vlock"], vdd, tmax=2e-12)
-    start = RELEASE + T_CQ + WAIT
+    vc0, tfirst, _, first_cpu = lock_voltage(corner, folder, p, p["vlock"], vdd, tmax=2e-12, release_at=RELEASE_AT)
+    start = RELEASE_AT + T_CQ + WAIT
     stop = start + 1 / F_REF
     rises = tfirst + np.arange(3) / F_REF
-    text = with_flops(transistor_deck(p, vc0, stop, rises[0], rises))
+    text = with_flops(transistor_deck(p, vc0, stop, rises[0], rises, release=RELEASE_AT))
     figures = spice.run(bench.compose_text(text, corner), folder / "top", "loop")
     data = spice.read_wrdata(folder / "top" / "loop.dat", ["time", "v(xtop.i)", "i(vdd)"])
 

@@ -32,10 +32,13 @@ DECISION_PHASE = 50e-12
 START_PERIODS = 3
 RETIME_PERIODS = 1
 # a settling run is 3 periods with or without a new code, its first retiming the code: after a code step
-# the third period's fixed point is 0.035 mV and its spacing 0.002 deg from a fourth's (tt, seed 1)
+# the third period's fixed point is 0.035 mV and its spacing 0.002 deg from a fourth's (tt, seed 1), while
+# the second period's is up to 1.95 mV from the third's (ss_hot, seed 4), so no period is spare
 SETTLE_PERIODS = 3
 QUICK_LEAD = 0.08e-9
+# a decision run stops when the comparator has resolved (56-122 ps after its edge), else at the tail
 QUICK_TAIL = 0.2e-9
+DECIDED = r"v\(xcomp\.o[pn]i\)"
 SLOW_TAIL = 0.8e-9
 SETTLED_V = 0.3e-3
 LOADING_STEP = 0.03
@@ -132,7 +135,7 @@ class ClockPath:
         values = dict(ring=f"{self.ring:.6e}", duty=f"{self.duty:.5f}", edge=f"{EDGE:.4e}", trst=f"{RESET:.4e}",
                       band=self.band, vc=f"{self.vctrl:.4f}", tstop=f"{length:.6e}",
                       tmax=f"{TMAX.get(self.n, min(TMAX.values())):.3e}",
-                      tdec=f"{(tdec if tdec is not None else 1.0):.6e}", **controls)
+                      tdec=f"{(tdec if tdec is not None else 1.0):.6e}", decide=int(tdec is not None), **controls)
         text = bench.set_params(text, **values)
         text = text.replace("pulse(0 {vdd} 100p {edge}", f"pulse(0 {{vdd}} {SOURCE_DELAY - shift:.6e} {{edge}}")
         if state is not None:
@@ -147,15 +150,16 @@ class ClockPath:
         return text
 
     def run(self, tag, length, controls, state=None, tdec=None):
-        text = self.deck(length, controls, state, tdec)
+        text = bench.compose_text(self.deck(length, controls, state, tdec), self.corner, self.temp, extra=self.copies)
         folder = self.folder / f"r{self.runs:03d}_{tag}"
         self.runs += 1
-        result = spice.run(bench.compose_text(text, self.corner, self.temp, extra=self.copies), folder, "quad")
-        self.cpu += result["_cpu_s"]
-        self.points += result["_points"]
-        self.costs.append((tag, result["_points"], result["_cpu_s"]))
+        cpu = spice.run(text, folder, "quad", stop=None if tdec is None else DECIDED)["_cpu_s"]
         wave = spice.read_wrdata(folder / "wave.txt", WAVES)
-        end = final_state(folder / "state.txt")
+        points = wave["time"].size
+        self.cpu += cpu
+        self.points += points
+        self.costs.append((tag, points, cpu))
+        end = final_state(folder / "state.txt") if tdec is None else None
         wave["time"] = wave["time"] + self.time
         self.time += length
         return wave, end
@@ -366,6 +370,7 @@ class ClockPath:
         self.log.append(f"decision code {code} swap {swap} az {az} os {os}: dec {dec}, avp-avn {at * 1e3:+.3f} mV, "
                         f"settled {1e3 * (entry['targets']['p'] - entry['targets']['n']):+.3f} mV")
         return dec
+
 
 def header_vdd():
     text = Path(os.environ["SIGNOFF_HEADER"]).read_text()

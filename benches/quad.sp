@@ -1,9 +1,12 @@
 quad: /2, both mixers, buffers and detector under the seeds, the comparator deciding at one reference edge
 .param ring=153.846p duty=0.5 edge=10p trst=0.21n band=3 vc=0.325 vcen={0.464*vdd} di=8 swap=0 az=0 os=8
-.param tdec=1.5n tstop=1.8n tmax=1p icp=0.35 icn=0.35 cflop=1.56f
+.param tdec=1.5n tstop=1.8n tmax=1p icp=0.35 icn=0.35 cflop=1.56f decide=0
 .csparam tstop={tstop}
 .csparam tmax={tmax}
 .csparam tgrid={tstop/4}
+.csparam decide={decide}
+.csparam vhigh={0.9*vdd}
+.csparam vlow={0.1*vdd}
 .option method=trap
 
 Vdd vdd 0 {vdd}
@@ -142,15 +145,22 @@ xcomp vdd 0 ref avp avn az os0 os1 os2 os3 ibn dec qc_comp
 * averagers near their settled means; a run from a checkpoint replaces this line with every node
 .ic v(xdet.mp)={icp} v(xdet.kp)={icp} v(avp)={icp} v(xdet.mn)={icn} v(xdet.kn)={icn} v(avn)={icn}
 
-* the state at the end, every node, is the next run's start
+* a decision run stops once the strongarm has regenerated and the latch holds its answer; every other run
+* leaves its state at the end, every node, as the next run's start
 .control
 set wr_singlescale
 set wr_vecnames
+if $&decide
+stop when v(xcomp.opi) > $&vhigh when v(xcomp.oni) < $&vlow when v(dec) < $&vlow
+stop when v(xcomp.oni) > $&vhigh when v(xcomp.opi) < $&vlow when v(dec) > $&vhigh
+end
 tran $&tgrid $&tstop 0 $&tmax
 wrdata wave.txt v(in_i) v(ck_i) v(ck_q) v(xdet.xp) v(xdet.xn) v(xdet.mp) v(xdet.mn) v(xdet.kp) v(xdet.kn)
 + v(avp) v(avn) v(ref) v(dec)
+if $&decide = 0
 linearize
 wrdata state.txt all
+end
 echo bench done
 .endc
 .end

@@ -1085,6 +1085,31 @@ CI time
        lasted 4 ns whatever the band, and vcen tables were taken for every band.
      - One 2 ns ramp read by a cubic through the cycle means, vcen ramps of 14 ring cycles, vcen
        tables only for the bands used: 5.0-6.1 minutes a corner (``signoff sim``, shared machine).
+   * - The model bench took 8.1, 6.6 and 9.2 CPU minutes at tt, ss_hot and ff_cold (``signoff sim``,
+       load 7 to 11 on eight cores), over 149,098, 101,439 and 148,390 time points
+     - Ring, vcen and kick transients hold 97 % of the points. Every ramp at -40 C after the first runs
+       at 1 ps, because trap loses the time step on vctrl at 1.5 ps at a time that moves from run to
+       run (0.74 to 4.85 ns in band 4 at tt).
+     - Not cut. chgtol 1e-16 in the ramp decks let one band 4 ramp through at 1.5 ps, but in the
+       bench the first -40 C ramp still stalled at tt and ff_cold (points within 0.3 % of the old
+       run), so it is not kept. trtol 1 and reltol 1e-4 each passed once, at 5,010 and 5,519 points
+       against 5,623 at 1 ps.
+   * - The fast bands' ramps took their step from 1.5 times the fastest cycle of the band below
+     - A band's top is at most 1.28 times the one below (three corners, -40 to 125 C), so the fastest
+       cycle of bands 5 to 7 got about 70 points where the bench asks for 55.
+     - 1.3 times: ring points 60,615 to 59,266 at tt and 69,482 to 66,522 at ff_cold, none saved at
+       ss_hot, where every band is at the 1.5 ps limit. Every figure at ff_cold is unchanged, and at tt
+       the largest move is rj_ring_ps by 0.55 % (bandwidth and phase margin unchanged). The bench took
+       7.95, 5.49 and 7.90 CPU minutes at a load of 3 to 5, over 147,749, 101,439 and 145,430 points.
+   * - Further cuts of the model bench tried and not kept
+     - A 3 ps step limit on a ring ramp gave 4,224 points against 3,756 at 1.5 ps, because the ring's
+       edges set the step. KLU, and a ``.save`` of the two nodes read, took no less time a ramp. A
+       0.7 ns settle before the ramp saved 13 % of a ramp but moved the foot of band 4's table from
+       0.06 % to 0.19 % of an 8 ns ramp, and at 0.9 ns band 0 fell to its 4 ns rerun. The kick run
+       with its quiet window 0.7 ns earlier and 0.8 ns supply holds saved 15 % but moved the ring's
+       jitter rate by 30 % (tt, N 32).
+     - None kept. The ring's jitter rate moves with the place of the quiet window, so the accuracy of
+       rj_ring_ps is open.
    * - The settling run of the loop bench took 8-12 CPU minutes a corner at a fixed 3 ps step
      - The bench drivers' 0.15 fF nodes hold less charge than the default tolerance, so a larger step
        limit did not shorten the step across their edges, and 10 ps lost the time step at tt.
@@ -1102,8 +1127,127 @@ CI time
        input tied through its own tie cell (335 tie cells of 2,919 cells).
      - Utilisation 30 % and density 0.45 (no violation after four passes instead of six) and no
        metrics reports: 15.8-18.8 minutes. One shared tie cell, 20 % utilisation, M2-M4 only and
-       ABC area mode were each slower. Fewer flops with asynchronous reset is the remaining lever and
-       is not tried (ci_budget).
+       ABC area mode were each slower, and so were fewer flops with asynchronous reset and a smaller
+       core margin (below). The CPU budget stays open (ci_budget).
+   * - Fewer asynchronous-reset flops did not shorten the flow bench's detailed route
+     - With only the output flops, the reset synchroniser and the fb counter on the asynchronous
+       reset (99 of 331) and the others reset synchronously from rst_sync_n, synthesis mapped those
+       232 to DFFHQx4 (0.365 um\ :sup:`2` against 0.379) with their reset gating, so the netlist had
+       2,391 cells and 312 um\ :sup:`2` instead of 2,246 and 302, and 2,641 nets instead of 2,817.
+       The router's first pass still took 5.6 CPU minutes and left 562 violations, against 5.4 and
+       539 (``signoff sim``, shared machine, stopped after that pass). DFFHQNx1 in
+       place of DFFHQx4 gave 2,460 cells and 303 um\ :sup:`2` (synthesis only).
+     - The RTL keeps its asynchronous reset. The changed RTL had passed the logic bench (17 of 17)
+       and the reset test before it was taken back.
+   * - A 0.5 um core margin instead of 2 um did not shorten the route either
+     - The die fell from 35.7 to 32.7 um square (57 gcells a side instead of 62), but the first pass
+       still took 5.6 CPU minutes and left 527 violations, so a pass costs by its nets and pins, not
+       by its area (stopped after that pass).
+     - The 2 um margin is kept. The flow bench took 20.5 CPU minutes on the same machine
+       (tree 050f33f), 15.1 of them in detailed routing, whose passes took 5.4,
+       6.3, 2.1 and 0.2 minutes and left 539, 44, 5 and 0 violations.
+   * - The logic bench takes 7.1-7.6 CPU minutes
+     - Under cocotb's profiler, ``drift_cold_to_hot`` spent 138 of the harness's 181 s in
+       ``model.loop.Loop.step``, 86 s of them in ``tuning.Curve._hermite`` (275,000 calls of 0.3 ms,
+       numpy on single values). The harness's 22 signal reads a cycle took 18 s.
+     - One vector read a cycle in place of the 22 gave 0.44-0.46 CPU minutes for three cases against
+       0.43-0.50 before, inside the spread of the load, and was taken back. The curve now takes a
+       single voltage in plain floats and an array through each segment's cubic, built once, with the
+       clip of vctrl done by minimum and maximum: ``start_n26`` and ``drift_cold_to_hot`` together
+       took 1.43 CPU minutes instead of 2.29 with the same figures, and the curve's values agree with
+       the old ones within 1e-14.
+   * - The ten transistor cycles still lose the time step above 2 ps at ff_cold
+     - Run on the CI decks of f23e98d with ngspice alone: at 3 ps the check deck stops at 0.36 ns and at
+       2.5 ps the first ring and dividers run at 1.36 ns. On one switching edge the iteration fails, and
+       from then on KLU finds the matrix singular (rank 194 of 513) at every retry while the step is cut
+       to about 3e-24 s. vntol 1e-5, gmin 1e-10 and 1 fF on the driver's inner node each carried the 3 ps
+       deck past 0.5 ns (no longer run), but vntol 1e-5 lost the operating point at tt. cshunt 1e-18 F
+       carried the failing 2.5 ps run through and failed the next one, which had passed without it, and
+       xmu 0.45 and gear failed sooner.
+     - Not cut; the step stays 2 ps. The cycles take 3.8 iterations a point, and abstol 1e-9 saved 1 % of
+       them, so the tolerances were left alone.
+   * - The settling run held 10 ps steps between the drivers' edges, 70 % of its points
+     - The step limit, not the charge tolerance, sets the step while pump and filter are quiet.
+     - 15 ps. On the CI decks of f23e98d run alone, the points fell from 62,777, 92,511 and 37,192 to
+       48,274, 70,723 and 29,021 (tt, ss_hot, ff_cold), with every phase error within 0.26 ps and the
+       settling time unchanged. 20 ps lost the time step at ff_cold at 6.23 ns, where the slow sine
+       crosses the fb driver's threshold. ``signoff sim`` (shared machine): settling run 5.88 and 7.69
+       minutes at tt and ss_hot against 6.98 and 10.82 in the CI run, the bench 27.75 and 28.33. The ten
+       cycles (17-18 minutes) still hold the bench above its aim (ci_budget).
    * - The bands bench lost its switch-point margins when its points were cut to the window's ends
      - The vpre_mid points, which the margins need, were left out to save a third of its runs.
      - The vpre_mid points are measured again, each its own run sized from a slower point.
+   * - The bands bench took 1.43-1.86 CPU minutes a run (14.9 over nine) and the spur bench
+       0.87-1.05 (8.8), most of it in ring runs
+     - Each ring run started from power-down. The tail's gate charge kicked vctrl and vcen through
+       their 300 ohm and the duty loop began at ground, so a run settled 1.2 ns and two periods and
+       still read starved points slow. Band 7 at the window's bottom read 0.57 % under the same deck
+       run for 8 ns (ss_hot, -40 C), and the spur bench's Kvco read 2.7 % high there. Each run timed
+       three periods within 4.5 allowed ones, sized from the band below, 10-34 % slower.
+     - The ring starts from its balanced operating point with the duty loop at mid-rail, settles
+       0.8 ns and a period and times two periods. From band 2 on a run is as long as the last step
+       between bands predicts (the steps grow with the band), at the old step, and only n1, vs and
+       cs are saved. Frequencies lie within 0.1 % of 2.5-8 ns runs of the same deck. Ring points fell
+       from 36,900-43,900 to 23,900-28,700 a bands run and from 7,400-8,000 to 5,000-5,400 a spur run
+       (``signoff sim``, tt 25 C, ss_hot and ff_cold at -40 and 125 C, schematic). The starved points
+       rose up to 0.57 %, overlap_min_pct fell from 7.69 to 7.23 % (ss_hot, 125 C), Kvco at ss_hot,
+       -40 C is 18.30 GHz/V (18.31 from 1-4 ns runs, 18.81 before) and ref_spur_dbc moved at most
+       0.28 dB. Run back to back at tt 25 C on a machine at load 6-9, the bands bench took 1.19-1.31
+       CPU minutes (1.73-1.74 before) and the spur bench 0.82-0.84 (0.86-0.98). Each ring run still
+       spends 0.4 s in its operating point (about 700 iterations of gmin stepping, which a
+       ``.nodeset`` from the run before did not shorten), and the lock runs (3,520 points) are
+       unchanged, so neither bench is yet under 0.8 and 0.5 minutes a run.
+   * - Cheaper lock runs for the spur bench were tried and dropped
+     - Each 2 ps breakpoint restarts the step at 0.2 ps, so the bursts give about 480 of the 500
+       points a reference cycle.
+     - Bursts at 4 ps halved the points but moved the net charge a cycle from -2.3 to +15.7 aC
+       (ss_hot, -40 C), and without the release burst the run stopped at 0.53 ns with exit code 0.
+       The bursts stay as they were.
+   * - Other ring starts and KLU were tried for the ring runs and dropped
+     - A hard start (n1 at 0 or at vdd/4, with or without vs and cs from the band below) settles the
+       fast bands in 0.5 ns but leaves starved band 7 0.1-0.2 % slow for 1.5 ns. KLU gave no gain on
+       this 100-device deck.
+     - The balanced start with 0.8 ns to settle is kept.
+   * - The power bench took 6.6 CPU minutes at tt (7.2 and 7.7 at tt and at ff_cold with cwire at
+       0.30 fF in runs of their own on a loaded machine)
+     - Its three first-edge runs and its whole-IP run released the dividers at the loop bench's 3 ns,
+       so 3.55 ns of every 7.55 ns run came before the averaging window. Released at 3 ns, the supply
+       current at tt was flat within 0.15 % from 1 ns on.
+     - The power bench releases at 1.5 ns in all four runs and averages one reference cycle from
+       2.05 ns. Points fell from 3,790 to 3,040 a first-edge run and from 3,796 to 3,046 in the
+       whole-IP run (``signoff sim``, schematic). At tt total_mw stayed 1.736, second_half_pct went
+       from +0.192 to +0.190 and f_ring_ghz from 7.9795 to 7.9792, at 5.87 CPU minutes. At ff_cold
+       with cwire at 0.30 fF they went from 2.916 to 2.917, -0.466 to -0.480 and 7.9703 to 7.9723, at
+       5.49 minutes. There the ring drifts 0.2 % over either window as vctrl leaves its preset. The
+       preset's ring runs (18,800-20,600 points) and the whole IP at 2 ps over one reference cycle
+       (2,000 points) remain, so 3.5 minutes is not reached.
+   * - The duty bench takes 3.4-4.5 CPU minutes a corner, and its fault reruns it at all three
+     - Two runs of 945 BSIM-CMG devices at a 1.25 ps step (2,250-2,710 points at 34-41 ms, 3.3
+       iterations a point, 81 % of it device evaluation) make five sixths of it, and the ring curves
+       for the mixers' bias (8,011 points each, one or two) most of the rest. Each code needs the
+       cycle in which the mixer retimes it and one clean cycle, the first clean cycle is the earliest
+       after reset, and the last measured edge ends 0.15 period before the run stops (ss_hot, n32).
+     - Not cut. On the n26 deck at tt run alone, a 2.5 ps limit with trtol 1 gave 1,484 points
+       instead of 2,699 but moved duty by up to 0.03 % and spacing by 0.13 deg, and 5 ps moved them
+       0.24 % and 1.7 deg. Reltol 3e-3, or vntol 1e-5 with abstol 1e-11, saved 3 % of the iterations
+       and nothing else. A ring curve at a 2 ps limit lost the time step at 2.3 ns.
+   * - The quad bench took 7.0-8.5 CPU minutes a corner
+     - Every decision run went on 0.2 ns past the comparator's edge, while the strongarm and its
+       latch reach the rails 56-122 ps after it. The decision runs held 36-39 % of the points of the
+       path decks.
+     - A decision run stops (``stop when`` in the deck) at the first time point at which one
+       strongarm output buffer is above 0.9 of the supply, the other below 0.1 and dec at the
+       matching rail, and dec is read there. The points up to the stop are those of the old run, so
+       the decisions, the levels at the edges and every figure are the same at tt, ss_hot and
+       ff_cold. Decision points fell 32-40 % and path points 12-15 % (17,114 to 14,513 at tt);
+       cpu_min 8.47 to 7.62 at tt, 9.03 to 7.35 at ss_hot and 9.06 to 7.63 at ff_cold
+       (``signoff sim``, schematic, old and new run one after the other on a shared machine).
+   * - The quad bench stays above 4 CPU minutes a corner
+     - Device evaluation takes about 90 % of a time point, and KLU gave no gain on a settling deck.
+       A settling run needs its three periods: the second period's fixed point is up to 1.95 mV from
+       the third's (ss_hot, seed 4, CI decks of f23e98d). The other cuts (a shorter lead before the
+       edge, a larger step in the decision runs, shorter loading runs) each move the levels at the
+       edges, while most of the 71 transistor decisions of the three corners are taken at offset
+       codes within about one offset step (6 mV) of their trips, so a shift of 0.1 mV can be
+       expected to flip one or more (an estimate, not run).
+     - Not cut further (ci_budget).

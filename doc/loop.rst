@@ -75,11 +75,13 @@ settled when every later phase error lies within 5 ps of the mean of the last te
 within 5 ps of each other, and that mean lies within 30 ps of zero. The settling time is counted
 from the release.
 
-The time step is at most 10 ps, and chgtol is lowered to 1e-16 so that the step follows the edges
+The time step is at most 15 ps, and chgtol is lowered to 1e-16 so that the step follows the edges
 of the bench drivers, whose 0.15 fF nodes hold less charge than the default chgtol. Over the first
-100 ns at tt, every phase error lies within 0.21 ps of a run at a fixed 1.5 ps step, where the
-former fixed 3 ps step was 1.48 ps off, and the run costs 40 % less than at 3 ps. A 20 ps limit lost
-the time step at ff_cold, and a 10 ps limit with the default chgtol lost it at tt.
+100 ns at tt, every phase error with a 10 ps limit lies within 0.21 ps of a run at a fixed 1.5 ps
+step, where the former fixed 3 ps step was 1.48 ps off. On the settling decks of the CI run of
+f23e98d, a 15 ps limit puts every phase error within 0.26 ps of the 10 ps runs, with the same
+settling time and 22 to 24 % fewer points at each corner. A 20 ps limit lost the time step at
+ff_cold, and a 10 ps limit with the default chgtol lost it at tt.
 
 Ten cycles
 ----------

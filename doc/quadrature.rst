@@ -27,13 +27,15 @@ point. The bench steps the sequence instead, one decision at a time, each from a
    the level at which the gate's mean output over an I period equals the averager's own. The
    gates load the first averager node (a mean-output slope of about 0.32 against the node at tt),
    so the fixed point is found from two short runs 30 mV apart, once a bench run. For each new code
-   or polarity the path runs four I periods (three after a polarity change), and the three
+   or polarity the path runs three I periods, and the three
    averager nodes are then moved by a constant each to the fixed point, which keeps the ripple
    that has built up. From such a state the difference at the averagers drifts by 0.3 to 0.5 mV
    over the next three periods, about the 0.5 mV that the logic's two-cycle wait allows.
 3. A decision is a run from the settled checkpoint with the offset code, az and swap of that
-   step, one comparator edge, and dec read 0.2 ns later (0.8 ns if it has not resolved). A
-   comparator still undecided then fails the bench.
+   step, and one comparator edge. The run stops once the strongarm's two output buffers and dec are
+   within a tenth of the supply of their rails, 56 to 122 ps after the edge, and dec is read there.
+   A run that has not stopped 0.2 ns after the edge is read then (0.8 ns if it has not resolved),
+   and a comparator still undecided fails the bench.
 4. The sequence is the logic's own: offset search with the inputs shorted, a pass in each
    polarity, the offset codes where both polarities flip at the centre code and their midpoint,
    then tracking in the normal polarity with the hysteresis register at its reset value, until the

@@ -40,8 +40,9 @@ Ring runs and lock point
 ------------------------
 
 Each ring run is qc_vco into qc_div2 and the input stage of /M, with vctrl through 300 ohm onto C2 and
-vcen through 300 ohm onto C_cen. After 1.2 ns and two periods the deck times three periods, at a step
-of a 50th of a period and at most 2 ps. The band is the one the logic's search returns for N = 32
+vcen through 300 ohm onto C_cen. The ring starts from its balanced operating point with the duty loop
+at mid-rail, and after 0.8 ns and a period the deck times two periods, at a step of a 50th of a period
+and at most 2 ps. The band is the one the logic's search returns for N = 32
 (8.0 GHz) from counts at vctrl = vcen = vpre_mid (``model.search.band_search``), which is the band
 whose count, and so whose frequency at vpre_mid, is nearest the target.
 

@@ -152,7 +152,7 @@ class Loop:
         on = self._on
         if on["pd"]:
             return np.zeros_like(np.asarray(v, float))
-        v = np.clip(v, 0.0, self.params.vdd)
+        v = np.minimum(np.maximum(v, 0.0), self.params.vdd)
         f = (self.curves[on["band"]].freq(v) + self._shift) * on["freq_scale"]
         if on["ripple"] is not None:
             if self.params.noise is None:

@@ -68,11 +68,11 @@ def preset(corner, folder, n=N):
     return dict(logic, vlock=vlock, gain=gain, vpre_mid=volts[1], fit=coefficients, cpu=cpu + cpu2)
 
 
-def transistor_deck(p, vc0, tstop, tref, rises=None, tmax=2e-12):
-    """the whole ip deck, released a clock-to-q after the reference edge at RELEASE; rises, if given, are
+def transistor_deck(p, vc0, tstop, tref, rises=None, tmax=2e-12, release=RELEASE):
+    """the whole ip deck, released a clock-to-q after the reference edge at release; rises, if given, are
     the reference's rising edges in place of its pulse train"""
     text = bench.set_params((BENCHES / "loop.sp").read_text(), tstop=f"{tstop:.6g}", tmax=f"{tmax:.6g}",
-                            tref=f"{tref:.6g}", trel=f"{RELEASE + T_CQ:.6g}", band=p["band"], code=p["code"],
+                            tref=f"{tref:.6g}", trel=f"{release + T_CQ:.6g}", band=p["band"], code=p["code"],
                             mcode=M_CODE, di=CODES[0], dq=CODES[1], vc0=vc0)
     if rises is not None:
         text = bench.set_source(text, "vrefs", reference_pwl(rises))

@@ -261,8 +261,9 @@ def top_cells():
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nosdi {osdi}\n"
 
 
-def run(deck, folder, name="run", timeout_s=3600):
-    """runs one ngspice deck in its own folder; returns the printed figures"""
+def run(deck, folder, name="run", timeout_s=3600, stop=None):
+    """runs one ngspice deck in its own folder; returns the printed figures. A deck with a stop condition
+    names its vector in stop (a regular expression)"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
@@ -276,11 +277,19 @@ def run(deck, folder, name="run", timeout_s=3600):
     t1 = os.times()
     cpu = (t1.children_user - t0.children_user) + (t1.children_system - t0.children_system)
     text = log.read_text(errors="replace")
-    check_log(text, proc.returncode, log)
+    check_log(stopped_log(text, stop) if stop else text, proc.returncode, log)
     figures = parse_figures(text)
     figures["_cpu_s"] = cpu
     figures["_points"] = count_points(text)
     return figures
+
+
+def stopped_log(text, vector):
+    """ngspice reports a run that its stop condition ended as interrupted: only that line is dropped, and only
+    after the condition on vector was met"""
+    if re.search(rf"(?m)^\d+ : condition met: stop\s+when {vector}", text):
+        return re.sub(r"(?m)^tran simulation interrupted\n", "", text, count=1)
+    return text
 
 
 # a singular-matrix warning that gmin stepping recovers from is not an error: the osdi devices

@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -151,3 +152,41 @@ def test_ring_deck_sweeps_vcen_with_vctrl_held():
     assert "    alter vvc dc = $&vv\n" in text and ".param vc0=0.325 vcen0=0.3065\n" in text
     with pytest.raises(ValueError):
         ring.deck_text([3], [190], sweep="vdd")
+
+
+def fake_rings(monkeypatch, table):
+    calls = []
+
+    def ring_point(folder, corner, band, vctrl, vcen, period, step):
+        calls.append((band, vctrl, period, step))
+        return table[(band, vctrl)], 1.0, 10
+
+    monkeypatch.setattr(bands, "ring_point", ring_point)
+    return calls
+
+
+def test_window_points_sizing(monkeypatch):
+    # bands step by a ratio that grows with the band, as the switched caps give
+    volts = {"low": 0.15, "mid": 0.3, "high": 0.45}
+    base = {0.15: 2e9, 0.3: 2.4e9, 0.45: 3.4e9}
+    table = {(b, v): f * math.prod(1.1 + 0.03 * k for k in range(b)) for v, f in base.items() for b in range(8)}
+    calls = fake_rings(monkeypatch, table)
+    freqs, cpu, points = bands.window_points("x", "tt", volts, 0.3)
+    assert len(calls) == 24 and cpu == 24.0 and points == 240
+    for band, vctrl, period, step in calls:
+        name = {0.15: "low", 0.3: "mid", 0.45: "high"}[vctrl]
+        assert freqs[(band, name)] == table[(band, vctrl)]
+        if band == 0 and vctrl == 0.15:
+            assert period == bands.FIRST_PERIOD and step == pytest.approx(bands.FIRST_PERIOD / bands.RING_STEPS)
+        elif band == 0:
+            below = 0.15 if vctrl == 0.3 else 0.3
+            assert period == pytest.approx(1 / table[(0, below)])
+        else:
+            # the step from the band below, the length from the last ratio between bands
+            slower = 1 / table[(band - 1, vctrl)]
+            assert step == pytest.approx(slower / bands.RING_STEPS)
+            ratio = table[(band - 1, vctrl)] / table[(band - 2, vctrl)] if band >= 2 else 1.0
+            assert period == pytest.approx(slower / ratio)
+            assert period < slower or band == 1
+            # never shorter than the period it is for
+            assert period >= 1 / table[(band, vctrl)]

@@ -183,3 +183,16 @@ def test_finite_worst_skips_unmeasured_cases_in_both_orders():
     assert quad.finite_worst([0.288, float("nan"), -0.3]) == pytest.approx(0.3)
     assert quad.finite_worst([float("nan"), -0.3, 0.288]) == pytest.approx(0.3)
     assert np.isnan(quad.finite_worst([float("nan")]))
+
+
+# decision runs end at their stop condition
+
+def test_stopped_log_drops_only_the_pause_of_a_met_condition():
+    stopped = ("2 : condition met: stop  when v(xcomp.oni) > 0.63 when v(xcomp.opi) < 0.07 when v(dec) > 0.63\n"
+               "doAnalyses: pause requested\n\ntran simulation interrupted\nbench done\n")
+    quad.spice.check_log(quad.spice.stopped_log(stopped, quad.DECIDED), 0, "quad.log")
+    for text in ("doAnalyses: pause requested\n\ntran simulation interrupted\nbench done\n",
+                 stopped.replace("bench done", "Error: timestep too small\nbench done"),
+                 stopped + "tran simulation interrupted\n"):
+        with pytest.raises(quad.spice.SimError):
+            quad.spice.check_log(quad.spice.stopped_log(text, quad.DECIDED), 0, "quad.log")

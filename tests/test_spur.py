@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import spur  # noqa: E402
-from qclk import spice  # noqa: E402
+from qclk import bench, spice  # noqa: E402
 from qclk.measure import MeasureError, fm_sideband_dbc, fourier, harmonic, segment  # noqa: E402
 
 T = 4e-9
@@ -313,3 +314,18 @@ def test_header_temperature():
     assert spur.header_temp("* tt\n.temp -40\n.param vdd=0.7\n") == -40
     with pytest.raises(spice.SimError):
         spur.header_temp("* tt\n.param vdd=0.7\n")
+
+
+def test_ring_deck_window_holds_the_periods_it_counts():
+    # rises counted after the settle, the periods in f_ring and the run's length after the settle must agree,
+    # with room for a period 12 % over tper, the most the benches accept
+    text = spur.RING_DECK.read_text()
+    first = int(re.search(r"meas tran ta when v\(xvco\.n1\)=\$&vhalf rise=(\d+) td=\$settle", text).group(1))
+    last = int(re.search(r"meas tran tb when v\(xvco\.n1\)=\$&vhalf rise=(\d+) td=\$settle", text).group(1))
+    counted = int(re.search(r"let f_ring = (\d+)/\(tb - ta\)", text).group(1))
+    length = float(re.search(r"let tstop = settle \+ ([\d.]+)\*tper", text).group(1))
+    assert first == 1 and counted == last - first
+    assert last * 1.12 <= length
+    # the step can be set alone, and by default is tper over steps
+    assert re.search(r"(?m)^\.param tstep=\{tper/steps\}$", text)
+    bench.set_params(text, tstep="1e-12", tsettle="0.8e-9", tper="1e-10")
