@@ -147,7 +147,7 @@ Results
 -------
 
 Schematic runs are on the kit's models in ngspice 45. Each figure comes from the loop bench in the
-CI run of commit f23e98d (``signoff run``, fresh clone) at the corner of its column.
+CI run of commit f665e01 (``signoff run``, fresh clone) at the corner of its column.
 
 .. list-table::
    :header-rows: 1
@@ -180,8 +180,8 @@ CI run of commit f23e98d (``signoff run``, fresh clone) at the corner of its col
      - settling run, schematic
    * - phase error at the first reference edge (ps)
      - -313.4
-     - +381.3
-     - +112.3
+     - +381.0
+     - +112.2
      - settling run, schematic
    * - largest phase error, the settling run's step (ps)
      - 700.6
@@ -204,9 +204,9 @@ CI run of commit f23e98d (``signoff run``, fresh clone) at the corner of its col
      - 264.9
      - 1.2 times the model's settling time and ten cycles
    * - mean / spread of the last ten phase errors (ps)
-     - -3.85 / 0.42
-     - -1.73 / 0.24
-     - -2.43 / 0.54
+     - -3.84 / 0.44
+     - -1.75 / 0.25
+     - -2.44 / 0.54
      - settling run, schematic
    * - vctrl of the ten cycles (V); ring and dividers off N f_ref (%)
      - 0.2681; 0.0012
@@ -231,7 +231,7 @@ CI run of commit f23e98d (``signoff run``, fresh clone) at the corner of its col
    * - model gap, settling run (ps; % of its step)
      - 24.5; 3.50
      - 12.6; 1.20
-     - 4.6; 1.30
+     - 4.7; 1.33
      - model against schematic
    * - model gap, ten cycles (ps; % of 400 ps)
      - 10.1; 2.52
@@ -244,15 +244,15 @@ CI run of commit f23e98d (``signoff run``, fresh clone) at the corner of its col
      - 2.28
      - model against schematic
    * - whole IP deck, cost a time point (ms); whole loop estimated (CPU minutes)
-     - 49.2; 160
-     - 43.8; 214
-     - 52.3; 98
+     - 40.7; 132
+     - 37.7; 185
+     - 42.8; 80
      - ten cycles
 
 Costs
 -----
 
-.. list-table:: CPU minutes a corner (loop bench, ``signoff sim``, machine loaded by other runs)
+.. list-table:: CPU minutes a corner (loop bench; former settings from ``signoff sim`` at tt, the rest from the CI run of f665e01, four benches at once on 8 cores)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -263,41 +263,41 @@ Costs
      - ff_cold
    * - ring deck, every band at vpre_mid and the chosen band at vpre_lo, vpre_hi
      - 0.54
-     - 0.68
-     - 0.64
-     - 0.59
-   * - model parameters (``measure``, chosen band only)
-     - 0.61
-     - 0.91
      - 0.66
      - 0.76
+     - 0.84
+   * - model parameters (``measure``, chosen band only)
+     - 0.61
+     - 0.99
+     - 1.05
+     - 1.14
    * - settling run
      - 11.97
-     - 6.32
-     - 8.09
-     - 2.62
+     - 5.54
+     - 8.38
+     - 3.59
    * - ring and dividers for the lock voltage (two or three runs)
      - 0.94
-     - 0.87
-     - 1.32
-     - 0.53
+     - 1.41
+     - 1.28
+     - 0.84
    * - ten cycles
      - 18.61
-     - 14.73
-     - 14.15
-     - 15.19
+     - 14.85
+     - 13.75
+     - 15.60
    * - whole bench, with the model runs and this process (``cpu_min``)
      - 32.90
-     - 23.82
-     - 25.13
-     - 19.92
+     - 23.65
+     - 25.44
+     - 22.20
 
 The former settings were a settling run of 1.5 times the model's settling time at a fixed 3 ps step
 (194542 time points at tt) and the default solver with every vector kept. The settling run now takes
-62777 time points at tt. The ten cycles take most of the bench, because their 2 ps step is the
+about 48,300 time points at tt with its 15 ps limit (62,777 at 10 ps). The ten cycles take most of the bench, because their 2 ps step is the
 coarsest that the ring and dividers deck holds at ff_cold and the ten reference cycles are the
-specification's. The last clean-clone CI run listed 27.4, 38.9 and 32.6 CPU minutes at ff_cold, tt
-and ss_hot with the former settings.
+specification's. A clean-clone CI run listed 27.4, 38.9 and 32.6 CPU minutes at ff_cold, tt and ss_hot
+with the former settings, and the run of f23e98d (10 ps limit) 26.7, 28.6 and 30.5.
 
 The bench took 34-36 CPU minutes a corner before the two-run form. The ring deck has since become
 cheaper, the separate cost run is gone because the ten cycles give their own cost a point, the lock
@@ -309,9 +309,10 @@ corner and temperature were not run with this bench.
 
 The power bench shares ``loop.sp`` and ``lock_voltage``. It averages the supply current over one
 reference cycle from 0.5 ns after the release, with /M counting, and the average over the second
-half of that window must lie within 1 % of the whole. It gave 1.736 mW at tt (second half +0.19 %,
-4.40 CPU minutes) and 2.916 mW at ff_cold with cwire at 0.30 fF (second half -0.47 %, 4.57 CPU
-minutes), both from ``signoff sim``, schematic. The same tt deck run 4 ns further gave 1.737 mW over
+half of that window must lie within 1 % of the whole. Its runs release the loop at 1.5 ns, not at
+the loop bench's 3 ns. It gave 1.736 mW at tt (second half +0.19 %, 5.03 CPU minutes, CI run of
+f665e01) and 2.917 mW at ff_cold with cwire at 0.30 fF (second half -0.48 %, 5.49 CPU minutes,
+``signoff sim``), schematic. The same tt deck run 4 ns further gave 1.737 mW over
 the former window, one reference cycle from 0.5 ns after the first fb edge. The flops start with
 their clocks and qn held low for the operating point, without which no operating point was found
 at ff_cold with the doubled wire load.

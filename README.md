@@ -66,7 +66,7 @@ design review is in `doc/design_review.rst` and the failures met on the way in `
 
 ## Results
 
-Every row's figure from one `signoff run signoff/qclk.toml` of commit f23e98d (`.ci/run` in a fresh
+Every row's figure from one `signoff run signoff/qclk.toml` of commit f665e01 (`.ci/run` in a fresh
 clone, empty HOME, CI=true, four benches at once on 8 cores), schematic block figures in ngspice 45;
 the model rows are model figures on block figures measured in the same run at the same corner. The
 worst corner is given. Rows not met stand in `signoff/pending` with their figures and reasons. The
@@ -76,8 +76,8 @@ that run.
 | row | limit | figure | corner | source | bench | status |
 |---|---|---|---|---|---|---|
 | range_low | at most 3.25 GHz | 2.714 GHz | ff_cold, 125 C | schematic | bands | met |
-| range_high | at least 4.0 GHz | 4.310 GHz | ss_hot, 125 C | schematic | bands | met |
-| band_overlap | at least 1.0 % | 6.66 % | tt, 125 C | schematic | bands | met |
+| range_high | at least 4.0 GHz | 4.312 GHz | ss_hot, 125 C | schematic | bands | met |
+| band_overlap | at least 1.0 % | 6.57 % | tt, 125 C | schematic | bands | met |
 | lock_time | at most 3.0 us | 2.340 us | every corner | model, the logic's sequence in Icarus | model | met |
 | bandwidth_low | at least 10 MHz | 7.15 MHz | ss_hot | model | model | pending (DR-28, DR-42, DR-50) |
 | bandwidth_high | at most 25 MHz | 60.76 MHz | tt | model | model | pending (DR-28, DR-42, DR-50) |
@@ -85,7 +85,7 @@ that run.
 | random_jitter | at most 4.0 ps rms | 1.03 ps rms | ss_hot | model, estimate from device noise | model | met (the path after the loop not in it, DR-61) |
 | quadrature_error | at most 3.0 deg | 2.30 deg | ss_hot | schematic, two seeds a corner, comparator on transistors | quad | met (10 of 64 seeds miss at tt, listed) |
 | duty_cycle | at most 3.0 % | 3.63 % | ff_cold | schematic, seed 1 | duty | pending |
-| reference_spur | at most -35 dBc | -68.54 dBc | tt, 25 C | schematic, with the ring's measured gain | spur | met |
+| reference_spur | at most -35 dBc | -68.58 dBc | tt, 25 C | schematic, with the ring's measured gain | spur | met |
 | power | at most 40 mW | 1.736 mW | tt | schematic | power | met |
 | lock_typical | lock_ok at least 1 | 1 | tt | schematic, two-run form | loop | met |
 | lock_every_corner | lock_ok at least 1 | 1 at each corner | tt, ss_hot, ff_cold | schematic, two-run form | loop | met |
@@ -93,8 +93,8 @@ that run.
 | logic_bench, logic_cases | 0 failures, at least 8 cases | 0 failures, 17 cases | | model, RTL in Icarus | logic | met |
 | reset_unknowns | 0 | 0 | | RTL in Icarus | reset | met |
 | flow_violations | 0 | 0 | | routed layout, stock ORFS | flow | met |
-| flow_setup_slack | at least 0 ns | 0.448 ns | slow library corner | routed layout, 5 % derate | flow | met |
-| flow_hold_slack | at least 0 ns | 0.022 ns | fast library corner | routed layout, 5 % derate | flow | met |
+| flow_setup_slack | at least 0 ns | 0.454 ns | slow library corner | routed layout, 5 % derate | flow | met |
+| flow_hold_slack | at least 0 ns | 0.026 ns | fast library corner | routed layout, 5 % derate | flow | met |
 | random_jitter_stretch (stretch) | at most 3.0 ps rms | 1.03 ps rms | ss_hot | model, estimate from device noise | model | met, printed only |
 | supply_jitter (stretch) | reported | 175.7 ps rms | ss_hot | model | model | printed only |
 | quadrature_untrimmed (stretch) | reported | 7.57 deg | ff_cold | schematic | quad | printed only |
@@ -103,7 +103,7 @@ The run ended SIGNOFF OPEN, and `.ci/run` exited 0: the lock check passed, spec 
 passed with the four misses listed (bandwidth_low, bandwidth_high, phase_margin, duty_cycle), and
 the faults check passed 2 of 4. The logic fault (logic_far_preset) and the layout fault
 (flow_fb_period_ns, the fb period written as 1.1 in an SDC that is in ps) were caught; the latter
-gave a setup slack of -0.61 ns. The two circuit faults are listed, because the rows they aim at
+gave a setup slack of -0.62 ns. The two circuit faults are listed, because the rows they aim at
 miss without them. No run has ended SIGNOFF PASS, and none can while rows stand in
 `signoff/pending`.
 
@@ -111,9 +111,7 @@ The logic goes through the stock ASAP7 OpenROAD flow by one short script (`flow/
 flow's own `flow/config.mk` and `flow/constraint.sdc`): synthesis on the slow library, repair at the
 slow and fast corners, routed with no violation, and the slack taken from the routed layout's
 parasitics with a 5 % derate (doc/logic.rst). The flow's `make lvs` fails as installed and is left
-out. After that run the flow's utilisation and placement density were lowered; `signoff sim` of the
-flow bench on the final tree gave no violation, 0.454 ns of setup and 0.026 ns of hold slack, and the
-layout fault -0.62 ns.
+out.
 
 The loop runs in the specification's two-run form. The settling run (PFD, pump, filter and bias on
 transistors, a sine oscillator on the ring curve measured at that corner for the ring and dividers)
@@ -150,7 +148,7 @@ flops (rise-fall gap sigma 2.1-2.7 deg), which no code removes and which the pla
 (DR-15) was meant for; and the detector's own mismatch ahead of the swap. The duty trim is not
 built. The duty row misses at ff_cold (3.63 %), where the chain runs 52.3-52.8 % high without
 mismatch. The duty part of `make mc` was run with 16 seeds, not 64 (worst 2.80 %). The spur row
-is met with 33 dB in hand, the window monitor's kickback included.
+is met with 33.6 dB in hand, the window monitor's kickback included.
 
 `make wireload` (doc/wireload.rst) was last run on commit e9e22ed, with every bench that runs at the
 corners again at 0.30 fF of wire load. No row changed its verdict; the largest moves were the
@@ -161,13 +159,15 @@ clocks and the flops' outputs low for the operating point, and gives 2.916 mW at
 0.30 fF (`signoff sim` of the power bench). make wireload was not run again.
 
 CI prints every bench's CPU minutes and their sum, and the budget is 150 with the fault reruns. The
-run of f23e98d took 77 minutes of wall time and listed 256.7 CPU minutes: loop 28.6, 30.5 and 26.7
-at tt, ss_hot and ff_cold (the ten transistor cycles 16-19 of each), flow 21.5, quad 7.0-8.5, model
-5.7-7.2, duty 3.5-4.2, bands 14.9 over nine runs, spur 8.8 over nine, power 6.6, logic 7.1, and the
-fault reruns 57.0 (flow 19.8, model 22.5, duty 10.4, logic 4.3). The budget is not met and stands in
-`signoff/pending` (ci_budget). The machine ran slowly during that run: one fixed 6 ns run of the
-loop's transistor deck took 113 CPU seconds before it and 198 while its fault reruns ran, with two
-or three runs on the machine both times. The cuts made for it are in doc/failures.rst (CI time).
+run of f665e01 took 59 minutes of wall time in `signoff run` (about an hour for the whole `.ci/run`)
+and listed 203.2 CPU minutes: loop 23.7, 25.4 and 22.2 at tt, ss_hot and ff_cold (the ten transistor
+cycles 13.8-15.6 of each), flow 15.6, quad 6.1-7.2, model 5.1-6.8, duty 3.4-3.6, bands 9.0 over nine
+runs, spur 6.6 over nine, power 5.0, logic 4.1, and the fault reruns 42.5 (flow 14.7, model 17.8,
+duty 7.8, logic 2.3). No bench takes over 30 a corner. The sum is not met and stands in
+`signoff/pending` (ci_budget); the run of f23e98d had listed 256.7. The cuts between the two runs
+and the attempts that were not kept are in doc/failures.rst (CI time). Most of what is left is the
+ten transistor cycles at the 2 ps step that ff_cold needs (44 minutes), the flow and its fault
+(30) and the model bench and its fault (36).
 
 The cent bench has no row, so signoff does not run it; `make bench BLOCK=cent` takes 1.4 CPU minutes
 a corner.
