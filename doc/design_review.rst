@@ -1009,11 +1009,15 @@ Status after the flow, the datasheet and the CPU cuts:
      - Built: the locked limits copied in, supply_jitter and quadrature_untrimmed print at every
        corner, and the two 'tool:' rows left signoff/pending.
    * - DR-60
-     - Not met. See the README for the CPU listing of the last whole run. The model, loop, power,
-       quad, duty and bands benches were made cheaper without dropping a check (doc/model.rst,
-       doc/loop.rst, the constants' comments), but the flow bench and its fault add about 37 CPU
-       minutes, and the ten transistor cycles of the loop bench alone take 14-15 a corner
-       (ci_budget in signoff/pending).
+     - Not met. The CI run of f665e01 (fresh clone, empty HOME, four benches at once on 8 cores)
+       listed 203.2 CPU minutes with the fault reruns, against 256.7 for f23e98d and 274.4 for
+       99f1e55, and no bench over 30 a corner (loop 25.4 at ss_hot). The settling run stops at 1.2
+       times the model's settling time and ten cycles, the power run averages one reference cycle,
+       and the model, loop, quad, duty, bands, spur and logic benches were made cheaper without
+       dropping a check (doc/failures.rst, CI time). What is left is mostly the ten transistor
+       cycles at the 2 ps step that ff_cold needs (44 minutes over three corners), the flow bench
+       and its fault (30) and the model bench and its fault (36); the two circuit faults' rows
+       are met by no cheaper bench (ci_budget in signoff/pending).
    * - DR-61
      - Open (jitter_path in signoff/pending).
    * - DR-62
