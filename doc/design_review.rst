@@ -1022,3 +1022,135 @@ Status after the flow, the datasheet and the CPU cuts:
      - Open (jitter_path in signoff/pending).
    * - DR-62
      - Open (comp_trim, crossing_comp_trim in signoff/pending).
+
+Review of the ring and pump change
+----------------------------------
+
+The third review's findings DR-50 to DR-53 led to a written change of the ring and the pump. The
+ring's three inverters take their pmos sources from an internal supply node vr, fed from vdd by one
+pmos top source whose gate is shared with the device of a voltage-to-current converter, so that
+I = a vctrl / Rv with no offset term. The converter's amplifier and sink currents come from
+qc_bias's core, and its copy is drain-equalised to vr. The pump's unit is a replica of the top
+source held at vr, into a diode whose gate reaches the unit sinks through an RC of 50-100 ns, with
+the 4-bit code kept. The mixer replicas take their own copies of the top source, the centring path
+goes if the window covers the reach budget, and the pump code is set from the ratio of the far and
+mid counts, which with I proportional to vctrl reads eps = d ln f / d ln I against a ratio of two
+preset voltages. The filter was planned with crossover at four times the zero and the C2 pole at
+four times the crossover. The budgets were a loop-gain spread of at most 1.8:1, 55 deg designed,
+2.5 ps rms of jitter, 0.3 /V of relative supply gain at ss_hot and 2.5 mW at tt.
+
+The change was reviewed from the specification, its limits and the written change alone, before
+anything was built, with hand calculations and 15 short ngspice runs on the kit. These runs used
+a test ring of the reviewer's own (three 12-fin lvt inverters, 6 fF a node, an ideal feed for
+characterisation), so their currents are in scaled units and eps and vr are estimates for that
+device density. The sampling delay was taken as exp(-sT/2) with T = 4 ns.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 7 43 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-63
+     - Filter ratios of 4 and 4 cannot give 50 deg with the sampling delay and the vr pole. With
+       1.8:1 of gain spread and R, C at 0.8-1.2 moving the zero and the C2 pole by 0.64-1.44, the
+       centre crossover must be 7.75 MHz or more for 10 MHz of bandwidth at the low end; the
+       margin is 56.3 deg at the centre and 51.1 deg at the high end with slow R and C, and
+       45.9 deg with the vr pole at ten times the highest crossover (48.4 deg at twenty).
+     - high (phase_margin)
+     - Zero at crossover / 6-8 and the C2 pole at 6-8 times crossover (57.0 and 61.6 deg,
+       bandwidth 10.1-21.9 MHz at 8 and 8), with the vr pole and the converter's closed-loop
+       bandwidth at least 20 times the highest crossover, both in the margin; the spur again.
+     - model margin sweep over spread, R and C with the delay, vr pole and converter; spur bench
+   * - DR-64
+     - One input pair cannot cover the window, and a complementary pair hands over at vpre_mid.
+       About 1 uA a fin needs Vgs 0.17-0.22 V (nmos slvt) and Vsg 0.21-0.27 V (pmos slvt) at ss,
+       125 C and ff, -40 C, so an nmos pair works above 0.28-0.32 V and a pmos pair below
+       0.355-0.365 V, while the presets reach 0.142 V and 0.525 V at the supply ends. The
+       handover lies on vpre_mid (0.309-0.341 V), where 20 mV sigma between the pairs is about
+       20 % sigma of local dI/dvctrl.
+     - high (slope budget)
+     - One pmos slvt pair and the window moved to about 0.14-0.33 V with the presets refitted:
+       current still spans 2.3:1, about 1.8:1 in frequency.
+     - converter bench: dI/dvctrl over the window at ss_hot and ff_cold under the seeds
+   * - DR-65
+     - The copy ratios under 10 mV a device are far outside 5 %. At ss_hot with 0.12 V across a
+       100 nm pmos, gm/I is 4.9-10.3 /V (10-19 /V at ff_cold), so 14 mV sigma across a pair is
+       7-14 % sigma (14-27 % at ff_cold) and the equaliser's offset adds 5-8 %; top source,
+       replica, sink and up mirrors together are about 20-35 % sigma, which the count ratio does
+       not see.
+     - high (bandwidth, margin under the seeds)
+     - Each copy and each equalising input built from separately instanced unit devices, at least
+       about 35 on the smaller side (about 1.7 % sigma), or a loop-gain measurement in the
+       calibration.
+     - vco and cp benches over the seeds, printing each copy ratio
+   * - DR-66
+     - The count-ratio code misses 12 %, and the change's own parts add up to 2.0:1. One count on
+       each 64-cycle window gives -10 to +13 % of eps on the low side and -14 to +15 % on the high
+       side; a table by count difference reads the same eps 4-6 % off for c_mid 61-67; eps at
+       vpre_mid is 0.726 at -40 C and 0.642 at 125 C, so a code set at one end is 12 % off at the
+       other; a 42 mV converter offset at 3 sigma scales the measured eps by 0.84-1.25.
+     - high (loop gain)
+     - A finer count (the divider's state at both window edges, about 1/2000), a table by the log
+       of the count ratio, temperature budgeted or eps measured again at relock, the converter's
+       offset at most 3 mV at 3 sigma.
+     - logic-bench cases at one count off on each side and at c_mid 61 and 67; model calibrated
+       cold and run hot and the reverse
+   * - DR-67
+     - At the window's top the top source leaves saturation at one crossing and the drain
+       equaliser has no room at another: |Vds| 0.039 V at ss, 125 C with R at 0.8, and at ff,
+       -40 C with R at 1.2 vr is 0.471 V, below vctrl at 0.525 V. About the top fifth of the
+       window is then flat, the high-side count reads low and the code goes to its end.
+     - medium (range, code)
+     - The top source sized for the low-R crossing, and the window moved down (DR-64) so vr -
+       vctrl is at least 0.1 V everywhere.
+     - vco bench at both crossings: top source |Vds|, vr - vctrl, dI/dvctrl
+   * - DR-68
+     - The supply gain rests on the converter's loop gain. With the top source's gate fixed, a
+       10 mV step on vdd gives 3.0 /V with og referred to ground and 1.47 /V with og following
+       vdd (ss, 125 C), against 1.25 /V built. 0.3 /V needs a converter loop gain of at least 9 at
+       1 MHz, and one stage gives about 4-12.
+     - medium (supply)
+     - A two-stage converter amplifier, with its stability over the og pole (top source, replica
+       and the 15 mixer copies), node r and the nested equaliser loop.
+     - ac analysis of the converter loop at ss_hot; supply gain at vpre_lo, vpre_mid and vpre_hi
+   * - DR-69
+     - The converter's noise uses up the jitter budget. The noise gain eps / vctrl is about 2.2 /V
+       at vpre_mid and 4.7-5.3 /V at vpre_lo. At 0.15 mW Rv is at least 2.4-2.9 kohm (8 nV/rtHz
+       at 125 C), giving 1.7 ps near vpre_mid, 2.6 ps with an equal amplifier noise, 2.9 ps with
+       the path after the loop, and 3.8-5.7 ps locked at vpre_lo.
+     - medium (random_jitter)
+     - Rv at most 1.2 kohm (about 0.15 mW more), the amplifier at 5 nV/rtHz or less with its
+       flicker, lock kept near vpre_mid.
+     - .noise of the converter into the model at ss_hot, at vpre_mid and vpre_lo
+   * - DR-70
+     - og can wind up at enable (reasoning, not run). With the equaliser parked off, the
+       amplifier drives og toward ground while the converter's current is blocked, and the top
+       source gives the ring its full current, about 1.5-2 times the window top, over 12 GHz.
+     - low-medium (lock_time)
+     - The equaliser parked on; the main amplifier released after the equaliser loop.
+     - enable transient at ss_hot and ff_cold: og, vr and ring frequency to the first window
+   * - DR-71
+     - The pump copy's RC at loop close. With the far window counted last, Iu starts 54 % high or
+       low and takes 84-170 ns to come within 10 %; from the high side the gain is 2.07 times the
+       centre and the margin 42-47 deg (4 and 4 filter), from the low side the bandwidth
+       4.5-4.8 MHz.
+     - low (lock_time)
+     - The mid window counted last, so Iu has 256 ns at vpre_mid (0.3-4 % left).
+     - model lock from both far presets with a 100 ns RC and R, C at 1.2
+
+Found without a failing case: eps stays 0.60-0.83 over the window and corners, not near 1 in weak
+inversion; the ratio of local to secant eps is 0.94-0.96 below vpre_mid and 1.03-1.04 above it,
+within 2.6 % over seven cases, so one constant a side absorbs it; drift at fixed current is +2 %
+near mid and +12 % at the lowest currents, so a window of 2.2:1 at ss_hot covers the 1.2:1 that
+reach needs once DR-67 is mended, and the centring path can go; the RC is no small-signal pole;
+bandwidth at 1.8:1 spread is 10.0-20.4 MHz. Not checked in the review: the ac-coupled buffer at
+the ring's smaller swing (vr 0.36-0.53 V), the mixer replicas across bands, the spur with a weaker
+C2 pole, the duty and quadrature rows, flicker of the top source and amplifiers, ripple on vr,
+logic timing, power-down leakage and CPU time.
+
+Status: nothing of the change is built yet, and every finding is open under ring_gain in
+signoff/pending.
