@@ -1152,5 +1152,139 @@ the ring's smaller swing (vr 0.36-0.53 V), the mixer replicas across bands, the 
 C2 pole, the duty and quadrature rows, flicker of the top source and amplifiers, ripple on vr,
 logic timing, power-down leakage and CPU time.
 
-Status: nothing of the change is built yet, and every finding is open under ring_gain in
-signoff/pending.
+The findings led to a second form of the change. Its window moves down to presets at 0.20, 0.30
+and 0.45 VDD for one pmos slvt input pair (DR-64, DR-67), the converter gets a two-stage amplifier
+with Rv at most 0.6 kohm (DR-68, DR-69), every copy is built from separately instanced units
+(DR-65), the equaliser is parked on at power-down and released first (DR-70), the pump code comes
+from a fine count that reads /M's state at the window's end and from the logarithm of the count
+ratio, with the mid window counted last (DR-66, DR-71), the filter's zero and C2 pole sit at
+seven times below and above crossover (DR-63), and qc_cent goes with its logic. A second fresh
+reviewer worked that form from the specification, its limits and the written change alone, with
+hand calculations and 19 short ngspice runs (six kept) on a stand-in ring of its own (three 64-fin
+lvt stages, 35 fF a node, an ideal feed for characterisation), so its ring figures are estimates
+for that ring.
+
+.. list-table:: Findings on the second form
+   :header-rows: 1
+   :widths: 7 43 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-72
+     - A converter loop gain of 20 at 1 MHz lets the converter take the margin. A single-pole
+       converter that just meets it closes near 20 MHz, inside the PLL's loop: with filter ratios
+       of 7, the sampling delay and the vr pole at 400 MHz, the margin is 34-50 deg over the ends
+       of a 1.8:1 spread with R, C at 0.8 and 1.2, and 53.5 deg with the converter at 100 MHz.
+     - high (phase_margin, bandwidth_high)
+     - The converter's closed-loop -3 dB at 20 times the highest crossover or more (300 MHz) at
+       its weakest point, 60 deg of its own margin where gm Rv is highest (Pconv's gain spreads
+       about 4:1 over the window and corners); og's load is 20-45 fF.
+     - converter ac bench at ss_hot at the window's bottom and ff_cold at its top, every og load
+       on; its response in the model
+   * - DR-73
+     - eps drifts with temperature more than the budget allows. At fixed current eps falls 11-12 %
+       from -40 to 125 C at every corner (0.739 to 0.653 at tt, 0.4 mA); calibrated at one end and
+       run at the other, with lock within 19 % of the mid current, eps over its calibrated value
+       spans 0.84-1.20 (1.35:1) against 1.19:1 budgeted. The budget's eps terms were added as
+       root-sum-square although drift and code step are systematic: added linearly the parts give
+       1.74:1, and with 1.35:1 for eps 1.98:1, where bandwidth runs 10.2-24.2 MHz with an ideal
+       converter (9.7-26.1 MHz at 2.2:1). The code step is 3 % only with 6 + code at 17 or more.
+     - high (bandwidth rows, loop gain)
+     - eps measured again when the temperature moves (the monitor or a drift count), or eps(T)
+       fitted in the model with a slope a side; 6 + code held at 16 or more; the budget added
+       linearly for systematic parts.
+     - model calibrated at -40 C and run at 125 C and the reverse, lock anywhere in the reach band
+   * - DR-74
+     - The copies' mismatch budget does not follow from 10 mV an instance. pmos gm/Id is 16 /V at
+       ss_hot at 1 uA a fin to 28 /V at ff_cold (nmos up to 34 /V), 16-34 % a unit. Ptop / Pconv
+       cancels from the loop gain, but Prep / Pconv at 36 and 36 units is 3.8-6.7 % sigma and the
+       sink mirror about as much, 16-30 % at 3 sigma against 6 %; 2 % needs 190-400 instances a
+       side. A mixer replica at Ptop / 32 is about one instance, 16-28 % of its current.
+     - high (loop gain, quadrature, duty)
+     - Instance counts sized from the simulated gm/Id, or Icp / I measured in the calibration (a
+       pump pulse train counted at the ring); the mixer replicas fed from a shared larger copy.
+     - copy-ratio bench under the seeds at ff_cold and ss_hot, window bottom and top
+   * - DR-75
+     - Converter and top-source noise use up the jitter row at the window's bottom. Rv and a
+       5 nV/rtHz amplifier give 1.71 ps at tt, vpre_mid and 2.69 ps at ss_hot, 0.133 V, against
+       1.5 ps budgeted; Ptop and Pconv each add a shot-like floor sqrt(2q / I) of 2.9-4.2e-8
+       /rtHz, so the three give 3.1 ps at tt, mid and 4.2 ps at ss_hot, vpre_lo, before ring,
+       pump, bias, filter and the path after the loop (hand calculation at the low-gain end).
+       0.6 kohm at 0.21 V is 9 % noisier than 1.2 kohm at 0.325 V.
+     - high (random_jitter)
+     - More converter current (Rv about 0.2 kohm, a about 0.4), the amplifier at 3 nV/rtHz or
+       less, Ptop's floor budgeted against the ring current, checked at vpre_lo at ss_hot.
+     - noise of converter, Ptop and Pconv at vpre_lo at ss_hot through the model
+   * - DR-76
+     - The vr stack leaves about 2 % for Ptop and Pcas together. vr spans 0.33-0.60 V: Ptop's
+       0.08 V at ss, 125 C, R 0.8, 0.665 V at the window's top needs the mid current at most
+       0.388 mA (stand-in ring), and vr - vctrl of 0.1 V at ff, 125 C, R 1.2, 0.735 V needs it at
+       least 0.372 mA; 3 sigma of a breaks one or the other. Ptop is never saturated in this kit
+       (I at 0.08 V over I at 0.3 V is 0.72-0.80).
+     - medium-high (range, lock)
+     - No saturation rule, since the copy is drain-equalised: |Vds| at least 0.05 V with og's
+       range checked; or the window's top from the least vr less 0.1 V; or a or Rv trimmed at
+       start.
+     - vco bench at both crossings at the window's top, under the seeds
+   * - DR-77
+     - The converter's offset in the count ratio is larger below vpre_mid. At 3 sigma of 13.5 mV
+       the measured eps is off by -7.3 / +8.6 % on the low side (+9.1 % at 0.665 V) and 5 % on the
+       high side; with ten-unit loads the offset is about 7.0 mV sigma, -11 / +15 % on the low
+       side.
+     - medium (eps budget)
+     - The code from the high side only, or an auto-zeroed amplifier, or at least 40 units for
+       pair and loads.
+     - converter offset under the seeds; model with 3 sigma offset on each side
+   * - DR-78
+     - The pump's sinks change their current with vctrl, and no count sees it. nmos gds/Id is
+       0.67-0.94 /V at 1-3 uA a fin; with the sinks near vctrl and the diode at its Vgs
+       (0.20-0.34 V), Icp moves 13-19 % over the window and 3 % over the reach band, and the
+       diode's Vgs moves 55 mV from -40 to 125 C, another 4-5 % after calibration.
+     - medium (loop gain)
+     - The diode's drain held at vctrl by a replica leg and its buffer.
+     - cp bench: Icp / I over the window and both temperatures within 2 %
+   * - DR-79
+     - The supply budget does not add up: 0.3 /V gives 12-39 ps rms after the loop (12-42 ps
+       scaled from the built figures), so 10 ps needs 0.07 /V; a converter loop gain of 20 at
+       1 MHz gives an estimated 0.23-1.0 /V.
+     - medium (supply_jitter, stretch)
+     - 0.07 /V required; the converter of DR-72 (loop gain of about 300 at 1 MHz) gives about
+       0.035 /V (estimate).
+     - vco bench at ss_hot at the three presets
+   * - DR-80
+     - The fine count can be a whole fb period off or leave /M in an illegal state. An odd M
+       (13, 15) needs a skipped state where two bits flip at once, where a sample can decode to an
+       unused code or two edges off; an integer count and a fraction through separate
+       synchronisers disagree at a wrap by 1/64 (3.9 % in eps); releasing /M asynchronously each
+       window can leave a plain Johnson ring in a wrong-modulus cycle.
+     - medium (eps budget, lock)
+     - Both parts from one sample with wrap correction, the skipped and unused codes decoded, a
+       self-correcting ring, /M released through a synchroniser on its own clock.
+     - logic cases with the sample at the wrap, at the skip and from an illegal state
+   * - DR-81
+     - Lock time has no budget, and the new sequence is tight: bias 0.2 us, band search
+       3 x 256 ns, the far preset on C1 (85-170 pF) 0.1-0.3 us, far window 0.26 us, wait and mid
+       window 0.51 us, acquisition and lock 0.5-0.7 us, 2.4-2.8 us in all (estimates); a linear
+       band search passes 3.6 us.
+     - low-medium (lock_time)
+     - A lock-time row in the budget with the preset buffers' settling (within 0.8 mV).
+     - model lock time at N 26 and 32 from both presets
+
+Found without a failing case in the second form: the pmos pair at the window's top at ss, -40 C,
+0.665 V (|Vgs| 0.247 V at 1 uA a fin, 0.119 V left for the tail); band coverage (1.63:1 at
+vpre_mid, eight bands of about 10.4 %); drift at fixed current (-1 to +7.7 %); eps 0.58-0.80; the
+fine count's quantisation (0.5 % in eps); the copy's RC as no small-signal pole; the spur with the
+C2 pole at seven times crossover (about -55 dBc, estimate); og's load; start-up, where Cvr charges
+in about 0.1 ns. Not checked: the two-stage amplifier and the nested equaliser loop (no circuit
+exists), the ac-coupled buffer and duty loop at a 0.33 V swing, power at tt, the mixer topology's
+share of the quadrature and duty rows, power-down leakage and the pump-code table.
+
+Status: neither form is built. DR-63 to DR-81 are open under ring_gain in signoff/pending. The
+second review shows that a converter-fed ring with a count-set code does not close the loop-gain
+budget by itself: temperature drift of eps (DR-73), the copies' mismatch (DR-74) and the
+converter's noise (DR-75) each take most of it. A third form would have to measure the loop gain
+itself in the calibration (Icp / I and eps together) and again when the temperature moves, and size
+the converter for noise and bandwidth first. No third form is written yet.
