@@ -253,6 +253,18 @@ Model and model bench
    * - benches/model.py imported itself in place of the model package
      - The script and the package share a name, and a script's own folder comes first on the path.
      - The repository root is put first.
+   * - The path after the loop (ring buffer, /2, mixer at codes 0, 8, 15, buffer) could not be added to
+       rj_ps: with the path held at seven points before each crossing and read by .noise, the /2
+       read 2.8e5 ps at ff_cold, the path transient found no operating point at ss_hot, and with a
+       zero start (uic, coupling cap charged to its mean) one held point at tt gave an admittance
+       that did not rise from 10 kHz to 10 GHz, so its capacitance could not be read
+     - The /2's dynamic nodes hold almost no conductance, and the decay taken before the first
+       point used C/G without bound. A strongly driven node leaves too little susceptance against
+       its conductance to read C from magnitudes alone. At tt the first try gave 0.057 ps for the
+       path against 0.843 ps for the loop, at 1.25 CPU minutes a corner.
+     - Not in place (jitter_path in signoff/pending). To try next: the decay bounded by the time
+       since the node's previous crossing, C read from the phase of the admittance or at a higher
+       frequency, and the operating point from the transient's own levels.
 
 Logic
 -----

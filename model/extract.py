@@ -150,8 +150,8 @@ def fit_flicker(freq, density, top=1e8):
     freq = np.asarray(freq, float)
     density = np.asarray(density, float)
     use = freq <= top
-    if np.count_nonzero(use) < 3 or np.any(~np.isfinite(density[use])) or np.any(density[use] < 0):
-        raise MeasureError("a noise density needs 3 finite, non-negative points")
+    if np.count_nonzero(use) < 3 or np.any(~np.isfinite(density[use])) or np.any(density[use] <= 0):
+        raise MeasureError("a noise density needs 3 finite, positive points")
     a = np.column_stack([np.ones(np.count_nonzero(use)), 1 / freq[use]])
     # relative weights: each point counts by its own size
     weights = 1 / density[use]

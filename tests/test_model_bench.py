@@ -134,6 +134,8 @@ def test_fit_flicker_known():
     assert white == pytest.approx(2e-22, rel=1e-6) and flicker == pytest.approx(3e-16, rel=1e-6)
     with pytest.raises(MeasureError):
         extract.fit_flicker(f, np.full(f.size, np.nan))
+    with pytest.raises(MeasureError):
+        extract.fit_flicker(f, np.where(f > 1e6, 2e-22, 0.0))
 
 
 def test_ring_noise_known():
