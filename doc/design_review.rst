@@ -1287,4 +1287,109 @@ second review shows that a converter-fed ring with a count-set code does not clo
 budget by itself: temperature drift of eps (DR-73), the copies' mismatch (DR-74) and the
 converter's noise (DR-75) each take most of it. A third form would have to measure the loop gain
 itself in the calibration (Icp / I and eps together) and again when the temperature moves, and size
-the converter for noise and bandwidth first. No third form is written yet.
+the converter for noise and bandwidth first.
+
+A third form keeps the second's ring, converter, window and fine count, and replaces the far-preset
+count with a measurement of the crossover itself: with vctrl held at vpre_mid and the PFD held, the
+logic counts a window with a calibration current Ical = Icp / m (m about 8) off and one with it
+steered into the converter's node r, where it moves the ring's current by a Ical. The counted step
+is then proportional to eps a (6 + code) / (k_cp m), which the form took as the crossover over
+2 pi f_ref scaled by Rv / R1, so eps at the calibrating temperature, the code and the pump's own
+mirrors are in it and the passive spread cancels. The converter was resized for noise and
+bandwidth (Rv about 0.2 kohm, a about 0.4, 3 nV/rtHz, closed-loop -3 dB of 300 MHz or more), the
+top source's saturation rule dropped, the mixers fed from one shared copy, the filter ratios set
+at 8, and the budget added linearly. A third fresh reviewer worked it from the specification, its
+limits and the written form alone, with hand calculations and 7 short ngspice runs on toy benches
+of its own (an ideal feed into its ring), so its simulated figures are estimates.
+
+.. list-table:: Findings on the third form
+   :header-rows: 1
+   :widths: 7 43 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-82
+     - The crossover formula drops 1/(2 pi): the detector and pump give Icp / (2 pi) per radian, so
+       omega_c = Icp R1 Kvco / (2 pi N) and the step is (omega_c / f_ref) Rv / (R1 m). A target
+       taken from the written formula puts the crossover 2 pi low (1.6 MHz for 10 MHz); R1 sized
+       from it makes the true step 25 %, not 4 %. Corrected, Rv of 0.2 kohm, m of 8 and a 4 % step
+       need R1 about 157 ohm, C1 about 0.81 nF, C2 about 13 pF and Icp about 1.14 times the ring's
+       current (0.48 mA at tt), none of which the form states.
+     - high (bandwidth rows, filter)
+     - The formula corrected, with R1, C1, C2, k_cp and the target count derived in one place.
+     - model calibration case: the counted step against the model's own crossover at codes 0, 8, 15
+   * - DR-83
+     - The equalisers' offset moves both copy ratios after calibration when the top sources run
+       near triode. At ss, 125 C, 0.665 V, gds/I is 17-19 /V at 50 mV, 7-8.6 /V at 100 mV and
+       3.6-5.1 /V at 150 mV; with 14-17 mV sigma of equaliser offset, a and Prep / Ptop are each
+       about 26 % a sigma off at the window's top and drift about 6 % a sigma over the reach band
+       (18 % at 3 sigma); at 3 sigma Pconv's |Vds| falls to 0-5 mV and the converter stops
+       regulating.
+     - high (loop gain, reach)
+     - Ptop, Pconv and Prep at |Vds| of 0.15 V or more everywhere, or the equalisers from 16 units
+       or more each, and the residual in the budget.
+     - converter and vco benches under the seeds at ss_hot: a and Prep / Ptop at the three presets
+   * - DR-84
+     - The calibration step is regenerative and settles through the pump copy's RC. Ical raises the
+       ring's current, which raises Prep's copy and Ical again, so the step reads a beta /
+       (1 - a beta), about 7 % high at code 8 and 11 % at code 15; the copy's RC settles with a
+       time constant of 32-144 ns over the passive spread, so counting at once reads 3.8-6.3 % high
+       and waiting five time constants takes the sequence to 3.9 us against 3 us.
+     - medium (step reading, lock_time)
+     - The pump unit's filtered gate held on a sampled capacitor during the windows, or Ical from
+       a separate unfiltered replica.
+     - logic and model case at both RC ends and codes 8 and 15, step within 1 %
+   * - DR-85
+     - Ical does not hold the pump's own mirror errors: with 14 sink units of 36 instances and one
+       36-instance Ical mirror, Ical / Icp is about 2.2 % sigma (6.7 % at 3 sigma) at ff, -40 C;
+       the up sources (in lock the gain is the smaller of up and down, up to 10 % apart at the range
+       edge) and the sinks' drain voltage against node r's (2-3 % a sigma) are outside the step.
+     - medium-high (loop gain)
+     - Calibrate with the pump's own up or down current steered into node r at a known duty, or
+       Ical large in units with its switch and drain matched.
+     - cp bench under the seeds: Ical m / Icp and Iup / Idn at vpre_mid and the reach ends
+   * - DR-86
+     - eps changes more with temperature than its line: at the same current (420 uA, tt) the
+       frequency is flat (6.102 GHz at -40 C, 6.110 GHz at 125 C) but eps is 0.650 cold and 0.556
+       hot (1.17:1, 1.16-1.18:1 at the window's ends), so a cold calibration run hot loses about
+       15 % of loop gain from eps alone.
+     - medium (loop gain)
+     - About 1.2:1 budgeted for temperature, or a re-measurement on a temperature trigger with the
+       codes held.
+     - vco bench eps at -40 and 125 C at each corner; model calibrated at one end and run at the
+       other
+   * - DR-87
+     - The budget closes only because items are missing: the listed items give 1.48:1 added
+       linearly, but with temperature (+3.5 %), regeneration (2 %), Ical against the sinks (7 %),
+       up against down (5 %) and the equalisers' drift (18 %) at 3 sigma the spread is near 3.4:1,
+       against about 2.1:1 that 10-25 MHz with 50 deg allows.
+     - medium (bandwidth rows, margin)
+     - The budget redone after DR-83 to DR-85 are mended.
+     - model sweep with every copy at 3 sigma and both temperature orders
+   * - DR-88
+     - Code step and count resolution pass their lines at the gain ends: 6 + code of 16-21 covers
+       1.31:1 against eps of 0.53-0.83 (about 1.57:1), so at the high-gain end 6 + code falls to
+       about 13 (3.8 % steps), and at the low-gain end the step at code 8 is 2.7 %, read within
+       4.5 % with one count of 1 / (64 x 13).
+     - low-medium (code, reading)
+     - Five code bits, or a 128-cycle window (lock time), with the check window iterating.
+     - logic bench at both code ends with M = 13
+
+Found without a failing case in the third form: the converter's finite gain (about 0.3 % at a loop
+gain of 300); its offset, which cancels in both the crossover and the step and moves the window by
+5-7 %; linearity at a 4 % step (about -1.5 %, systematic); margin of 65-70 deg with the zero and
+pole over the RC spread; the reference spur (about -43 dBc with 10 % mismatch and a 50 ps reset,
+estimate); acquisition over half a band step (about 30 ns); the start-up order. Near misses
+(estimates): converter, Ptop, Pconv and Rv noise 1.3-1.5 ps at ss_hot and vpre_lo against 1.5 ps,
+and power 2.6-3.2 mW at tt against the form's 2.5 mW (the specification allows 40 mW). Not checked:
+supply gain to 0.07 /V, duty and quadrature with the ring's swing at vr, the fine count's decode,
+relock, the ff_cold ring run.
+
+Status: no form is built. DR-63 to DR-88 are open under ring_gain in signoff/pending. The third
+review leaves the crossover measurement as the way to take eps and the code into the calibration,
+but it must be made with the pump's own up and down currents (DR-85), without the copy's
+regeneration (DR-84), with the top sources held out of triode (DR-83) and with the filter and
+target derived from the corrected formula (DR-82).

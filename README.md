@@ -134,12 +134,14 @@ bandwidth and phase-margin figures are worse than before the change (7.07-45.21 
 The supply-induced jitter, 50.1-175.7 ps rms for 10 mV at 1 MHz, shows that the unregulated ring
 needs its supply held. The ring and pump change that is planned for both (a converter-fed ring with
 the pump's current copied from it, DR-50 to DR-53) is not built, and these rows stay in
-`signoff/pending`. Two written forms of that change were reviewed before any build
-(doc/design_review.rst, DR-63 to DR-81). The second review found that the converter-fed ring with a
+`signoff/pending`. Three written forms of that change were reviewed before any build
+(doc/design_review.rst, DR-63 to DR-88). The second review found that the converter-fed ring with a
 count-set pump code does not hold the loop gain by itself: eps falls 11-12 % from -40 to 125 C after
 calibration, the copies' mismatch reaches 16-30 % at 3 sigma, and the converter's noise alone takes
-3.1-4.2 ps. So the change needs a measurement of the loop gain in the calibration before it is
-built.
+3.1-4.2 ps. The third form measures the crossover at calibration with a copy of the pump current
+steered into the converter, and its review found that this copy, its regeneration through the
+pump's filtered unit and the top sources' drift near triode still leave the loop gain spread near
+3.4:1 against about 2.1:1. No form is built yet.
 
 The quadrature row is judged on transistors: the /2, both mixers, both buffers, the detector and
 the comparator, every transistor with its own threshold offset drawn at 10 mV sigma, the /2 clocked
