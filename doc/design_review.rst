@@ -1393,3 +1393,85 @@ review leaves the crossover measurement as the way to take eps and the code into
 but it must be made with the pump's own up and down currents (DR-85), without the copy's
 regeneration (DR-84), with the top sources held out of triode (DR-83) and with the filter and
 target derived from the corrected formula (DR-82).
+
+A fourth form takes those four points. In the crossover windows the pump's own up source and
+then its own down sink are switched, continuously for a whole window each, into the converter's
+node r through a third steering branch, while a switch in the pump unit's RC holds its gate. The
+step is then s = eps a Icp / I, about 3.3 %, and omega_c = s f_ref R1 / Rv, with
+omega_c = (Icp / 2 pi) R1 Kvco / N. The code has five bits (Icp = Iu (32 + code)), the top sources
+keep 0.15 V, the equalisers have 16 units a side, and the design point is stated: fc 11 MHz, x =
+a Icp / I = 0.05, Rv 0.2 kohm, R1 1.7 kohm, C1 68 pF, C2 1.07 pF. Its budget, added linearly, is
+1.62:1. A fourth fresh reviewer worked it from the specification, its limits and the written form
+alone, with a frequency-domain loop model (the sampling delay, the vr pole at 400 MHz and the
+converter at 300 MHz) and four ngspice runs at ss, so its ring figures are estimates.
+
+.. list-table:: Findings on the fourth form
+   :header-rows: 1
+   :widths: 7 43 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-89
+     - The design point places the crossover at 11 MHz, but the row bounds the closed-loop -3 dB,
+       about 1.7 times higher: 18.4 MHz at the centre, 24.7 MHz at the spread's high end
+       (+23.6 %), 25.1 MHz with R and C at 1.2, and 26.3 MHz with the count error of DR-90. The
+       -3 dB spreads 1.95:1 over a 1.62:1 loop-gain spread. The formula and the numbers themselves
+       check.
+     - high (bandwidth_high)
+     - The centre crossover at about 9.5 MHz (R1 1.5 kohm, C1 88 pF, C2 1.37 pF, or a lower x),
+       which gives 10.1-22.5 MHz over a 29 % spread; the bandwidth stated as closed-loop.
+     - model bw_min_mhz and bw_max_mhz over loop gain 0.71-1.29 times, R and C at 0.8 and 1.2
+   * - DR-90
+     - The fine count reads the 3.3 % step to about 7 %, not 2 %. At M = 13 one count is 1/832 of
+       f, so the step is 27 counts; a window can be one count off at its release and one at its
+       sample, and the step is a difference of two windows (3.7 % even with a perfect release). The
+       budget then reaches 29 %, 1.82:1, and doubling the windows takes the lock time to 3.87 us.
+     - high (loop gain, bandwidth)
+     - The /2's I and Q states sampled too at each window's end, for a count of 1/(256 M) (1.9 %),
+       through the same synchroniser.
+     - logic bench at M = 13 with counts at the worst release and sample phases, the code within
+       one step
+   * - DR-91
+     - vr runs out of headroom at ss, 125 C, 0.665 V with R at 0.8: the window's top draws 0.75 mA
+       (0.50 mA at ss_hot), and with vr rising as I^0.47 (ngspice, slvt ring fed by a current) vr is
+       about 0.62 V, leaving Ptop 0.045 V; gds/I is 27 /V at 0.035 V against the 3.6-5.1 /V
+       budgeted (6.8 /V at 0.125 V), so a 10.6 mV equaliser offset at 3 sigma moves the copy ratio
+       about 29 %, and a Ptop sized for og 0.255 V there reaches only 0.62 mA, so the window's top
+       above vctrl 0.25 V has no gain. The form's expected vr of 0.36-0.53 V also contradicts its
+       0.515 V rule (ring sizes assumed).
+     - medium (loop gain, window, crossings)
+     - Ring and Ptop sized for the highest current at the weakest devices, I = a 0.45 vdd / (0.8 Rv)
+       at ss, 125 C, 0.665 V, with 0.15 V kept there.
+     - vco bench at that crossing: Ptop |Vds|, dI/dvctrl and the copy ratio under the seeds
+   * - DR-92
+     - The converter's noise line leaves out Rv. At ss_hot, vpre_lo (0.133 V), Rv 240 ohm, the
+       relative current noise is 2.26e-8 (amplifier), 1.73e-8 (Rv), 2.44e-8 (Ptop) and 1.54e-8
+       (Pconv) /rtHz, 4.05e-8 in all, about 1.8 ps through the loop at fc 8.3 MHz (1.64 ps without
+       Rv) against 1.5 ps (estimates; the 4 ps limit holds).
+     - medium (jitter budget)
+     - Rv's noise budgeted, with vctrl raised at the window's bottom or more current in Ptop and
+       Pconv against the ring's.
+     - model jitter by source at ss_hot, vpre_lo, from the converter bench's .noise
+   * - DR-93
+     - The windows' sign and the check window are undefined. Up current into r lowers the ring's
+       current (Rv's current is fixed at vctrl / Rv), so the up window reads -s and the down window
+       +s, and a signed smaller-of-two always picks up; the check window is not held, so it reads
+       s / (1 + x) or s / (1 - x), 3-4 % off depending on the RC.
+     - low (code, logic)
+     - Magnitudes compared with the sign stated; the unit gate held through the check window too.
+     - logic bench with signed counts in both orders; the cp bench's hold in the check window
+
+Found without a failing case in the fourth form: the loop-gain formula (N, band and process drop
+out), margin of at least 59 deg over the spread and R, C at 0.8-1.2 (model), the smaller-current
+rule for a tri-state detector, the RC as no small-signal pole, the code range (0.76-1.5 times the
+target, eps about 0.49-0.98), slew in acquisition, the spur from pump mismatch, and power (about
+2 mW for converter and ring at tt). Not checked: the converter's stability and its 300 MHz, charge
+injection and droop on the held gate, band overlap after the band capacitors are resized, duty and
+quadrature with the swing at vr, the supply gain of 0.07 /V, start-up timing.
+
+Status: no form is built. DR-63 to DR-93 are open under ring_gain in signoff/pending. The fourth
+form's findings are on its sizing and arithmetic (DR-89 to DR-93), with fixes that keep its
+structure, so its fifth revision is the one to build, after a last review.

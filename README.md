@@ -141,7 +141,9 @@ calibration, the copies' mismatch reaches 16-30 % at 3 sigma, and the converter'
 3.1-4.2 ps. The third form measures the crossover at calibration with a copy of the pump current
 steered into the converter, and its review found that this copy, its regeneration through the
 pump's filtered unit and the top sources' drift near triode still leave the loop gain spread near
-3.4:1 against about 2.1:1. No form is built yet.
+3.4:1 against about 2.1:1. A fourth form steers the pump's own up and down currents into the
+converter instead, and its review (DR-89 to DR-93) found sizing and arithmetic points that keep its
+structure. No form is built yet.
 
 The quadrature row is judged on transistors: the /2, both mixers, both buffers, the detector and
 the comparator, every transistor with its own threshold offset drawn at 10 mV sigma, the /2 clocked
