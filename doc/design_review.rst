@@ -1101,13 +1101,13 @@ device density. The sampling delay was taken as exp(-sT/2) with T = 4 ns.
        cold and run hot and the reverse
    * - DR-67
      - At the window's top the top source leaves saturation at one crossing and the drain
-       equaliser has no room at another: |Vds| 0.039 V at ss, 125 C with R at 0.8, and at ff,
+       equaliser has no room at another: \|Vds\| 0.039 V at ss, 125 C with R at 0.8, and at ff,
        -40 C with R at 1.2 vr is 0.471 V, below vctrl at 0.525 V. About the top fifth of the
        window is then flat, the high-side count reads low and the code goes to its end.
      - medium (range, code)
      - The top source sized for the low-R crossing, and the window moved down (DR-64) so vr -
        vctrl is at least 0.1 V everywhere.
-     - vco bench at both crossings: top source |Vds|, vr - vctrl, dI/dvctrl
+     - vco bench at both crossings: top source \|Vds\|, vr - vctrl, dI/dvctrl
    * - DR-68
      - The supply gain rests on the converter's loop gain. With the top source's gate fixed, a
        10 mV step on vdd gives 3.0 /V with og referred to ground and 1.47 /V with og following
@@ -1225,7 +1225,7 @@ for that ring.
        least 0.372 mA; 3 sigma of a breaks one or the other. Ptop is never saturated in this kit
        (I at 0.08 V over I at 0.3 V is 0.72-0.80).
      - medium-high (range, lock)
-     - No saturation rule, since the copy is drain-equalised: |Vds| at least 0.05 V with og's
+     - No saturation rule, since the copy is drain-equalised: \|Vds\| at least 0.05 V with og's
        range checked; or the window's top from the least vr less 0.1 V; or a or Rv trimmed at
        start.
      - vco bench at both crossings at the window's top, under the seeds
@@ -1326,10 +1326,10 @@ of its own (an ideal feed into its ring), so its simulated figures are estimates
        near triode. At ss, 125 C, 0.665 V, gds/I is 17-19 /V at 50 mV, 7-8.6 /V at 100 mV and
        3.6-5.1 /V at 150 mV; with 14-17 mV sigma of equaliser offset, a and Prep / Ptop are each
        about 26 % a sigma off at the window's top and drift about 6 % a sigma over the reach band
-       (18 % at 3 sigma); at 3 sigma Pconv's |Vds| falls to 0-5 mV and the converter stops
+       (18 % at 3 sigma); at 3 sigma Pconv's \|Vds\| falls to 0-5 mV and the converter stops
        regulating.
      - high (loop gain, reach)
-     - Ptop, Pconv and Prep at |Vds| of 0.15 V or more everywhere, or the equalisers from 16 units
+     - Ptop, Pconv and Prep at \|Vds\| of 0.15 V or more everywhere, or the equalisers from 16 units
        or more each, and the residual in the budget.
      - converter and vco benches under the seeds at ss_hot: a and Prep / Ptop at the three presets
    * - DR-84
@@ -1445,7 +1445,7 @@ converter at 300 MHz) and four ngspice runs at ss, so its ring figures are estim
      - medium (loop gain, window, crossings)
      - Ring and Ptop sized for the highest current at the weakest devices, I = a 0.45 vdd / (0.8 Rv)
        at ss, 125 C, 0.665 V, with 0.15 V kept there.
-     - vco bench at that crossing: Ptop |Vds|, dI/dvctrl and the copy ratio under the seeds
+     - vco bench at that crossing: Ptop \|Vds\|, dI/dvctrl and the copy ratio under the seeds
    * - DR-92
      - The converter's noise line leaves out Rv. At ss_hot, vpre_lo (0.133 V), Rv 240 ohm, the
        relative current noise is 2.26e-8 (amplifier), 1.73e-8 (Rv), 2.44e-8 (Ptop) and 1.54e-8
