@@ -1274,7 +1274,7 @@ for that ring.
      - model lock time at N 26 and 32 from both presets
 
 Found without a failing case in the second form: the pmos pair at the window's top at ss, -40 C,
-0.665 V (|Vgs| 0.247 V at 1 uA a fin, 0.119 V left for the tail); band coverage (1.63:1 at
+0.665 V (\|Vgs\| 0.247 V at 1 uA a fin, 0.119 V left for the tail); band coverage (1.63:1 at
 vpre_mid, eight bands of about 10.4 %); drift at fixed current (-1 to +7.7 %); eps 0.58-0.80; the
 fine count's quantisation (0.5 % in eps); the copy's RC as no small-signal pole; the spur with the
 C2 pole at seven times crossover (about -55 dBc, estimate); og's load; start-up, where Cvr charges
