@@ -1474,4 +1474,84 @@ quadrature with the swing at vr, the supply gain of 0.07 /V, start-up timing.
 
 Status: no form is built. DR-63 to DR-93 are open under ring_gain in signoff/pending. The fourth
 form's findings are on its sizing and arithmetic (DR-89 to DR-93), with fixes that keep its
-structure, so its fifth revision is the one to build, after a last review.
+structure, so a fifth form followed.
+
+A fifth form takes those fixes: the crossover centred at 9.7 MHz (R1 1.5 kohm, C1 88 pF,
+C2 1.37 pF) with the bandwidth rows judged on the closed-loop -3 dB, presets at 0.25, 0.35 and
+0.45 VDD so the window's bottom is less noisy, the /2's I and Q levels sampled with /M's state at
+each window's end, the ring and top source sized for 0.75 mA at ss, 125 C, 0.665 V with R at 0.8,
+the up window read as -s and the down window as +s and compared in magnitude, the pump unit's gate
+held through the check window too, and the converter's noise line at 1.8 ps with Rv in it. A
+fifth fresh reviewer worked it from the specification, its limits and the written form alone,
+with linear hand models and three ngspice checks of single devices, so its gain, bandwidth and
+jitter figures are estimates.
+
+.. list-table:: Findings on the fifth form
+   :header-rows: 1
+   :widths: 7 43 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-94
+     - The temperature line is half what it should be. Calibrated at one end and run at the other,
+       eps moves 1.2:1, so the gain is +20 / -16.7 %, not 9 %; with the other items added linearly
+       (14.6 %) the gain runs 0.687-1.346 (1.96:1), where the closed-loop -3 dB is 9.80 MHz at the
+       low end (9.82 MHz with R C at 1.44) and 24.6 MHz at the high end. The -3 dB over crossover is
+       1.48 at low gain and 1.92 at high gain, not 1.7 throughout.
+     - high (bandwidth_low)
+     - The spread budgeted in closed-loop -3 dB; the other items capped at about 9.6 % (count 1 %,
+       equalisers 3 %, slope 4 %, code 1.6 %), giving about 11.0-22.6 MHz; or eps given a set
+       temperature coefficient.
+     - model calibrated at -40 C and run at 125 C and the reverse, every other term at its end, R C
+       at 0.64 and 1.44: bw_min and bw_max
+   * - DR-95
+     - The fine count does not see where /M starts: released on an edge of its own clock, /M starts
+       anywhere in one I period after the reference edge, up to 4 quarter-period counts that only
+       the window's end sample does not catch, so a step at M = 13 is off by up to 5 of 108 counts
+       (4.6 %), 8.3 % if the synchroniser resolves a period late.
+     - medium (step reading, bandwidth_low with DR-94)
+     - /M's state and the I and Q levels sampled at the window's start too, or /M left running and
+       the samples differenced.
+     - logic bench with the release at every I phase and a late synchroniser, the step within two
+       counts
+   * - DR-96
+     - The converter's input pair leaves its range below the window's top at ss, -40 C, 0.665 V.
+       |Vgs| of a pmos_slvt fin at 1 uA is 0.158 V at ss, 125 C, 0.243 V at ss, -40 C and 0.224 V
+       at ff, -40 C, so with the tail's 0.152 V the pair works up to about 0.27 V there, below
+       vpre_hi (0.299 V); the upward reach falls from about 18 % to about 10 % in frequency and the
+       monitor at vpre_hi does not see it (the tail's voltage cold is assumed).
+     - high (range_high, reach, lock_every_corner)
+     - Both amplifier inputs shifted down by a matched divider with r kept at vctrl, or the window
+       lowered at low supply, and the monitor below the converter's limit.
+     - converter bench at ss, -40 C, 0.665 V to vpre_hi plus 30 mV; bands at ss, -40 C
+   * - DR-97
+     - The converter's noise passes its 1.8 ps line at vpre_lo (0.166 V, R at 1.2, 0.277 mA, 8 GHz,
+       125 C): amplifier 1.8e-8, Rv 1.4e-8, Ptop 2.0-2.4e-8 and Pconv 1.3-1.5e-8 /rtHz give
+       1.86-2.05 ps at the lowest gain and 1.6-1.7 ps at the centre (estimates; the 2.5 ps total
+       and the 4 ps row hold).
+     - low-medium (jitter budget)
+     - The converter budgeted at 2.1 ps, or more ring current at the window's bottom.
+     - model jitter by source at vpre_lo, R at 1.2, ss_hot, lowest gain
+   * - DR-98
+     - The form's expected vr (up to 0.53 V) contradicts its rule of 0.515 V at 0.665 V: at 0.53 V
+       the copies keep 0.135 V, where gds/I is 4.1-5.3 /V, at the edge of the 3.6-5.1 /V relied on.
+     - low (copy ratios, og headroom)
+     - The ring sized for vr at or below 0.515 V at 0.75 mA, ss, 125 C.
+     - vco bench at ss, 125 C, 0.665 V, R at 0.8, vpre_hi: each copy's \|Vds\|
+
+Found without a failing case in the fifth form: the loop-gain formula and the design point
+(6.09e7 rad/s, 88 pF, 1.37 pF), margin of 59.6 deg or more over gain 0.687-1.375 and R C
+0.64-1.44, the windows' signs (chord bias about 1 % at a 5 % current step), the smaller-step rule,
+x unchanged by the ring's current at vpre_mid, 0.75 mA at ss, and the lock-time sum (2.77 us;
+acquisition from 3 % within 19 ps in 643 ns at the lowest gain, which fits only with a short
+lock-detect count). Not checked: power, the spur with the weaker C2 pole, the mixer copies (1-2
+units each at Ptop / 32, about 10 % current sigma), droop of the held gate, the converter's
+stability, band step against reach.
+
+Status: no form is built. DR-63 to DR-98 are open under ring_gain in signoff/pending. The fifth
+review leaves the structure standing and two points to settle before a build: eps's temperature
+drift against the bandwidth window (DR-94), which a set temperature coefficient or a tighter split
+of the other items must answer, and the converter's input range at ss, -40 C (DR-96).

@@ -142,8 +142,9 @@ calibration, the copies' mismatch reaches 16-30 % at 3 sigma, and the converter'
 steered into the converter, and its review found that this copy, its regeneration through the
 pump's filtered unit and the top sources' drift near triode still leave the loop gain spread near
 3.4:1 against about 2.1:1. A fourth form steers the pump's own up and down currents into the
-converter instead, and its review (DR-89 to DR-93) found sizing and arithmetic points that keep its
-structure. No form is built yet.
+converter instead. The reviews of that form and of a fifth (DR-89 to DR-98) keep its structure and
+leave two points before a build: eps's temperature drift against the bandwidth window, and the
+converter's input range at ss, -40 C. No form is built yet.
 
 The quadrature row is judged on transistors: the /2, both mixers, both buffers, the detector and
 the comparator, every transistor with its own threshold offset drawn at 10 mV sigma, the /2 clocked
