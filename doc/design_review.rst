@@ -1519,7 +1519,7 @@ jitter figures are estimates.
        counts
    * - DR-96
      - The converter's input pair leaves its range below the window's top at ss, -40 C, 0.665 V.
-       |Vgs| of a pmos_slvt fin at 1 uA is 0.158 V at ss, 125 C, 0.243 V at ss, -40 C and 0.224 V
+       \|Vgs\| of a pmos_slvt fin at 1 uA is 0.158 V at ss, 125 C, 0.243 V at ss, -40 C and 0.224 V
        at ff, -40 C, so with the tail's 0.152 V the pair works up to about 0.27 V there, below
        vpre_hi (0.299 V); the upward reach falls from about 18 % to about 10 % in frequency and the
        monitor at vpre_hi does not see it (the tail's voltage cold is assumed).
