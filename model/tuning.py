@@ -17,13 +17,13 @@ class Curve:
         self.slopes = _pchip_slopes(self.volts, self.log)
         secants = np.diff(self.log) / np.diff(self.volts)
         self.outer = (secants[0], secants[-1])
-        self._lists = (self.volts.tolist(), self.log.tolist(), self.slopes.tolist())
 
-        # each segment's cubic in s = (v - v_k) / h_k
+        # each segment's cubic in s = (v - v_k) / h_k, also as plain floats for single voltages
         self._h = np.diff(self.volts)
         y0, y1 = self.log[:-1], self.log[1:]
         d0, d1 = self._h * self.slopes[:-1], self._h * self.slopes[1:]
         self._poly = np.array([y0, d0, 3 * (y1 - y0) - 2 * d0 - d1, 2 * (y0 - y1) + d0 + d1])
+        self._lists = (self.volts.tolist(), self.log.tolist(), self._h.tolist(), self._poly.T.tolist())
 
     def _hermite(self, v):
         if isinstance(v, (float, int)):
@@ -47,20 +47,16 @@ class Curve:
 
     def _hermite_scalar(self, v):
         """the same curve for one voltage in plain floats: the model steps it once an edge"""
-        x, y, d = self._lists
+        x, y, h, poly = self._lists
         first, last = self.outer
         if v < x[0]:
             return y[0] + first * (v - x[0]), float(first)
         if v > x[-1]:
             return y[-1] + last * (v - x[-1]), float(last)
         k = min(max(bisect_left(x, v) - 1, 0), len(x) - 2)
-        h = x[k + 1] - x[k]
-        s = (v - x[k]) / h
-        h00, h10, h01, h11 = 2 * s**3 - 3 * s**2 + 1, s**3 - 2 * s**2 + s, -2 * s**3 + 3 * s**2, s**3 - s**2
-        value = h00 * y[k] + h10 * h * d[k] + h01 * y[k + 1] + h11 * h * d[k + 1]
-        slope = ((6 * s**2 - 6 * s) * y[k] + (3 * s**2 - 4 * s + 1) * h * d[k]
-                 + (-6 * s**2 + 6 * s) * y[k + 1] + (3 * s**2 - 2 * s) * h * d[k + 1]) / h
-        return value, slope
+        s = (v - x[k]) / h[k]
+        c0, c1, c2, c3 = poly[k]
+        return c0 + s * (c1 + s * (c2 + s * c3)), (c1 + s * (2 * c2 + s * 3 * c3)) / h[k]
 
     def freq(self, v):
         if isinstance(v, (float, int)):
