@@ -1163,9 +1163,9 @@ CI time
        ``model.loop.Loop.step``, 86 s of them in ``tuning.Curve._hermite`` (275,000 calls of 0.3 ms,
        numpy on single values). The harness's 22 signal reads a cycle took 18 s.
      - One vector read a cycle in place of the 22 gave 0.44-0.46 CPU minutes for three cases against
-       0.43-0.50 before, inside the spread of the load, and was taken back. The curve now takes a
-       single voltage in plain floats and an array through each segment's cubic, built once, with the
-       clip of vctrl done by minimum and maximum: ``start_n26`` and ``drift_cold_to_hot`` together
+       0.43-0.50 before, inside the spread of the load, and was taken back. The curve now evaluates
+       each segment's cubic, built once, in plain floats for a single voltage and with numpy for an
+       array, with the clip of vctrl done by minimum and maximum: ``start_n26`` and ``drift_cold_to_hot`` together
        took 1.43 CPU minutes instead of 2.29 with the same figures, and the curve's values agree with
        the old ones within 1e-14.
    * - The ten transistor cycles still lose the time step above 2 ps at ff_cold
