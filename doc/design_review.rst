@@ -1555,3 +1555,122 @@ Status: no form is built. DR-63 to DR-98 are open under ring_gain in signoff/pen
 review leaves the structure standing and two points to settle before a build: eps's temperature
 drift against the bandwidth window (DR-94), which a set temperature coefficient or a tighter split
 of the other items must answer, and the converter's input range at ss, -40 C (DR-96).
+
+A sixth form answers those points. The other items of the gain spread are split more tightly
+(reading 1.1 %, code 1.6 %, slope and eps over the reach band 4 %, Icp over the reach band 1 %,
+equalisers 3 %), with eps's full 1.2:1 counted, and the bandwidth is budgeted in closed-loop -3 dB
+(DR-94). The converter's pmos input pair runs at 0.25 uA a fin from a wide tail at about 0.1 V
+(DR-96). /M runs free and each window is the difference of a start and an end sample (DR-95). The
+converter is budgeted at 2.1 ps (DR-97), and the ring is sized for vr at or below 0.515 V at
+0.75 mA (DR-98). A sixth fresh reviewer worked it from the specification, its limits and the
+written form alone, with hand models in Python and ngspice runs of its own devices and stand-in
+ring (ideal current into vr) on the kit, so its ring, gain and bandwidth figures are estimates.
+
+.. list-table:: Findings on the sixth form
+   :header-rows: 1
+   :widths: 7 43 8 24 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR-99
+     - vr cannot meet both of its rules with one ring size. Sized for vr 0.515 V at ss, 125 C,
+       0.665 V, 0.75 mA (66 slvt fins, 0.516 V simulated), the ring gives vr - vctrl of 0.040 V at
+       ff, 125 C, 0.735 V, R at 1.2, window top (0.1 V wanted), and sized for 0.1 V there it leaves
+       Ptop 0.054 V at ss, 125 C, where it cannot carry 0.75 mA.
+     - high (lock_every_corner, range rows, copy ratio)
+     - Pcas run as a regulated resistor with about 40-50 mV across it, Ptop kept at 0.12 V or
+       more (gds/I 6.5 /V, copy drift 3.9 % at 3 sigma)
+     - vco bench at both cases: vr, Ptop's and Pcas's \|Vds\|, copy ratio under the seeds
+   * - DR-100
+     - Lock time: the 1.1 % reading needs 108 reference cycles a window, so four windows take
+       1.73 us and the sum is 3.40 us against 3 us.
+     - high (lock_time)
+     - Two windows (up and down) of 96 cycles, no off or check window, step normalised by the sum
+       of the two counts (DR-107); 2.57 us in all
+     - model lock_time with the logic's window counts; logic bench's cycle count of calibration
+   * - DR-101
+     - The fine count's fields are sampled with skew between them: /M's state changes a
+       clock-to-q after I, the fb count tens of ps after /M wraps, so a reference edge in the gap
+       reads a consistent but wrong value, a whole fb period off in about 1 % of samples (hand Monte
+       Carlo with assumed delays); one such sample moves the code by about 7 and the -3 dB to
+       9.1-9.6 or 28.1-28.5 MHz.
+     - high (bandwidth_low, bandwidth_high)
+     - Redundant decode: fb counted on both of its edges and /M's state also latched on I's
+       falling edge, the stable copy picked from /M's state and the I and Q levels
+     - logic bench with each field's delay and the reference phase swept in 5 ps steps over an fb
+       period: the decoded count equals the true one at every phase
+   * - DR-102
+     - The high end of the bandwidth has about 3 % of gain to spare, not 9 %: at gain 1.328 and RC
+       at 1.44 the -3 dB is 24.1 MHz; 25 MHz is reached at 1.366 and 10 MHz at 0.691, and the
+       design point is not at the centre of that span.
+     - medium (bandwidth_high)
+     - Design gain at the geometric centre of 0.691-1.366 (0.97 of the sixth form's point), with
+       DR-101 and DR-103 in the spread
+     - model bw_max, calibrated hot and run cold, R and C at 1.2, each term at its end
+   * - DR-103
+     - With up-down mismatch d the loop settles where only one pulse widens, so the small-signal
+       gain is min(Iup, Idn), not the mean: at d = 10 % the low end falls from 0.744 to 0.707 and
+       the -3 dB to 10.28 MHz.
+     - medium (bandwidth_low)
+     - d bounded to 4 % over the window and under the seeds, -d/2 counted at the low end
+     - cp bench under the seeds; model with a static mismatch and a real reset pulse
+   * - DR-104
+     - Acquisition in 0.7 us is tight at ss_hot with RC at 1.44: 0.58-0.79 us to 20 ps from a
+       3-10 % error before the lock detector's count; neither the criterion nor the release error is
+       given.
+     - medium (lock_time)
+     - Criterion and release error (half a band step and a count) stated, 0.9 us or more left for
+       acquisition and detection
+     - model lock_time at ss_hot with the worst release error and the logic's detector
+   * - DR-105
+     - The drain equaliser's input noise reaches the ring's current through gds/I and is left out
+       of the converter's share: 0.57-1.76 ps at the lowest gain, so the share is 2.06-2.65 ps
+       against 2.1 ps (estimate).
+     - medium-low (jitter budget; random_jitter stretch row)
+     - The equaliser's loop slowed to 1 MHz or less, so the PLL takes out its noise, or its pair
+       sized for 3.5 nV/rtHz
+     - converter noise with the equaliser in, at vpre_lo and vpre_hi, ss_hot
+   * - DR-106
+     - The named currents already take 2.1 mW at tt with lock at vpre_hi (converter branch
+       1.58 mA, ring 0.63 mA, the amplifier's pair at 3 nV/rtHz 0.24 mA), above the form's power
+       line once dividers, mixers and buffers are added.
+     - low (power line of the plan; the 40 mW row is far)
+     - Budget recomputed from the built blocks
+     - power bench at tt, 8 GHz
+   * - DR-107
+     - The step's normalisation is not stated: compared with a nominal count it is off by the
+       band's offset from N f_ref, a few percent.
+     - low (bandwidth rows)
+     - s = (count_down - count_up) / (count_down + count_up)
+     - logic bench with the band's frequency 5 % off N f_ref
+   * - DR-108
+     - ngspice converged to a false operating point for a 940-fin slvt pair at ss, -40 C (gate
+       current 2.3e18 A, \|Vgs\| 0.05 V); a bench at ss, -40 C could read it as a pass.
+     - low (bench integrity)
+     - Benches that read an operating point check the gate currents and fail otherwise
+     - converter range run at ss, -40 C with the check
+   * - DR-109
+     - The usable range for the range rows is taken from the pump (0.05-0.635 V), but the ring's
+       current stops following vctrl well inside it (Ptop at 0.15 V near 0.75-0.8 mA at ss_hot, the
+       pair's gm at half near 0.50 V at ss, -40 C).
+     - low-medium (range_high)
+     - Range bounded by the converter's gm, Ptop's saturation and the pump's matching
+     - bands bench with Kvco and Ptop's \|Vds\| at the range ends
+
+Found without a failing case in the sixth form: margin of 59.3 deg or more over gain 0.744-1.328
+and RC 0.64-1.44 with the delay, vr pole and converter; eps's temperature ratio 1.157-1.166
+(simulated, within the 1.2 budgeted); drift at fixed current 0.955-1.087; eps at vpre_mid
+0.56-0.72, so the code lands at about 11-24; the input pair at 0.25 uA a fin (\|Vgs\| 0.200 V at
+ss, -40 C, gm at vpre_hi plus 30 mV 93-95 % of its mid value); vr 0.516 V at ss, 125 C, 0.75 mA;
+Ptop's gds/I 4.4 /V at 0.15 V; og's load 18-21 fF from Ptop and Pconv; vr ripple 3.5-7.7 mV with
+0.4 pF; reach -17.7 to -21.8 % and +14.7 to +19.4 % from vpre_mid; the converter's four noise
+items at 1.61-1.98 ps; the pair's gate leakage 0.11 nA or less. Not checked: the converter's and
+equalisers' loops, the enable sequence, the supply gain, the spur with the weaker C2 pole, the band
+step, the mixer copies, the pump's RC and hold, the ring's own noise, the logic, the flow and the
+runs' CPU time.
+
+Status: the sixth form is being built with DR-99 to DR-109's fixes taken in. DR-63 to DR-109 stay
+open under ring_gain in signoff/pending until their tests have run.
