@@ -987,8 +987,14 @@ Status after the flow, the datasheet and the CPU cuts:
    * - id
      - status
    * - DR-50, DR-51, DR-52, DR-53
-     - Open. The ring and pump change is not built (ring_gain and supply_jitter in signoff/pending);
-       the bandwidth and margin rows stay pending with the model's figures.
+     - Open. The ring and pump change is built in its sixth form on the branch ring14, not in place
+       (ring_gain and supply_jitter in signoff/pending); its benches do not pass yet
+       (doc/failures.rst, "Ring and pump change, first build"). On that branch the copies are
+       drain-equalised (DR-50; a within 0.397-0.400 of 0.4 over the window at the three corners),
+       the pump's unit follows the ring's current through a 45-100 ns RC and is held in the
+       windows (DR-51), the converter's tails come from qc_bias's core (DR-52), and the converter's
+       noise is not yet estimated (DR-53). The bandwidth and margin rows stay pending with the
+       present ring's figures.
    * - DR-54, DR-55
      - Open (duty_dac, duty_balance, duty_cycle and quad_yield in signoff/pending).
    * - DR-56
@@ -1672,5 +1678,7 @@ equalisers' loops, the enable sequence, the supply gain, the spur with the weake
 step, the mixer copies, the pump's RC and hold, the ring's own noise, the logic, the flow and the
 runs' CPU time.
 
-Status: the sixth form is being built with DR-99 to DR-109's fixes taken in. DR-63 to DR-109 stay
-open under ring_gain in signoff/pending until their tests have run.
+Status: the sixth form is built on the branch ring14 with the fixes of DR-100, DR-101, DR-103's
+bench, DR-107, DR-108's gate-current check and DR-109's bench taken in; DR-99's wide Pcas and DR-105's slow equaliser are not
+built. Its benches do not pass yet (doc/failures.rst, "Ring and pump change, first build"), so
+no test of DR-63 to DR-109 has run in full. They stay open under ring_gain in signoff/pending.

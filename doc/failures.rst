@@ -509,6 +509,103 @@ that gave it.
        qc_cent, and a pump code set after the centring settles from a gain measured at the centred
        point. The resized tail alone cuts the drift at fixed vctrl from 17-21 % to 2.6-4.4 %, which
        may let the centring act only near the window's ends (a further change, to be reviewed).
+   * - 5
+     - The converter-fed ring with a pump copied from it and the crossover measured at
+       calibration (the sixth written form, reviewed six times, DR-63 to DR-109): Ptop 64 units
+       and Pconv 160 (a = 0.4), Rv 200 ohm, pump unit from a 36-unit replica on og, code five bits,
+       up and down windows steered into the converter's node r, fine count, filter 1.5 kohm, 88 pF,
+       1.37 pF. Built on the branch ring14, not in place on main.
+     - The blocks stand but their benches do not pass yet, so the model bench has given no row.
+       From the block benches (schematic): a 0.397-0.400 and eps 0.66-0.77 over the window at the
+       three corners, Icp / ring current 0.125 at every corner, up-down sigma 3.0-4.0 % under 16
+       seeds. The model on the design point alone (not measured) gives 11.40-22.02 MHz and at
+       least 61.6 deg.
+     - The open points are listed under "Ring and pump change, first build" below. Next: finish
+       the blocks, then the model bench at the three corners.
+
+Ring and pump change, first build
+---------------------------------
+
+Failures met while the sixth form of the ring and pump change was built (on the branch ring14,
+not in place on main). Every figure is schematic, from the block benches as they stand on that
+branch, one corner a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - failure
+     - cause
+     - fix
+   * - The converter latched at ss, -40 C when vctrl fell fast: og followed the first stage down
+       and r ran to 0.52 V
+     - The Miller second stage (then weaker than the first) pulled og up more slowly than the
+       first stage pulled it down through the compensation capacitor.
+     - The second stage runs 200 uA, more than the first stage's 160 uA.
+   * - The drain equaliser could not reach Pcas's gate, and its added follower then drew 72 uA in
+       power-down
+     - The five-transistor amplifier's output range stops above the gate voltage Pcas needs.
+     - An nmos follower after the amplifier, its input clamped in power-down.
+   * - The converter's loop gain fell to 24 at the window's bottom at 125 C
+     - The input pair's mirror load left the pair near triode there.
+     - The load widened to 192 fins.
+   * - vr - vctrl is 0.05 V at ff, 125 C, 0.735 V, R at 1.2, window top, and the equaliser leaves
+       Pconv's drain 14 mV above vr there
+     - Pcas's gate sits at its floor, so Pcas cannot drop less (DR-99).
+     - Open: Pcas wide enough to pass the converter's current with 30 mV across it.
+   * - The equaliser's offset is about 3.5 mV sigma, against 2 mV
+     - 16 units a side under the project's per-instance threshold draw.
+     - Open: about 50 units a side, or the loop slowed (DR-105).
+   * - The converter's input noise is 5.4-5.8 nV/rtHz at ss_hot and 4.1 at tt, against 3
+     - The input pair's width at 0.25 uA a fin.
+     - Open: the converter's jitter share against its 2.1 ps line is not yet estimated.
+   * - The vco bench's 10 mV supply step read 0.25-4.5 /V
+     - The step was read before the converter settled, so it is no 1 MHz figure; the converter's
+       own share at 1 MHz is 0.004-0.011 /V (ac analysis).
+     - Open: the ring running, 10 mV at 1 MHz on vdd.
+   * - The pump's up current moved about 2 % when a steering branch let its idle drain go
+     - The idle drain ran to the rail and kicked the unit's gate by about 1.3 mV.
+     - The idle side stays on the dummy node, whose buffer gained an output stage.
+   * - The pump's up-source loop shifted its offset within the window
+     - Its two-pair amplifier hands over between the pairs inside the window.
+     - One pmos pair.
+   * - The held gate drooped about 1 nA in the hold run
+     - The simulator's 1 Gohm shunt on every node, not the circuit.
+     - The hold deck raises the shunt to 1e13 ohm; droop then 0.04 % of Icp over 1.1 us at tt.
+   * - The pump's hold run stops at ss_hot ("timestep too small" at the first window edge) and finds
+       no starting point at ff_cold
+     - Not found yet.
+     - Open.
+   * - Under 16 seeds the pump's 10 % matched range ends at 0.26-0.28 V at tt and ff_cold, under
+       vpre_hi
+     - Suspected: the dc runs hold the ring still, where vr (0.51-0.62 V) lies above the replica
+       equaliser's input range; the running ring's vr is 0.36-0.49 V. Not checked.
+     - Open.
+   * - The mixer copies fed Ptop / 32 ran their supplies to 0.64 V against vr 0.517 V
+     - A copy switches at half the ring's rate with two stages to the ring's three, so it needs
+       about 1/96 of Ptop's current per ring stage over 32.
+     - 4 and 5 units a copy, stages at 0.1875 of the ring's, loads trimmed so both supplies sit at
+       vr (within 6 mV over the corners without mismatch).
+   * - Under mismatch the quad bench's seed 1 read 29.8 deg after trim with trim_error at tt, and
+       the duty bench 13.3 % (2.01 deg and 1.73 % with the present ring)
+     - Seed 1's Q copies settle 45-55 mV below vr (4-5 units a copy), and the copies' outputs swing
+       only up to their supply, so the cells' pmos never turns off and ck_q's duty falls to 38.5 %.
+     - Open: full swing to the cells, more units a copy.
+   * - The mixer's step falls from 0.95 deg a count at 3.25 GHz to about 0.60 deg at 4 GHz
+     - The copies' delay does not follow the ring's period across bands.
+     - Open.
+   * - Lock came 2.688 us after reset on the design point, leaving 0.31 us to acquire
+     - The band search counted whole fb edges in four 64-cycle windows (1.14 us).
+     - The band search counts on the fine count in 16-cycle windows: lock 1.940 us after reset
+       (logic bench on the design-point figures, not measured).
+   * - The logic bench's drift case from cold to hot fails on the design-point figures
+     - Its target now sits at the band's switch point (5 quarter periods from it); vctrl would end
+       8 mV above vpre_hi. The old placement (about 2 %) passed with 1 mV to spare.
+     - Open, kept as a listed miss until the measured curves give the reach.
+   * - The model bench needs about 40 CPU minutes a corner
+     - Every operating point needs gmin stepping, and each band's ramp takes 1.5-2 minutes with
+       the units instanced one by one.
+     - Open.
 
 Detector, comparator, mixers and buffers (qc_qdet, qc_comp, qc_mixer, qc_obuf)
 ------------------------------------------------------------------------------

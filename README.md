@@ -144,7 +144,10 @@ pump's filtered unit and the top sources' drift near triode still leave the loop
 3.4:1 against about 2.1:1. A fourth form steers the pump's own up and down currents into the
 converter instead. The reviews of that form and of a fifth (DR-89 to DR-98) keep its structure and
 leave two points before a build: eps's temperature drift against the bandwidth window, and the
-converter's input range at ss, -40 C. No form is built yet.
+converter's input range at ss, -40 C. A sixth form answers them, and its review (DR-99 to DR-109)
+adds the ring's headroom at ff, 125 C, the lock-time sum and the fine count's sampling skew. That
+form is built on the branch ring14 but is not in place: its block benches do not pass yet, with the
+mixer copies under mismatch the worst (doc/failures.rst, "Ring and pump change, first build").
 
 The quadrature row is judged on transistors: the /2, both mixers, both buffers, the detector and
 the comparator, every transistor with its own threshold offset drawn at 10 mV sigma, the /2 clocked
