@@ -180,9 +180,14 @@ duty 7.8, logic 2.3). No bench takes over 30 a corner. The sum is not met and st
 `signoff/pending` (ci_budget); the run of f23e98d had listed 256.7. The cuts between the two runs
 and the attempts that were not kept are in doc/failures.rst (CI time). Most of what is left is the
 ten transistor cycles at the 2 ps step that ff_cold needs (44 minutes), the flow and its fault
-(30) and the model bench and its fault (36). The last whole run, of commit 2fb93fd (the same circuits,
-benches and model, with changes to the docs and one input check of the noise fit), gave the same
-verdicts and figures and listed 197.5 CPU minutes in 56 minutes of wall time.
+(30) and the model bench and its fault (36). A run of commit 2fb93fd (the same circuits,
+benches and model, with changes to the docs and one input check of the noise fit) gave the same
+verdicts and figures and listed 197.5 CPU minutes in 56 minutes of wall time. The last whole run,
+of commit 2cbffaa (the same circuits, benches and model again, with the tuning curve written once
+and changes to the docs), gave the same verdicts and listed 169.4 CPU minutes in 48 minutes of
+wall time: loop 18.4, 19.9 and 18.7, flow 14.2, model 4.5-6.0, quad 5.3-6.1 and the fault reruns
+42.3. The runs of 2fb93fd and 2cbffaa ran the same benches on a machine under different
+load, so the sum moves between runs by about a sixth; it is over 150 in every run so far.
 
 The cent bench has no row, so signoff does not run it; `make bench BLOCK=cent` takes 1.4 CPU minutes
 a corner.
