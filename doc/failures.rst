@@ -517,7 +517,7 @@ that gave it.
        1.37 pF. Built on the branch ring14, not in place on main.
      - The blocks stand but their benches do not pass yet, so the model bench has given no row.
        From the block benches (schematic): a 0.397-0.400 and eps 0.66-0.77 over the window at the
-       three corners, Icp / ring current 0.125 at every corner, up-down sigma 3.0-4.0 % under 16
+       three corners, Icp / ring current 0.125 at every corner, up-down sigma 1.8-2.4 % under 16
        seeds. The model on the design point alone (not measured) gives 11.40-22.02 MHz and at
        least 61.6 deg.
      - The open points are listed under "Ring and pump change, first build" below. Next: finish
@@ -551,18 +551,27 @@ branch, one corner a run.
      - The load widened to 192 fins.
    * - vr - vctrl is 0.05 V at ff, 125 C, 0.735 V, R at 1.2, window top, and the equaliser leaves
        Pconv's drain 14 mV above vr there
-     - Pcas's gate sits at its floor, so Pcas cannot drop less (DR-99).
-     - Open: Pcas wide enough to pass the converter's current with 30 mV across it.
+     - Pcas's gate sits at its floor, so Pcas cannot drop less (DR-99). A wider Pcas (1280 fins)
+       mends that case but moves a by -4.5 % at ss, 125 C, 0.665 V, window top, where the
+       equaliser then cannot raise Pcas's gate far enough; 512 fins with a 32-fin follower keeps a
+       within 0.8 % at both cases but its bands run did not converge.
+     - Open: more gain and output range in the equaliser.
    * - The equaliser's offset is about 3.5 mV sigma, against 2 mV
      - 16 units a side under the project's per-instance threshold draw.
      - Open: about 50 units a side, or the loop slowed (DR-105).
-   * - The converter's input noise is 5.4-5.8 nV/rtHz at ss_hot and 4.1 at tt, against 3
-     - The input pair's width at 0.25 uA a fin.
-     - Open: the converter's jitter share against its 2.1 ps line is not yet estimated.
+   * - The converter's jitter share is 3.11 ps at vpre_lo, ss_hot, R at 1.2, against 2.1 ps
+       (estimate from device noise: amplifier 2.21, Ptop 1.67, Pconv 1.06, Rv 0.89, equaliser
+       0.35 ps); its input noise is 5.4-5.8 nV/rtHz at ss_hot against 3
+     - Ptop, Pconv and Rv alone take 2.14 ps at the shared unit's gm/I. A first stage of twice the
+       width (amplifier 1.58 ps, total 2.71 ps) latched at ss, -40 C on a fast fall of vctrl, and a
+       second stage doubled with it oscillated at ff, -40 C, window top.
+     - Open: a lower gm/I in the top unit (longer or degenerated) or a new split of the jitter
+       budget.
    * - The vco bench's 10 mV supply step read 0.25-4.5 /V
-     - The step was read before the converter settled, so it is no 1 MHz figure; the converter's
-       own share at 1 MHz is 0.004-0.011 /V (ac analysis).
-     - Open: the ring running, 10 mV at 1 MHz on vdd.
+     - The step was read before the converter settled, so it is no 1 MHz figure.
+     - Two runs with the ring running, at vdd and at vdd + 10 mV through 0.5 ohm, each read over
+       the last 1 ns of a 5 ns level: 0.0131, 0.0040 and -0.0024 /V at vpre_lo, vpre_mid and
+       vpre_hi at ss_hot, against 0.07.
    * - The pump's up current moved about 2 % when a steering branch let its idle drain go
      - The idle drain ran to the rail and kicked the unit's gate by about 1.3 mV.
      - The idle side stays on the dummy node, whose buffer gained an output stage.
@@ -572,15 +581,28 @@ branch, one corner a run.
    * - The held gate drooped about 1 nA in the hold run
      - The simulator's 1 Gohm shunt on every node, not the circuit.
      - The hold deck raises the shunt to 1e13 ohm; droop then 0.04 % of Icp over 1.1 us at tt.
-   * - The pump's hold run stops at ss_hot ("timestep too small" at the first window edge) and finds
-       no starting point at ff_cold
-     - Not found yet.
-     - Open.
-   * - Under 16 seeds the pump's 10 % matched range ends at 0.26-0.28 V at tt and ff_cold, under
+   * - The pump's hold run stopped at ss_hot ("timestep too small" at the first window edge) and
+       found no starting point at ff_cold
+     - Control edges of 1 ns shrank the time step until the standing ring left its balance point,
+       and a node shunt of 1e10 ohm or more stalled ss_hot's first step.
+     - Control edges of 10 ns and the default shunt: the run completes at the three corners. The
+       held gate's droop it reads (1.4-2.6 % over 1.09 us) is mostly the 1 Gohm shunt (0.1 mV/us
+       at tt with 1e12 ohm, not run at the other corners).
+   * - Under 16 seeds the pump's 10 % matched range ended at 0.26-0.28 V at tt and ff_cold, under
        vpre_hi
-     - Suspected: the dc runs hold the ring still, where vr (0.51-0.62 V) lies above the replica
-       equaliser's input range; the running ring's vr is 0.36-0.49 V. Not checked.
-     - Open.
+     - The replica equaliser's single-instance loads gave it up to 24 mV of offset (seed 13), and
+       with the standing ring's vr near 0.59 V it left its range, so the replica's drain ran to vdd.
+     - Loads built from 8 units and every pump unit two devices in series: matched range
+       0.12-0.40 V at tt and ff_cold, 0.16-0.36 V at ss_hot. The dc runs still see the standing
+       ring's vr (0.52-0.62 V); no run with the ring running was made.
+   * - The pump's up-down mismatch is 1.8-2.4 % sigma under 16 seeds, against 1.33 % (4 % at
+       3 sigma, DR-103)
+     - The units carry about 85 % of the variance.
+     - Open: four times the units, or the up sources servoed onto the down sinks.
+   * - The pump unit's RC runs 49-105 ns over the corners, against 50-100 ns
+     - R and C at 0.8-1.2 move the product 0.64-1.44 (2.25:1), wider than the 2:1 window; a MOS gate
+       capacitor moves 0.78-1.35 over ss and ff and leaks about 2 mV/us on the held gate.
+     - Open: the window cannot hold as written.
    * - The mixer copies fed Ptop / 32 ran their supplies to 0.64 V against vr 0.517 V
      - A copy switches at half the ring's rate with two stages to the ring's three, so it needs
        about 1/96 of Ptop's current per ring stage over 32.
@@ -590,10 +612,11 @@ branch, one corner a run.
        the duty bench 13.3 % (2.01 deg and 1.73 % with the present ring)
      - Seed 1's Q copies settle 45-55 mV below vr (4-5 units a copy), and the copies' outputs swing
        only up to their supply, so the cells' pmos never turns off and ck_q's duty falls to 38.5 %.
-     - Open: full swing to the cells, more units a copy.
-   * - The mixer's step falls from 0.95 deg a count at 3.25 GHz to about 0.60 deg at 4 GHz
-     - The copies' delay does not follow the ring's period across bands.
-     - Open.
+     - Ac-coupled level shifters to full swing, copies of 24 and 34 units with stages split into
+       8 instances: without mismatch, duty 47.6-49.9 % at the buffer and a step of 1.2-1.3 deg a
+       count at band 3 and 1.1-1.15 at band 7 (own decks at tt). Open: with mismatch the quad
+       bench finds no operating point (cause not found); the copies' supplies sit 21-50 mV above
+       vr; both mixers now take 0.81-0.87 mW, against 0.165 mW.
    * - Lock came 2.688 us after reset on the design point, leaving 0.31 us to acquire
      - The band search counted whole fb edges in four 64-cycle windows (1.14 us).
      - The band search counts on the fine count in 16-cycle windows: lock 1.940 us after reset
@@ -602,6 +625,15 @@ branch, one corner a run.
      - Its target now sits at the band's switch point (5 quarter periods from it); vctrl would end
        8 mV above vpre_hi. The old placement (about 2 %) passed with 1 mV to spare.
      - Open, kept as a listed miss until the measured curves give the reach.
+   * - vctrl takes 0.35-0.84 us to reach vpre_mid after the preset, against the 0.2 us the lock
+       time gives the bias (bias bench on the new qc_cp)
+     - C1 is now 88 pF, and it charges through R1 and the preset switch (about 220 ohm), not from
+       the buffer.
+     - Open: a preset switch on C1's node as well.
+   * - The vco bench took 10.5-13.7 CPU minutes a corner
+     - Units instanced one by one cost about 2.5 times the m= form.
+     - Nominal runs merge identical units into one instance with m=K; units that carry their own
+       mismatch stay apart: 4.3-6.1 CPU minutes at ss_hot.
    * - The model bench needs about 40 CPU minutes a corner
      - Every operating point needs gmin stepping, and each band's ramp takes 1.5-2 minutes with
        the units instanced one by one.
