@@ -991,9 +991,10 @@ Status after the flow, the datasheet and the CPU cuts:
        (ring_gain and supply_jitter in signoff/pending); its benches do not pass yet
        (doc/failures.rst, "Ring and pump change, first build"). On that branch the copies are
        drain-equalised (DR-50; a within 0.397-0.400 of 0.4 over the window at the three corners),
-       the pump's unit follows the ring's current through a 45-100 ns RC and is held in the
-       windows (DR-51), the converter's tails come from qc_bias's core (DR-52), and the converter's
-       noise is not yet estimated (DR-53). The bandwidth and margin rows stay pending with the
+       the pump's unit follows the ring's current through a 49-105 ns RC and is held in the
+       windows (DR-51), the converter's tails come from qc_bias's core and the relative supply
+       gain is 0.013 /V at most at ss_hot (DR-52), and the converter's jitter share is 3.11 ps at
+       vpre_lo, ss_hot, against its 2.1 ps line (DR-53, estimate from device noise). The bandwidth and margin rows stay pending with the
        present ring's figures.
    * - DR-54, DR-55
      - Open (duty_dac, duty_balance, duty_cycle and quad_yield in signoff/pending).
