@@ -617,6 +617,14 @@ branch, one corner a run.
        count at band 3 and 1.1-1.15 at band 7 (own decks at tt). Open: with mismatch the quad
        bench finds no operating point (cause not found); the copies' supplies sit 21-50 mV above
        vr; both mixers now take 0.81-0.87 mW, against 0.165 mW.
+   * - With mismatch the quad bench found no operating point (singular matrix at a cell's pass
+       gate, then NaN)
+     - Each cell's held node t has no dc path while its retime pass gates are off; under mismatch
+       the operating point put them off, so t floated inside the loop through the cell's legs, the
+       output and the nand.
+     - A weak keeper from tb back onto t in every cell: one mixer then converges at every input
+       level. Open: two mismatched mixers side by side still need source stepping and the whole
+       quad deck fails (cause not found).
    * - Lock came 2.688 us after reset on the design point, leaving 0.31 us to acquire
      - The band search counted whole fb edges in four 64-cycle windows (1.14 us).
      - The band search counts on the fine count in 16-cycle windows: lock 1.940 us after reset
