@@ -989,13 +989,14 @@ Status after the flow, the datasheet and the CPU cuts:
    * - DR-50, DR-51, DR-52, DR-53
      - Open. The ring and pump change is built in its sixth form on the branch ring14, not in place
        (ring_gain and supply_jitter in signoff/pending); its benches do not pass yet
-       (doc/failures.rst, "Ring and pump change, first build"). On that branch the copies are
+       (doc/failures.rst, "Ring and pump change, first build"). On that branch (schematic, the vco
+       and cp benches run there one corner at a time, not under signoff run) the copies are
        drain-equalised (DR-50; a within 0.397-0.400 of 0.4 over the window at the three corners),
        the pump's unit follows the ring's current through a 49-105 ns RC and is held in the
        windows (DR-51), the converter's tails come from qc_bias's core and the relative supply
        gain is 0.013 /V at most at ss_hot (DR-52), and the converter's jitter share is 3.11 ps at
-       vpre_lo, ss_hot, against its 2.1 ps line (DR-53, estimate from device noise). The bandwidth and margin rows stay pending with the
-       present ring's figures.
+       vpre_lo, ss_hot, against its 2.1 ps line (DR-53, estimate from device noise). The bandwidth
+       and margin rows stay pending with the present ring's figures.
    * - DR-54, DR-55
      - Open (duty_dac, duty_balance, duty_cycle and quad_yield in signoff/pending).
    * - DR-56
@@ -1681,5 +1682,9 @@ runs' CPU time.
 
 Status: the sixth form is built on the branch ring14 with the fixes of DR-100, DR-101, DR-103's
 bench, DR-107, DR-108's gate-current check and DR-109's bench taken in; DR-99's wide Pcas and DR-105's slow equaliser are not
-built. Its benches do not pass yet (doc/failures.rst, "Ring and pump change, first build"), so
-no test of DR-63 to DR-109 has run in full. They stay open under ring_gain in signoff/pending.
+built. Its benches do not pass yet (doc/failures.rst, "Ring and pump change, first build").
+Two tests ran on that branch: DR-101's logic-bench cases decoded every sample of a whole fb period
+in 5 ps steps with each field's delay at its ends, and DR-100's sequence locked 1.940 us after
+reset; both ran on the model's design-point figures, not on measured ones. DR-109's bands bench
+ran at the three corners (Kvco and Ptop's \|Vds\| printed, every bands row met, schematic). The
+rest have not run. DR-63 to DR-109 stay open under ring_gain in signoff/pending.

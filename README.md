@@ -185,8 +185,8 @@ benches and model, with changes to the docs and one input check of the noise fit
 verdicts and figures and listed 197.5 CPU minutes in 56 minutes of wall time. The last whole run,
 of commit 2cbffaa (the same circuits, benches and model again, with the tuning curve written once
 and changes to the docs), gave the same verdicts and listed 169.4 CPU minutes in 48 minutes of
-wall time: loop 18.4, 19.9 and 18.7, flow 14.2, model 4.5-6.0, quad 5.3-6.1 and the fault reruns
-42.3. The runs of 2fb93fd and 2cbffaa ran the same benches on a machine under different
+wall time: loop 18.4, 19.9 and 18.7 at tt, ss_hot and ff_cold, flow 14.2, model 4.5-6.0, quad
+5.3-6.1 and the fault reruns 35.5 (flow 12.5, model 13.9, duty 6.9, logic 2.2). The runs of 2fb93fd and 2cbffaa ran the same benches on a machine under different
 load, so the sum moves between runs by about a sixth; it is over 150 in every run so far.
 
 The cent bench has no row, so signoff does not run it; `make bench BLOCK=cent` takes 1.4 CPU minutes
