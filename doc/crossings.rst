@@ -401,15 +401,15 @@ flops.
 Misses
 ------
 
-**Pump preset at ss, -40 C.** vctrl reaches vpre_mid within 5 mV 217 ns after the preset is
-selected from 0 V (123 ns at ss_hot, an open entry in ``doc/failures.rst``). The logic's sequence
-(``rtl/qc_seq.sv`` as it stood at these runs) starts its first band-search window 200 ns after reset,
-after a bias wait of 38 reference cycles and two band settling waits of 6, so the preset has about
-170 ns once the bias is up (27 ns here). At 176 ns vctrl is still 6.9 mV low and C1 77 mV low. The
-tail is vctrl following C1 through R1 behind the preset switch. At the ring's relative gain of about
-1.2 /V the error is about 0.8 % of frequency at the window's start and under a quarter of a count
-averaged over the 64-cycle window, so the search is not thrown off, but the 5 mV criterion is
-missed.
+**Pump preset at ss, -40 C.** vctrl reaches vpre_mid within 5 mV 217 ns after the preset is selected
+from 0 V (slower than the 32-cycle wait at ss_hot too, an open entry in ``doc/failures.rst``). The
+logic's sequence (``rtl/qc_seq.sv`` as it stood at these runs) starts its first band-search window
+200 ns after reset, after a bias wait of 38 reference cycles and two band settling waits of 6, so
+the preset has about 170 ns once the bias is up (27 ns here). At 176 ns vctrl is still 6.9 mV low
+and C1 77 mV low. The tail is vctrl following C1 through R1 behind the preset switch. At the ring's
+relative gain of about 1.2 /V the error is about 0.8 % of frequency at the window's start and under
+a quarter of a count averaged over the 64-cycle window, so the search is not thrown off, but the
+5 mV criterion is missed.
 
 **vco duty loop at ff with R and C at 1.2.** The bench's run ends at 3.7 ns at ff_cold, and here
 the duty loop overshoots to 72-76 % and settles within 0.5 % only at 3.85 ns (the bench's deck at

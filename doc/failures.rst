@@ -89,7 +89,7 @@ Pump, bias and filter (qc_cp, qc_bias, qc_lpf)
      - The ring's relative gain is 1.1 /V, not the 0.5-0.6 /V of the plan, so 10 MHz needs
        Icp.R1 of 0.23 V where the pump gives 0.53 V at mid code with 6 kohm.
      - R1 = 3 kohm, C1 = 26.5 pF, C2 = 0.76 pF; mid code then gives 0.26 V.
-   * - Preset of vctrl to vpre_mid takes 123 ns at ss_hot (open)
+   * - Preset of vctrl settles to 5 mV only after the 32-cycle wait at ss_hot (open)
      - The 32-fin mid preset switch; a 64-fin switch broke the operating point at tt.
      - Not fixed; the band search's preset wait must allow it.
 
@@ -441,7 +441,7 @@ All are open: the fix belongs to the block's owner.
    * - Pump preset at ss, -40 C, 0.665 V takes 217 ns to reach vpre_mid within 5 mV
      - vctrl follows C1 through R1 behind the preset switch; the first band-search window opens
        200 ns after reset, with vctrl 6.9 mV low.
-     - Not fixed (open), as the 123 ns at ss_hot.
+     - Not fixed (open), as at ss_hot.
 
 Bandwidth and phase margin (rows bandwidth_low, bandwidth_high, phase_margin)
 -----------------------------------------------------------------------------
@@ -1071,6 +1071,12 @@ own ``ClockPath`` at tt, N = 32, unless another corner is named.
        delay difference no longer holds one fixed fraction of the period. Mismatch in the replicas'
        tails moves the step as DR-27 expected.
      - Not changed. The range at ss_hot is about +-5 deg.
+   * - Datasheet and README gave quadrature_error as met at every corner while 10 of 64 seeds at
+       tt miss it (worst 5.60 deg, ``make mc``)
+     - The status was judged on the signoff run's two seeds a corner alone; quad_yield, the row of
+       the 64-seed run, stood only in ``signoff/pending``.
+     - ``qclk/datasheet.py`` reads quad_yield from ``signoff/pending`` and gives the row as missed
+       under mismatch, with quad_yield in its list of pending rows; the README says the same.
 
 
 Duty bench (row duty_cycle)

@@ -19,6 +19,7 @@ from qclk import mc, plotdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "qclk.limits.toml"
+PENDING = ROOT / "signoff" / "pending"
 F_REF = 250e6
 
 # what each bench's figures are, and words that its log must hold for that to be true of the run
@@ -40,6 +41,13 @@ ROW_SOURCES = {
     "random_jitter_stretch": ("model, estimate from device noise", "an estimate from device noise"),
     "model_agreement": ("model against schematic", "model at"),
 }
+
+# rows run on a few seeds a corner in signoff; the mismatch run over many seeds (make mc) stands in
+# signoff/pending under the project's own key when it misses
+SAMPLED = {"quadrature_error": "quad_yield"}
+SAMPLED_REASON = re.compile(r"make mc at (?P<corner>\w+), (?P<seeds>\d+) seeds: (?P<over>\d+) over "
+                            r"(?P<limit>[0-9.]+) deg after trim \(worst (?P<worst>[0-9.]+) deg")
+NUMBERS = {1: "one", 2: "two", 3: "three", 4: "four", 5: "five", 6: "six", 7: "seven", 8: "eight"}
 
 TOP_PINS = [
     ("vdd", ["vdd"], "supply", "0.7 V +-5 %"),
@@ -192,6 +200,57 @@ class Run:
 
 # results
 
+def read_pending(path=PENDING):
+    """key and reason of each row of signoff/pending"""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    rows = {}
+    for number, text in enumerate(path.read_text().splitlines(), 1):
+        if not text.strip() or text.startswith("#"):
+            continue
+        parts = text.split(None, 1)
+        if len(parts) != 2:
+            raise DatasheetError(f"{path} line {number}: {parts[0]} has no reason")
+        if parts[0] in rows:
+            raise DatasheetError(f"{path} line {number}: {parts[0]} twice")
+        rows[parts[0]] = parts[1].strip()
+    return rows
+
+
+def sampled_status(row, key, reason, seeds):
+    """status of a row met on the CI seeds whose mismatch run, listed under key, misses"""
+    found = SAMPLED_REASON.match(reason)
+    if not found:
+        raise DatasheetError(f"signoff/pending {key}: reason does not start 'make mc at CORNER, S seeds: K over "
+                             f"L deg after trim (worst W deg': {reason[:80]!r}")
+    if float(found["limit"]) != row["max"]:
+        raise DatasheetError(f"signoff/pending {key}: judged at {found['limit']} deg, the row's limit is "
+                             f"{row['max']:g}")
+    if int(found["over"]) < 1 or int(found["over"]) > int(found["seeds"]):
+        raise DatasheetError(f"signoff/pending {key}: {found['over']} of {found['seeds']} seeds over the limit")
+    if float(found["worst"]) <= row["max"]:
+        raise DatasheetError(f"signoff/pending {key}: worst {found['worst']} deg is within the limit")
+    count = NUMBERS.get(seeds, str(seeds))
+    return (f"missed under mismatch: {found['over']} of {found['seeds']} seeds at {found['corner']} over "
+            f"{found['limit']} deg (worst {found['worst']} deg), listed as {key}; the {count} CI seeds a corner "
+            f"meet it")
+
+
+def ci_seeds(run, bench, corners):
+    """seeds the bench ran at each corner, the same count at every one"""
+    counts = set()
+    for corner in corners:
+        log, text, _ = run.log(bench, corner)
+        try:
+            counts.add(len(mc.quad_rows(text)))
+        except mc.McError as error:
+            raise DatasheetError(f"{log}: {error}") from None
+    if len(counts) != 1 or 0 in counts:
+        raise DatasheetError(f"the {bench} bench ran {sorted(counts)} seeds at its corners")
+    return counts.pop()
+
+
 def load_limits(path=LIMITS):
     data = tomllib.loads(Path(path).read_text())
     if not data.get("corner") or not data.get("spec"):
@@ -248,9 +307,11 @@ def fmt(value, sign=False, digits=4):
     return f"+{text}" if sign and value > 0 else text
 
 
-def results(limits, run):
-    """one line a row and corner it runs at: worst figure there, where, margin, source and status"""
+def results(limits, run, project=None):
+    """one line a row and corner it runs at: worst figure there, where, margin, source and status;
+    project: the rows of signoff/pending by key, read for the rows in SAMPLED"""
     corners = [c["name"] for c in limits["corner"]]
+    project = project or {}
     lines = []
     for row in limits["spec"]:
         name = row["name"]
@@ -290,6 +351,10 @@ def results(limits, run):
                 met = margin is None or margin >= 0
                 if stretch:
                     line["status"] = "stretch, printed only"
+                elif met and SAMPLED.get(name) in project:
+                    key = SAMPLED[name]
+                    line["status"] = sampled_status(row, key, project[key], ci_seeds(run, bench, allowed))
+                    line["sampled"] = (key, project[key])
                 else:
                     line["status"] = "met" if met else ("missed, pending" if pending else "missed")
             else:
@@ -644,6 +709,10 @@ def open_rows(lines, run):
         if line["pending"] and line["row"] not in seen:
             seen.add(line["row"])
             rows.append([line["row"], line["pending"]])
+    for line in lines:
+        if line.get("sampled") and line["sampled"][0] not in seen:
+            seen.add(line["sampled"][0])
+            rows.append(list(line["sampled"]))
     return rows
 
 
@@ -757,10 +826,15 @@ def document(run, run_name, command, lines, pictures, limits, root=ROOT):
     if missing:
         parts += [f"The run gave no figure for {', '.join(missing)} at one corner or more, and the table shows "
                   f"none there.", ""]
+    sampled = sorted({(line["sampled"][0], line["row"]) for line in lines if line.get("sampled")})
     if opened:
         parts += ["Rows that the run missed or could not measure stand in ``signoff/pending`` with these "
-                  "reasons, as the run read them.", "",
-                  list_table(["row", "reason"], opened, [22, 78]), ""]
+                  "reasons, as the run read them.", ""]
+        for key, row in sampled:
+            parts += [f"{key} is the project's own row for {row}'s mismatch run over many seeds (``make mc``, "
+                      f"outside the run); its reason is read from ``signoff/pending`` of the checkout that made "
+                      f"this datasheet.", ""]
+        parts += [list_table(["row", "reason"], opened, [22, 78]), ""]
     parts += ["The checks of the run are listed below.", "", checks_table(report), "", "Plots", "-----", "",
               "Each plot names the run it comes from and whether its data is model or schematic.", ""]
     parts += [rst_image(name, caption) for name, caption in pictures]
@@ -768,11 +842,11 @@ def document(run, run_name, command, lines, pictures, limits, root=ROOT):
     return "\n".join(wrap(paragraph) for paragraph in text.split("\n")).rstrip() + "\n"
 
 
-def generate(folder, run_name, out, command, root=ROOT, limits_path=LIMITS, layout=None):
+def generate(folder, run_name, out, command, root=ROOT, limits_path=LIMITS, layout=None, pending_path=None):
     """layout stands in for the flow bench's picture (tests); without it the run's own layout is drawn"""
     run = Run(folder)
     limits = load_limits(limits_path)
-    lines = results(limits, run)
+    lines = results(limits, run, read_pending(pending_path or root / "signoff" / "pending"))
     data = dict(tuning=tuning_data(run, limits), lock=lock_data(run, limits), noise=noise_data(run, limits),
                 trim=trim_data(run, limits))
     out = Path(out)

@@ -38,7 +38,7 @@ module qc_seq #(
   // cycles of the 250 MHz reference
   localparam int BIAS_CYCLES = 64;    // vpre_mid up, and vcen behind it from 0 V
   localparam int BAND_SETTLE = 6;     // output flop, ring and three cycles of synchroniser
-  localparam int PRESET_SETTLE = 32;  // the mid preset takes up to 123 ns at ss_hot
+  localparam int PRESET_SETTLE = 32;  // under the 5 mV settling at ss_hot, far count a few mV short
   localparam int WINDOW = 64;
   localparam int LOCK_TIMEOUT = 256;
   localparam int RELOCK_TIMEOUT = 256;

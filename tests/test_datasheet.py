@@ -28,9 +28,20 @@ def line(lines, row, corner):
     return found[0]
 
 
-def generate(folder, out):
+def generate(folder, out, pending=CASE / "pending"):
     return datasheet.generate(folder, NAME, out, "python3 -m qclk.datasheet RUN --run NAME", limits_path=LIMITS,
-                              layout=CASE / "routed.png")
+                              layout=CASE / "routed.png", pending_path=pending)
+
+
+def sampled_lines(folder, reason=None):
+    project = datasheet.read_pending(CASE / "pending")
+    if reason is not None:
+        project["quad_yield"] = reason
+    return datasheet.results(datasheet.load_limits(LIMITS), datasheet.Run(folder), project)
+
+
+MISMATCH = ("missed under mismatch: 10 of 64 seeds at tt over 3 deg (worst 5.60 deg), listed as quad_yield; the "
+            "two CI seeds a corner meet it")
 
 
 def test_figure_lands_in_its_row_and_corner():
@@ -189,3 +200,57 @@ def test_run_without_the_flow_layout_fails(run, tmp_path, monkeypatch):
     monkeypatch.setenv("PYTHON_EXE", "/bin/false")
     with pytest.raises(datasheet.DatasheetError, match="qclk.layout_png on .*spec/flow/tt/flow failed"):
         datasheet.generate(run, NAME, tmp_path / "doc", "cmd", limits_path=LIMITS)
+
+
+def test_row_met_on_ci_seeds_but_missed_by_the_mismatch_run():
+    lines = sampled_lines(CASE / "run")
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        assert line(lines, "quadrature_error", corner)["status"] == MISMATCH
+    assert line(lines, "quadrature_error", "ss_hot")["value"] == pytest.approx(2.26)
+    assert line(lines, "lock_time", "tt")["status"] == "met"
+    assert line(lines, "quadrature_error", "tt")["status"] != "met"
+    assert line(lines_of(CASE / "run"), "quadrature_error", "tt")["status"] == "met"
+
+
+def test_mismatch_row_listed_with_its_reason(run, tmp_path):
+    generate(run, tmp_path / "doc")
+    text = (tmp_path / "doc" / "datasheet.rst").read_text()
+    assert "   * - quad_yield\n     - make mc at tt, 64 seeds: 10 over 3 deg after trim (worst 5.60 deg" in text
+    assert text.count("missed under mismatch") == 3
+    pending = tmp_path / "pending"
+    pending.write_text("qclk:spec:phase_margin   model bench: 31.65 deg worst (ss_hot)\n")
+    generate(run, tmp_path / "doc2", pending)
+    text = (tmp_path / "doc2" / "datasheet.rst").read_text()
+    assert "quad_yield" not in text and "missed under mismatch" not in text
+
+
+@pytest.mark.parametrize("reason, message", [
+    ("make mc at tt, sixty-four seeds: 10 over 3 deg after trim (worst 5.60 deg)", "does not start"),
+    ("10 of 64 seeds over 3 deg", "does not start"),
+    ("make mc at tt, 64 seeds: 10 over 2 deg after trim (worst 5.60 deg)", "limit is 3"),
+    ("make mc at tt, 64 seeds: 10 over 3 deg after trim (worst 2.60 deg)", "within the limit"),
+    ("make mc at tt, 64 seeds: 0 over 3 deg after trim (worst 5.60 deg)", "0 of 64"),
+    ("make mc at tt, 6 seeds: 10 over 3 deg after trim (worst 5.60 deg)", "10 of 6"),
+])
+def test_garbled_mismatch_reason_fails(reason, message):
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        sampled_lines(CASE / "run", reason)
+
+
+def test_unequal_ci_seed_counts_fail(run):
+    log = run / "spec" / "quad" / "ff_cold" / "command.log"
+    log.write_text("\n".join(x for x in log.read_text().splitlines() if not x.startswith("seed 6 ")) + "\n")
+    with pytest.raises(datasheet.DatasheetError, match=r"ran \[1, 2\] seeds"):
+        sampled_lines(run)
+
+
+def test_pending_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="is missing"):
+        datasheet.read_pending(tmp_path / "pending")
+    path = tmp_path / "pending"
+    path.write_text("quad_yield   make mc at tt\nquad_yield   again\n")
+    with pytest.raises(datasheet.DatasheetError, match="line 2: quad_yield twice"):
+        datasheet.read_pending(path)
+    path.write_text("# rows\nquad_yield\n")
+    with pytest.raises(datasheet.DatasheetError, match="line 2: quad_yield has no reason"):
+        datasheet.read_pending(path)

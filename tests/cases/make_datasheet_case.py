@@ -76,6 +76,12 @@ corners = ["tt"]
 reason = "typical only"
 
 [[spec]]
+name = "quadrature_error"
+figure = "quad.trimmed_error_deg"
+max = 3.0
+unit = "deg"
+
+[[spec]]
 name = "flow_violations"
 figure = "flow.route_violations"
 max = 0
@@ -98,6 +104,12 @@ MODEL = {"tt": dict(lock_time_us=2.34, lock_time_m=16, pm_min_deg=39.36, supply_
 JITTER_SCALE = {"tt": 1.0, "ss_hot": 1.3, "ff_cold": 0.9}
 QUAD = {"tt": [(1, 26, 2.01), (2, 32, -1.2)], "ss_hot": [(3, 26, 0.8), (4, 32, -2.26)],
         "ff_cold": [(5, 26, 1.56), (6, 32, 1.1)]}
+# signoff/pending of the case: a spec row's reason and the project's own row of the mismatch run
+PENDING = """# rows of the case not met
+qclk:spec:phase_margin   model bench: 31.65 deg worst (ss_hot)
+
+quad_yield   make mc at tt, 64 seeds: 10 over 3 deg after trim (worst 5.60 deg, N = 32); the I-Q duty difference
+"""
 
 
 def write_csv(path, header, rows):
@@ -193,8 +205,11 @@ def main():
                      (4, 10, 0, 0, 8, 0, "", ""), (5, 9, 0, 0, 8, 1, trimmed, trimmed - 0.5)]
             write_csv(RUN / "spec" / "quad" / corner / "quad" / f"n{n}_s{seed}" / "trim.csv",
                       ["decision", "code", "swap", "az", "os", "dec", "error_rise_deg", "error_fall_deg"], steps)
-        lines += ["trimmed_error_deg = 2", "cpu_min = 8"]
+        worst = max(abs(trimmed) for _, _, trimmed in cases)
+        lines += [f"trimmed_error_deg = {worst}", "cpu_min = 8"]
         (RUN / "spec" / "quad" / corner / "command.log").write_text("\n".join(lines) + "\n")
+        values.append(("quadrature_error", corner, worst, "deg"))
+    (CASE / "pending").write_text(PENDING)
 
     write_csv(RUN / "spec" / "values.csv", ["row", "where", "value", "unit", "netlist"],
               [(r, w, v, u, "schematic") for r, w, v, u in values])
@@ -207,6 +222,7 @@ def main():
              pending="model bench: 31.65 deg worst (ss_hot)"),
         dict(name="random_jitter", status="pass", text="at most 4"),
         dict(name="power", status="pass", text="1.737 mW (at most 40) at tt"),
+        dict(name="quadrature_error", status="pass", text="2.26 deg (at most 3) at ss_hot"),
         dict(name="flow_violations", status="fail", text="1 of 1 runs gave no value",
              pending="flow script not built yet"),
     ]

@@ -63,6 +63,12 @@ corners = ["tt"]
 reason = "typical only"
 
 [[spec]]
+name = "quadrature_error"
+figure = "quad.trimmed_error_deg"
+max = 3.0
+unit = "deg"
+
+[[spec]]
 name = "flow_violations"
 figure = "flow.route_violations"
 max = 0

@@ -83,7 +83,7 @@ that run.
 | bandwidth_high | at most 25 MHz | 60.76 MHz | tt | model | model | pending (DR-28, DR-42, DR-50) |
 | phase_margin | at least 50 deg | 30.95 deg | ss_hot | model | model | pending (DR-28, DR-42, DR-50) |
 | random_jitter | at most 4.0 ps rms | 1.03 ps rms | ss_hot | model, estimate from device noise | model | met (the path after the loop not in it, DR-61) |
-| quadrature_error | at most 3.0 deg | 2.30 deg | ss_hot | schematic, two seeds a corner, comparator on transistors | quad | met (10 of 64 seeds miss at tt, listed) |
+| quadrature_error | at most 3.0 deg | 2.30 deg | ss_hot | schematic, two seeds a corner, comparator on transistors | quad | missed under mismatch: 10 of 64 seeds at tt over 3 deg (worst 5.60 deg), listed as quad_yield; the two CI seeds a corner meet it |
 | duty_cycle | at most 3.0 % | 3.63 % | ff_cold | schematic, seed 1 | duty | pending |
 | reference_spur | at most -35 dBc | -68.58 dBc | tt, 25 C | schematic, with the ring's measured gain | spur | met |
 | power | at most 40 mW | 1.736 mW | tt | schematic | power | met |
