@@ -91,7 +91,8 @@ Pump, bias and filter (qc_cp, qc_bias, qc_lpf)
      - R1 = 3 kohm, C1 = 26.5 pF, C2 = 0.76 pF; mid code then gives 0.26 V.
    * - Preset of vctrl settles to 5 mV only after the 32-cycle wait at ss_hot (open)
      - The 32-fin mid preset switch; a 64-fin switch broke the operating point at tt.
-     - Not fixed; the band search's preset wait must allow it.
+     - Not fixed; the sequence keeps its 32-cycle wait and takes the far count a few millivolts
+       short of the preset (``doc/logic.rst``, start-up sequence).
 
 PFD and dividers (qc_pfd, qc_div2, qc_divm)
 -------------------------------------------

@@ -19,7 +19,6 @@ from qclk import mc, plotdata
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "qclk.limits.toml"
-PENDING = ROOT / "signoff" / "pending"
 F_REF = 250e6
 
 # what each bench's figures are, and words that its log must hold for that to be true of the run
@@ -200,7 +199,7 @@ class Run:
 
 # results
 
-def read_pending(path=PENDING):
+def read_pending(path):
     """key and reason of each row of signoff/pending"""
     path = Path(path)
     if not path.is_file():
@@ -323,6 +322,10 @@ def results(limits, run, project=None):
         pending = item.get("pending") if item else None
         entries = run.values.get(name, [])
         allowed = row.get("corners", corners)
+        key = SAMPLED.get(name)
+        sampled = None
+        if key in project and not stretch:
+            sampled = sampled_status(row, key, project[key], ci_seeds(run, bench, allowed))
         for entry in entries:
             if entry["where"].split()[0] not in allowed:
                 raise DatasheetError(f"values.csv: row {name} at {entry['where']}, which is not among its corners")
@@ -351,10 +354,8 @@ def results(limits, run, project=None):
                 met = margin is None or margin >= 0
                 if stretch:
                     line["status"] = "stretch, printed only"
-                elif met and SAMPLED.get(name) in project:
-                    key = SAMPLED[name]
-                    line["status"] = sampled_status(row, key, project[key], ci_seeds(run, bench, allowed))
-                    line["sampled"] = (key, project[key])
+                elif met and sampled:
+                    line.update(status=sampled, sampled=(key, project[key]))
                 else:
                     line["status"] = "met" if met else ("missed, pending" if pending else "missed")
             else:
